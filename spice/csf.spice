@@ -1,3 +1,95 @@
-* csf: placeholder until its first cut lands
+* csf: commutated passive charge-sharing mixer-filter of the wake-up receiver (IHP SG13G2)
+*
+* in         the commutated node (lnta's out): lo high connects it to CH1p, lob to CH1n
+* lo lob     900 MHz, break before make (clkgen)
+* ia ib      rotating capacitor a (b) integrates with CH1 for a whole slot
+* da db      rotating capacitor a (b) dumps onto CH2's top plate v2p/v2n (first half slot)
+* ra rb      rotating capacitor a (b) of P shorted to that of N (second half slot): removes
+*            the differential charge, keeps the common mode
+* frst       high: CH1p shorted to CH1n, v2p to v2n (filter held at its common mode)
+* pd         high: every internal node grounded (history discharged in power-down)
+* sump sumn  CH2's bottom plates: bbamp's summing nodes (virtual ground near 0.7 V)
+*
+* Per side: CH1 = 800 fF (eight 100 fF units), CRa = CRb = 100 fF, CH2 = 100 fF, so
+* a1 = CH1/(CH1+CR) = 0.889 and a2 = CH2/(CH2+CR) = 0.5 (IIR poles at 4.2 and 25 MHz).
+* Every switch is an NMOS driven 0..vddd from clkgen (no vddd pin: the gates are its outputs);
+* the filter common mode is lnta's output bias, 0.3 to 0.5 V, so the overdrive is vddd - 0.5 V
+* - Vtn even at ss -40 C. Capacitor bottom plates (MINUS) on vss except CH2's (on sump/sumn).
+* A 100 fF unit: 8.11 um square (1.5 fF/um2 x 65.8 um2 + 0.04 fF/um x 32.4 um = 100 fF).
+* vdd is not used by any device here (passive filter); it stays as the architecture's port.
 .subckt csf in lo lob ia ib da db ra rb frst pd sump sumn vdd vss
+
+* --- commutation: the lo/lob switches are the only devices on the commutated node ---
+* 3 um, 2 fingers with the shared drain on `in` (AD = 0.57 um2): about 2 fF each on the
+* commutated node (Gp = 2 fLO Cp). Ron 0.8 kohm at tt (0.43 V source, body effect), 6.9 kohm
+* at ss -40 C 1.14 V (0.52 V source): Ron x Cp = 0.17 ns there, within the 0.55 ns half
+* period. 2 um gave 12 kohm at ss and cost 1.4 dB of gain there for 1.3 fF less Cp.
+XMlop in lo ch1p vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMlon in lob ch1n vss sg13_lv_nmos w=3u l=0.13u ng=2
+* estimated wire load: the commutated node from lnta's cascode drains to both switches
+Cw_in in vss 3f
+
+* --- CH1: eight 100 fF units a side ---
+XCH1p1 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1p2 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1p3 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1p4 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1p5 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1p6 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1p7 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1p8 ch1p vss cap_cmim w=8.11u l=8.11u
+XCH1n1 ch1n vss cap_cmim w=8.11u l=8.11u
+XCH1n2 ch1n vss cap_cmim w=8.11u l=8.11u
+XCH1n3 ch1n vss cap_cmim w=8.11u l=8.11u
+XCH1n4 ch1n vss cap_cmim w=8.11u l=8.11u
+XCH1n5 ch1n vss cap_cmim w=8.11u l=8.11u
+XCH1n6 ch1n vss cap_cmim w=8.11u l=8.11u
+XCH1n7 ch1n vss cap_cmim w=8.11u l=8.11u
+XCH1n8 ch1n vss cap_cmim w=8.11u l=8.11u
+* estimated wire load: the CH1 unit array's routing (adds to CH1, 0.6 %)
+Cw_ch1p ch1p vss 5f
+Cw_ch1n ch1n vss 5f
+
+* --- rotating capacitors ---
+XCRap crap vss cap_cmim w=8.11u l=8.11u
+XCRan cran vss cap_cmim w=8.11u l=8.11u
+XCRbp crbp vss cap_cmim w=8.11u l=8.11u
+XCRbn crbn vss cap_cmim w=8.11u l=8.11u
+* integrate (ia/ib): 4 um: Ron 0.7 kohm tt, 6.7 kohm at ss -40 C 1.14 V (0.2 V overdrive
+* at the 0.52 V common mode); Ron x CR = 0.7 ns there against the 4.4 ns slot (6 tau).
+* 1.5 um left CR 8 % short of CH1 at ss (Ron 18 kohm) and cost gain there.
+XMiap crap ia ch1p vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMian cran ia ch1n vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMibp crbp ib ch1p vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMibn crbn ib ch1n vss sg13_lv_nmos w=4u l=0.13u ng=2
+* dump (da/db): 3 um; CR in series with CH2 is 50 fF: Ron x 50 fF = 0.45 ns at ss -40 C
+* against the 2.2 ns half slot (5 tau), 50 ps at tt
+XMdap crap da v2p vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMdan cran da v2n vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMdbp crbp db v2p vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMdbn crbn db v2n vss sg13_lv_nmos w=3u l=0.13u ng=2
+* reset (ra/rb): CR of P onto CR of N (series 50 fF), 2 um: 5 tau in the half slot at ss
+XMra crap ra cran vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMrb crbp rb crbn vss sg13_lv_nmos w=2u l=0.13u ng=2
+
+* --- CH2: top plate v2p/v2n here, bottom plate on bbamp's summing node ---
+XCH2p v2p sump cap_cmim w=8.11u l=8.11u
+XCH2n v2n sumn cap_cmim w=8.11u l=8.11u
+* estimated wire load: v2p/v2n run from the rotating units to CH2
+Cw_v2p v2p vss 2f
+Cw_v2n v2n vss 2f
+
+* --- filter reset (P = N) ---
+XMfr1 ch1p frst ch1n vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMfr2 v2p frst v2n vss sg13_lv_nmos w=1u l=0.13u ng=2
+
+* --- power-down: every internal node to vss (0.5 um each; 900 fF in a few ns) ---
+XMpd1 ch1p pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd2 ch1n pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd3 crap pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd4 cran pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd5 crbp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd6 crbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd7 v2p pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd8 v2n pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends csf

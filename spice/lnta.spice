@@ -1,3 +1,75 @@
-* lnta: placeholder until its first cut lands
+* lnta: cascoded current-reuse inverter transconductor of the wake-up receiver (IHP SG13G2)
+*
+* in   rfin, behind the off-macro L-match (series L resonates with Cc in series with the gate)
+* out  the commutated node: drives csf's lo/lob switches; its DC is the filter common mode
+* ibl  bias: bbamp's constant-gm reference sinks 10 uA (tt) from here through Mdio
+* en   high = on; low = header, mirrors and cascode biases off (ibl pulled to vdd)
+* frst high = Rf bypassed (Cc charged fast from the inverter at start-up)
+*
+* The inverter's current is forced by the header Mh (3 x ibl = 30 uA), not by its self-bias:
+* Rf only makes out = gate = the input NMOS's Vgs at that current (0.3 to 0.5 V over corners).
+* gm = gmn + gmp (both in weak-to-moderate inversion, gm/Id about 17 each) about 1 mS at
+* 900 MHz: gate to V2 at 5 MHz is about (2/pi) gm / (GR + Gp + 1/(2 Rout)) less 1 to 2 dB of IIR
+* roll-off, and with Cp about 26 fF (Gp 46 uS), GR = 22.5 uS and Rout about 60 kohm that is
+* +17 dB, the lnta + csf share of the gain plan (the chain's ceiling is 55 dB: no more gm).
+* Supply current: 10 uA (Mdio) + 30 uA (inverter) + 2 x 2.5 uA (cascode biases) = 45 uA.
+* Cdec holds the PMOS source at RF so that the PMOS adds its gm (without it the PMOS would be a
+* source follower on the header and only gmn would count).
 .subckt lnta in out ibl en frst vdd vss
+
+* --- coupling and bias feedback ---
+* Cc 1 pF (25.77 um square, 1.5 fF/um2): 13 x the gate capacitance, so about 93 % of rfin
+* reaches the gate; bottom plate (MINUS) on the pin, where its substrate parasitic adds to
+* the off-chip shunt C.
+XCc g in cap_cmim w=25.77u l=25.77u
+* Rf about 300 kohm (rhigh 0.5 x 101 um, 1360 ohm/sq): DC bias only. At 900 MHz it loads
+* the commutated node by about 6 uS (3.3 uS itself, the rest through the gate's resonant
+* impedance and gm) and puts about 5 fF of its own on out; a longer Rf trades conductance
+* for capacitance one for one near this length (DR-1: no low-R feedback).
+XRf out g vss rhigh w=0.5u l=101u
+* frst bypass: about 3 kohm at vddd, charges Cc in tens of ns; 1 um keeps its junction on
+* out below 0.3 fF (out is the commutated node, Cp)
+XMfr out frst g vss sg13_lv_nmos w=1u l=0.13u ng=2
+
+* --- current reference mirror and header (also the power-down switch) ---
+* Mdio: the diode that the reference's 10 uA flows through; L = 0.5 um for mirror accuracy
+XMdio ibl ibl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+* en low: ibl pulled to vdd, so Mdio, Mh and the bias mirrors carry nothing
+XMpu ibl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Mh: 3 x Mdio (same 2 um fingers and L) = 30 uA. At ss -40 C 1.14 V only vdd - Vgs,n -
+* Vsg,p, about 0.08 V, is left for it: it leaves saturation there and the inverter's current
+* falls to about 24 uA with the bench's fixed 10 uA (gm/Id rises at -40 C, so gm holds).
+XMh vs ibl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6
+* Cdec 2 pF (36.5 um square): 90 ohm at 900 MHz, << 1/gmp = 2.5 kohm, so vs is AC ground
+XCdec vs vss cap_cmim w=36.5u l=36.5u
+
+* --- the inverter ---
+* Mp, Mn: 24 um at 30 uA, weak-to-moderate inversion: gm/Id near its top for the current
+* and a low Vgs (headroom); minimum L for the best gm at 900 MHz (and longer L lowers Vtn
+* here, which takes headroom from the NMOS stack). Gate capacitance about 75 fF in all,
+* resonated by the L-match.
+* Mp's n-well is its source (no body effect: headroom at ss).
+XMp yp g vs vs sg13_lv_pmos w=24u l=0.13u ng=12
+XMn xn g vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+* Cascodes: 8 um in 4 fingers (drain strips shared, AD = 0.19 um x W) keep their junctions
+* and overlaps on out small (out is the commutated node, Cp); L = 0.3 um for 3x the ro of
+* a minimum-length device at the 0.2 V of Vds that each stack device gets (each stack, NMOS
+* and PMOS, has only its input's Vgs, 0.35 to 0.5 V, since out = gate at DC).
+XMpc out vbp yp yp sg13_lv_pmos w=8u l=0.3u ng=4
+XMnc out vbn xn vss sg13_lv_nmos w=8u l=0.3u ng=4
+
+* --- cascode biases from the mirrored current (off when en is low: no current) ---
+* NMOS cascode gate: a replica of Mn at Mn's current density (2 um at 2.5 uA = 24 um at
+* 30 uA) gives Vgs,n; 2.5 uA x 80 kohm adds 0.2 V, so Mn keeps about 0.2 V of Vds (tt).
+XMbn vbn ibl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XRbn vbn vbnd vss rhigh w=0.5u l=27u
+XMbnd vbnd vbnd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* PMOS cascode gate: 2.5 uA x 45 kohm = 0.13 V above vss, which splits the PMOS stack's
+* Vsg,p between Mp and Mpc (window about Vg + 0.1 V - Vsg,c ... Vg - 0.12 V).
+XMbp vbp ibl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XRbp vbp vss vss rhigh w=0.5u l=15u
+* decoupling of the cascode gates at RF (500 fF, 18 um square: 350 ohm at 900 MHz); the
+* cascodes' Cgd would otherwise move their gates with out and cost Rout
+XCbn vbn vss cap_cmim w=18u l=18u
+XCbp vbp vss cap_cmim w=18u l=18u
 .ends lnta

@@ -1,0 +1,43 @@
+# wurx: build everything from source, run the main job, and run the project's checks.
+#
+#   make          build, then the main job: rx_carrier at tt (figures and a PNG of the
+#                 comparator input with the decisions, in build/main/)
+#   make check    the tests of the project's own measurement code and generators, then
+#                 `signoff run` on each configuration in signoff/ (CI's command)
+#
+# signoff is the machine's sign-off command; only its last line SIGNOFF PASS is signed off.
+
+SHELL := bash
+.SHELLFLAGS := -e -o pipefail -c
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml %corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build deps main check test signoff clean
+all: main
+
+include mk/seq.mk
+
+# Python packages the project imports (tests and plots), from PyPI by name.
+deps: build/.deps
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+build: deps seq
+
+main: build
+	mkdir -p build/main
+	signoff sim signoff/wurx.toml rx_carrier --corner tt | tee build/main/rx_carrier_tt.txt
+	$(PYTHON) tools/plot_rx.py build/signoff/wurx.sim.rx_carrier/spec/rx_carrier/tt/rx.dat build/main/rx_carrier_tt.png
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	for config in $(CONFIGS); do signoff run $$config; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,307 @@
+amp_stb: bbamp loop gain by Tian's method, differential (three CH2 states) and common mode
+* Tian's probe: inside bbamp each output stage drives its pin through a 0 V source (Vstb*),
+* and a 0 A source (Istb*) can inject into the output stage's side; both are excited here
+* only, with alter. Run 1 injects voltage, run 2 current, antisymmetrically for the
+* differential loop and symmetrically for the common-mode loop. With x the output stage's
+* node and i the current from it into the pin through the probe:
+*   T = (2 (A D - B C) - A + D) / (2 (B C - A D) + A - D + 1),
+*   A = v(x), B = i in run 1; C = v(x), D = i in run 2.
+* Six copies of the amplifier, each with its own bias, CH2 (100 fF) on each summing node and
+* the comparator (precharging) plus 10 fF of wire on each output:
+*   1 float: CH2's top plate floating (the reset half slot; 3 fF of switch junctions), DM
+*   2 cr:    CH2's top plate on a 100 fF rotating capacitor through 1 kohm (the dump), DM
+*   3 gnd:   CH2's top plate held at 0.4 V through 1 kohm (the switch), DM
+*   4-6:     the same three, common mode
+* Floating plates keep their DC through 10 Gohm (leakage stand-in).
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Vdd vdd 0 {vdd}
+Vdl vdl 0 {vdd}
+Vddd vddd 0 {vddd}
+Ven en 0 {vddd}
+Varst arst 0 0
+Vckc ckc 0 0
+Vq4 vq4 0 0.4
+* ---- copy K: float DM ----
+XD1 sump1 sumn1 outp1 outn1 vcm1 ibl1 arst en vdd 0 bbamp
+XPl1 ibl1 ibl1 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XCp1 tp1 sump1 cap_cmim w=8.11u l=8.11u
+XCn1 tn1 sumn1 cap_cmim w=8.11u l=8.11u
+Cjp1 tp1 0 3f
+Cjn1 tn1 0 3f
+Rlp1 tp1 vq4 10G
+Rln1 tn1 vq4 10G
+Cwp1 outp1 0 10f
+Cwn1 outn1 0 10f
+Etp1 vtps1 0 vcm1 0 1
+Etn1 vtns1 0 vcm1 0 1
+Vtp1 vtps1 vtq1 -20m
+Vtn1 vtns1 vtr1 20m
+Rtp1 vtq1 vthp1 10k
+Rtn1 vtr1 vthn1 10k
+XC1 outp1 outn1 vthp1 vthn1 ckc dout1 vddd 0 cmp
+XL1 dl1 dout1 vddd 0 sg13g2_buf_1
+.nodeset v(xc1.q)=0 v(xc1.qb)={vddd} v(xc1.qd)={vddd} v(dout1)=0 v(dl1)=0
+.nodeset v(sump1)=0.7 v(sumn1)=0.7 v(outp1)=0.7 v(outn1)=0.7
+* ---- copy K: cr DM ----
+XD2 sump2 sumn2 outp2 outn2 vcm2 ibl2 arst en vdd 0 bbamp
+XPl2 ibl2 ibl2 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XCp2 tp2 sump2 cap_cmim w=8.11u l=8.11u
+XCn2 tn2 sumn2 cap_cmim w=8.11u l=8.11u
+Rsp2 tp2 crp2 1k
+Rsn2 tn2 crn2 1k
+XRp2 crp2 0 cap_cmim w=8.11u l=8.11u
+XRn2 crn2 0 cap_cmim w=8.11u l=8.11u
+Cjp2 tp2 0 3f
+Cjn2 tn2 0 3f
+Rlp2 tp2 vq4 10G
+Rln2 tn2 vq4 10G
+Cwp2 outp2 0 10f
+Cwn2 outn2 0 10f
+Etp2 vtps2 0 vcm2 0 1
+Etn2 vtns2 0 vcm2 0 1
+Vtp2 vtps2 vtq2 -20m
+Vtn2 vtns2 vtr2 20m
+Rtp2 vtq2 vthp2 10k
+Rtn2 vtr2 vthn2 10k
+XC2 outp2 outn2 vthp2 vthn2 ckc dout2 vddd 0 cmp
+XL2 dl2 dout2 vddd 0 sg13g2_buf_1
+.nodeset v(xc2.q)=0 v(xc2.qb)={vddd} v(xc2.qd)={vddd} v(dout2)=0 v(dl2)=0
+.nodeset v(sump2)=0.7 v(sumn2)=0.7 v(outp2)=0.7 v(outn2)=0.7
+* ---- copy K: gnd DM ----
+XD3 sump3 sumn3 outp3 outn3 vcm3 ibl3 arst en vdd 0 bbamp
+XPl3 ibl3 ibl3 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XCp3 tp3 sump3 cap_cmim w=8.11u l=8.11u
+XCn3 tn3 sumn3 cap_cmim w=8.11u l=8.11u
+Rsp3 tp3 vq4 1k
+Rsn3 tn3 vq4 1k
+Cwp3 outp3 0 10f
+Cwn3 outn3 0 10f
+Etp3 vtps3 0 vcm3 0 1
+Etn3 vtns3 0 vcm3 0 1
+Vtp3 vtps3 vtq3 -20m
+Vtn3 vtns3 vtr3 20m
+Rtp3 vtq3 vthp3 10k
+Rtn3 vtr3 vthn3 10k
+XC3 outp3 outn3 vthp3 vthn3 ckc dout3 vddd 0 cmp
+XL3 dl3 dout3 vddd 0 sg13g2_buf_1
+.nodeset v(xc3.q)=0 v(xc3.qb)={vddd} v(xc3.qd)={vddd} v(dout3)=0 v(dl3)=0
+.nodeset v(sump3)=0.7 v(sumn3)=0.7 v(outp3)=0.7 v(outn3)=0.7
+* ---- copy K: float CM ----
+XD4 sump4 sumn4 outp4 outn4 vcm4 ibl4 arst en vdd 0 bbamp
+XPl4 ibl4 ibl4 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XCp4 tp4 sump4 cap_cmim w=8.11u l=8.11u
+XCn4 tn4 sumn4 cap_cmim w=8.11u l=8.11u
+Cjp4 tp4 0 3f
+Cjn4 tn4 0 3f
+Rlp4 tp4 vq4 10G
+Rln4 tn4 vq4 10G
+Cwp4 outp4 0 10f
+Cwn4 outn4 0 10f
+Etp4 vtps4 0 vcm4 0 1
+Etn4 vtns4 0 vcm4 0 1
+Vtp4 vtps4 vtq4 -20m
+Vtn4 vtns4 vtr4 20m
+Rtp4 vtq4 vthp4 10k
+Rtn4 vtr4 vthn4 10k
+XC4 outp4 outn4 vthp4 vthn4 ckc dout4 vddd 0 cmp
+XL4 dl4 dout4 vddd 0 sg13g2_buf_1
+.nodeset v(xc4.q)=0 v(xc4.qb)={vddd} v(xc4.qd)={vddd} v(dout4)=0 v(dl4)=0
+.nodeset v(sump4)=0.7 v(sumn4)=0.7 v(outp4)=0.7 v(outn4)=0.7
+* ---- copy K: cr CM ----
+XD5 sump5 sumn5 outp5 outn5 vcm5 ibl5 arst en vdd 0 bbamp
+XPl5 ibl5 ibl5 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XCp5 tp5 sump5 cap_cmim w=8.11u l=8.11u
+XCn5 tn5 sumn5 cap_cmim w=8.11u l=8.11u
+Rsp5 tp5 crp5 1k
+Rsn5 tn5 crn5 1k
+XRp5 crp5 0 cap_cmim w=8.11u l=8.11u
+XRn5 crn5 0 cap_cmim w=8.11u l=8.11u
+Cjp5 tp5 0 3f
+Cjn5 tn5 0 3f
+Rlp5 tp5 vq4 10G
+Rln5 tn5 vq4 10G
+Cwp5 outp5 0 10f
+Cwn5 outn5 0 10f
+Etp5 vtps5 0 vcm5 0 1
+Etn5 vtns5 0 vcm5 0 1
+Vtp5 vtps5 vtq5 -20m
+Vtn5 vtns5 vtr5 20m
+Rtp5 vtq5 vthp5 10k
+Rtn5 vtr5 vthn5 10k
+XC5 outp5 outn5 vthp5 vthn5 ckc dout5 vddd 0 cmp
+XL5 dl5 dout5 vddd 0 sg13g2_buf_1
+.nodeset v(xc5.q)=0 v(xc5.qb)={vddd} v(xc5.qd)={vddd} v(dout5)=0 v(dl5)=0
+.nodeset v(sump5)=0.7 v(sumn5)=0.7 v(outp5)=0.7 v(outn5)=0.7
+* ---- copy K: gnd CM ----
+XD6 sump6 sumn6 outp6 outn6 vcm6 ibl6 arst en vdd 0 bbamp
+XPl6 ibl6 ibl6 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XCp6 tp6 sump6 cap_cmim w=8.11u l=8.11u
+XCn6 tn6 sumn6 cap_cmim w=8.11u l=8.11u
+Rsp6 tp6 vq4 1k
+Rsn6 tn6 vq4 1k
+Cwp6 outp6 0 10f
+Cwn6 outn6 0 10f
+Etp6 vtps6 0 vcm6 0 1
+Etn6 vtns6 0 vcm6 0 1
+Vtp6 vtps6 vtq6 -20m
+Vtn6 vtns6 vtr6 20m
+Rtp6 vtq6 vthp6 10k
+Rtn6 vtr6 vthn6 10k
+XC6 outp6 outn6 vthp6 vthn6 ckc dout6 vddd 0 cmp
+XL6 dl6 dout6 vddd 0 sg13g2_buf_1
+.nodeset v(xc6.q)=0 v(xc6.qb)={vddd} v(xc6.qd)={vddd} v(dout6)=0 v(dl6)=0
+.nodeset v(sump6)=0.7 v(sumn6)=0.7 v(outp6)=0.7 v(outn6)=0.7
+* bias hints for Newton (without them ss fell back on a failing transient op)
+.nodeset v(xd1.nb)=0.34 v(xd1.pb)=0.5 v(vcm1)=0.72 v(xd1.d1)=0.62 v(xd1.d2)=0.62 v(xd1.cmx)=0.59 v(xd1.tail)=0.35 v(xd1.hpg)=0.4
+.nodeset v(xd2.nb)=0.34 v(xd2.pb)=0.5 v(vcm2)=0.72 v(xd2.d1)=0.62 v(xd2.d2)=0.62 v(xd2.cmx)=0.59 v(xd2.tail)=0.35 v(xd2.hpg)=0.4
+.nodeset v(xd3.nb)=0.34 v(xd3.pb)=0.5 v(vcm3)=0.72 v(xd3.d1)=0.62 v(xd3.d2)=0.62 v(xd3.cmx)=0.59 v(xd3.tail)=0.35 v(xd3.hpg)=0.4
+.nodeset v(xd4.nb)=0.34 v(xd4.pb)=0.5 v(vcm4)=0.72 v(xd4.d1)=0.62 v(xd4.d2)=0.62 v(xd4.cmx)=0.59 v(xd4.tail)=0.35 v(xd4.hpg)=0.4
+.nodeset v(xd5.nb)=0.34 v(xd5.pb)=0.5 v(vcm5)=0.72 v(xd5.d1)=0.62 v(xd5.d2)=0.62 v(xd5.cmx)=0.59 v(xd5.tail)=0.35 v(xd5.hpg)=0.4
+.nodeset v(xd6.nb)=0.34 v(xd6.pb)=0.5 v(vcm6)=0.72 v(xd6.d1)=0.62 v(xd6.d2)=0.62 v(xd6.cmx)=0.59 v(xd6.tail)=0.35 v(xd6.hpg)=0.4
+.control
+* run 1: voltage injection
+alter @v.xd1.vstbp[acmag]=1
+alter @v.xd1.vstbp[acphase]=180
+alter @v.xd1.vstbn[acmag]=1
+alter @v.xd1.vstbn[acphase]=0
+alter @v.xd2.vstbp[acmag]=1
+alter @v.xd2.vstbp[acphase]=180
+alter @v.xd2.vstbn[acmag]=1
+alter @v.xd2.vstbn[acphase]=0
+alter @v.xd3.vstbp[acmag]=1
+alter @v.xd3.vstbp[acphase]=180
+alter @v.xd3.vstbn[acmag]=1
+alter @v.xd3.vstbn[acphase]=0
+alter @v.xd4.vstbp[acmag]=1
+alter @v.xd4.vstbp[acphase]=180
+alter @v.xd4.vstbn[acmag]=1
+alter @v.xd4.vstbn[acphase]=180
+alter @v.xd5.vstbp[acmag]=1
+alter @v.xd5.vstbp[acphase]=180
+alter @v.xd5.vstbn[acmag]=1
+alter @v.xd5.vstbn[acphase]=180
+alter @v.xd6.vstbp[acmag]=1
+alter @v.xd6.vstbp[acphase]=180
+alter @v.xd6.vstbn[acmag]=1
+alter @v.xd6.vstbn[acphase]=180
+ac dec 40 10k 10G
+let a1 = v(xd1.oqp)
+let b1 = i(v.xd1.vstbp)
+let a2 = v(xd2.oqp)
+let b2 = i(v.xd2.vstbp)
+let a3 = v(xd3.oqp)
+let b3 = i(v.xd3.vstbp)
+let a4 = v(xd4.oqp)
+let b4 = i(v.xd4.vstbp)
+let a5 = v(xd5.oqp)
+let b5 = i(v.xd5.vstbp)
+let a6 = v(xd6.oqp)
+let b6 = i(v.xd6.vstbp)
+* run 2: current injection
+alter @v.xd1.vstbp[acmag]=0
+alter @v.xd1.vstbn[acmag]=0
+alter @i.xd1.istbp[acmag]=1
+alter @i.xd1.istbp[acphase]=0
+alter @i.xd1.istbn[acmag]=1
+alter @i.xd1.istbn[acphase]=180
+alter @v.xd2.vstbp[acmag]=0
+alter @v.xd2.vstbn[acmag]=0
+alter @i.xd2.istbp[acmag]=1
+alter @i.xd2.istbp[acphase]=0
+alter @i.xd2.istbn[acmag]=1
+alter @i.xd2.istbn[acphase]=180
+alter @v.xd3.vstbp[acmag]=0
+alter @v.xd3.vstbn[acmag]=0
+alter @i.xd3.istbp[acmag]=1
+alter @i.xd3.istbp[acphase]=0
+alter @i.xd3.istbn[acmag]=1
+alter @i.xd3.istbn[acphase]=180
+alter @v.xd4.vstbp[acmag]=0
+alter @v.xd4.vstbn[acmag]=0
+alter @i.xd4.istbp[acmag]=1
+alter @i.xd4.istbp[acphase]=0
+alter @i.xd4.istbn[acmag]=1
+alter @i.xd4.istbn[acphase]=0
+alter @v.xd5.vstbp[acmag]=0
+alter @v.xd5.vstbn[acmag]=0
+alter @i.xd5.istbp[acmag]=1
+alter @i.xd5.istbp[acphase]=0
+alter @i.xd5.istbn[acmag]=1
+alter @i.xd5.istbn[acphase]=0
+alter @v.xd6.vstbp[acmag]=0
+alter @v.xd6.vstbn[acmag]=0
+alter @i.xd6.istbp[acmag]=1
+alter @i.xd6.istbp[acphase]=0
+alter @i.xd6.istbn[acmag]=1
+alter @i.xd6.istbn[acphase]=0
+ac dec 40 10k 10G
+let c1 = v(xd1.oqp)
+let d1 = i(v.xd1.vstbp)
+let t1 = (2*(ac1.a1*d1 - ac1.b1*c1) - ac1.a1 + d1)/(2*(ac1.b1*c1 - ac1.a1*d1) + ac1.a1 - d1 + 1)
+let tm1 = mag(t1)
+let tp1 = 180/pi*cph(t1)
+meas ac fu1 when tm1=1 fall=1
+meas ac ph1 find tp1 at=fu1
+let pm1 = 180 + ph1
+meas ac t0db1 find vdb(t1) at=10e3
+let c2 = v(xd2.oqp)
+let d2 = i(v.xd2.vstbp)
+let t2 = (2*(ac1.a2*d2 - ac1.b2*c2) - ac1.a2 + d2)/(2*(ac1.b2*c2 - ac1.a2*d2) + ac1.a2 - d2 + 1)
+let tm2 = mag(t2)
+let tp2 = 180/pi*cph(t2)
+meas ac fu2 when tm2=1 fall=1
+meas ac ph2 find tp2 at=fu2
+let pm2 = 180 + ph2
+meas ac t0db2 find vdb(t2) at=10e3
+let c3 = v(xd3.oqp)
+let d3 = i(v.xd3.vstbp)
+let t3 = (2*(ac1.a3*d3 - ac1.b3*c3) - ac1.a3 + d3)/(2*(ac1.b3*c3 - ac1.a3*d3) + ac1.a3 - d3 + 1)
+let tm3 = mag(t3)
+let tp3 = 180/pi*cph(t3)
+meas ac fu3 when tm3=1 fall=1
+meas ac ph3 find tp3 at=fu3
+let pm3 = 180 + ph3
+meas ac t0db3 find vdb(t3) at=10e3
+let c4 = v(xd4.oqp)
+let d4 = i(v.xd4.vstbp)
+let t4 = (2*(ac1.a4*d4 - ac1.b4*c4) - ac1.a4 + d4)/(2*(ac1.b4*c4 - ac1.a4*d4) + ac1.a4 - d4 + 1)
+let tm4 = mag(t4)
+let tp4 = 180/pi*cph(t4)
+meas ac fu4 when tm4=1 fall=1
+meas ac ph4 find tp4 at=fu4
+let pm4 = 180 + ph4
+meas ac t0db4 find vdb(t4) at=10e3
+let c5 = v(xd5.oqp)
+let d5 = i(v.xd5.vstbp)
+let t5 = (2*(ac1.a5*d5 - ac1.b5*c5) - ac1.a5 + d5)/(2*(ac1.b5*c5 - ac1.a5*d5) + ac1.a5 - d5 + 1)
+let tm5 = mag(t5)
+let tp5 = 180/pi*cph(t5)
+meas ac fu5 when tm5=1 fall=1
+meas ac ph5 find tp5 at=fu5
+let pm5 = 180 + ph5
+meas ac t0db5 find vdb(t5) at=10e3
+let c6 = v(xd6.oqp)
+let d6 = i(v.xd6.vstbp)
+let t6 = (2*(ac1.a6*d6 - ac1.b6*c6) - ac1.a6 + d6)/(2*(ac1.b6*c6 - ac1.a6*d6) + ac1.a6 - d6 + 1)
+let tm6 = mag(t6)
+let tp6 = 180/pi*cph(t6)
+meas ac fu6 when tm6=1 fall=1
+meas ac ph6 find tp6 at=fu6
+let pm6 = 180 + ph6
+meas ac t0db6 find vdb(t6) at=10e3
+let pm_float_deg = pm1
+let pm_cr_deg = pm2
+let pm_gnd_deg = pm3
+let ugf_float_mhz = fu1/1e6
+let ugf_gnd_mhz = fu3/1e6
+compose pmd values $&pm1 $&pm2 $&pm3
+compose pmc values $&pm4 $&pm5 $&pm6
+let pm_deg = vecmin(pmd)
+let pm_cm_deg = vecmin(pmc)
+let ugf_cm_mhz = fu4/1e6
+print pm_float_deg pm_cr_deg pm_gnd_deg ugf_float_mhz ugf_gnd_mhz ugf_cm_mhz
+print pm4 pm5 pm6
+print pm_deg
+print pm_cm_deg
+.endc
+.end

@@ -1,0 +1,58 @@
+cmp_time: StrongARM decision time with 1 mV overdrive, and its power at 225 MHz
+* Decision speed (DR-9): signal pair at vcm +- 0.5 mV (1 mV of overdrive) through 1 kohm (the
+* amplifier's output impedance), threshold pair at vcm through 10 kohm (as in the chip, with
+* zero threshold here: the 40 mV threshold's weight is the offset bench's business, and at
+* 40 mV the pairs' unequal feed resistances shift the trip point by a few mV, see cmp.spice).
+* The overdrive alternates sign every slot, so dout toggles on every decision. ckc: 225 MHz, 50 ps edges, 50 ohm.
+* Load: a kit sg13g2_buf_1 on dout (on vddd). The comparator runs from vdd here (vdd = vddd at
+* every corner; the top level decides which supply feeds it).
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vcmb=0.7 tslot=4.4444n
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vcm vcm 0 {vcmb}
+* threshold: vthp - vthn = 0
+Vtp vtps vcm 0
+Vtn vcm vtns 0
+Rtp vtps vthp 10k
+Rtn vtns vthn 10k
+* signal: -1 mV in odd slots, +1 mV in even slots, changed just after each decision starts
+* (2.4 ns into the slot), so the gates' 10 kohm x 100 fF networks settle for 4 time constants
+Vsp sps vcm PULSE(-0.5m 0.5m {2.4n} 50p 50p {tslot-50p} {2*tslot})
+Vsn vcm sns PULSE(-0.5m 0.5m {2.4n} 50p 50p {tslot-50p} {2*tslot})
+Rsp sps inp 1k
+Rsn sns inn 1k
+* comparator clock: high in the second half of each slot
+Vck cks 0 PULSE(0 {vddd} {tslot/2} 50p 50p {tslot/2-50p} {tslot})
+Rck cks ckc 50
+Xc inp inn vthp vthn ckc dout vdd 0 cmp
+Xl dl dout vddd 0 sg13g2_buf_1
+.ic v(xc.q)=0 v(xc.qb)={vddd} v(dout)=0
+.save v(ckc) v(dout) v(vddd) i(vdd)
+.tran 5p 24n
+.control
+run
+let vdd_v = v(vddd)[0]
+let half = vdd_v/2
+meas tran tc2 when v(ckc)=$&half rise=2
+meas tran tc3 when v(ckc)=$&half rise=3
+meas tran tc4 when v(ckc)=$&half rise=4
+meas tran tc5 when v(ckc)=$&half rise=5
+meas tran td2 when v(dout)=$&half rise=1 td=5n
+meas tran td3 when v(dout)=$&half fall=1 td=9n
+meas tran td4 when v(dout)=$&half rise=1 td=14n
+meas tran td5 when v(dout)=$&half fall=1 td=18n
+let t_r1 = td2 - tc2
+let t_f1 = td3 - tc3
+let t_r2 = td4 - tc4
+let t_f2 = td5 - tc5
+compose tv values $&t_r1 $&t_f1 $&t_r2 $&t_f2
+let t_dec_ns = 1e9*vecmax(tv)
+meas tran iavg avg i(vdd) from=$&tc2 to=$&tc5
+let p_cmp_uw = -1e6*iavg*vdd_v
+let i_cmp_ua = -1e6*iavg
+print t_dec_ns
+print p_cmp_uw
+print i_cmp_ua
+.endc
+.end

@@ -1,0 +1,33 @@
+* The bench around the macro, shared by the whole-circuit decks (rx_carrier, rx_quiet, power).
+* Not a block: the 50 ohm port and the off-macro L-match, the bench clock through 50 ohm with
+* 50 ps edges, enable with a real edge, the threshold from the vcm pin +- 20 mV through 10 kohm,
+* and loads on the macro's digital outputs. The deck sets .param rf_amp (the source's EMF,
+* twice the incident voltage, or 0) and t_en.
+.include lmatch.inc
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+* 50 ohm port: a sine EMF of rf_amp behind 50 ohm, through the off-macro L-match to rfin
+Vsrc src 0 sin(0 {rf_amp} 905meg)
+Rsrc src port 50
+Xmatch port rfin lmatch
+* 1.8 GHz bench clock, 50 ps edges, through 50 ohm
+Vclk clks 0 pulse(0 {vddd} 0.2n 50p 50p {0.5/1.8g-50p} {1/1.8g})
+Rclk clks clk 50
+* enable, 50 ps edge through 50 ohm
+Ven ens 0 pwl(0 0 {t_en} 0 {t_en+50p} {vddd})
+Ren ens en 50
+* threshold: vthp = vcm + 20 mV, vthn = vcm - 20 mV, each through 10 kohm (a bench reference
+* that follows the macro's vcm pin and draws nothing from it)
+Ethp thps thpo vcm 0 1
+Vthp thpo 0 20m
+Rthp thps vthp 10k
+Ethn thns thno vcm 0 1
+Vthn thno 0 -20m
+Rthn thns vthn 10k
+* the macro; its outputs loaded by an estimate of a pad-less on-chip consumer
+Xwurx rfin clk en vthp vthn vcm dout valid det clk8 vdd vddd 0 wurx
+Cl_dout dout 0 5f
+Cl_valid valid 0 5f
+Cl_det det 0 5f
+Cl_clk8 clk8 0 5f
+Cl_vcm vcm 0 20f

@@ -1,0 +1,18 @@
+rx_quiet: no carrier, whole circuit on transistors, seq as RTL
+* Figures (post script measure/rx.py): false_fires, the valid decisions that fire from enable
+* through 400 ns; t_valid_ns, the later of valid rising and outp - outn settled within 4 mV (its
+* common mode within 1 %) of its final value, sampled at mid-slot where the comparator decides.
+.param rf_amp=0 t_en=5n
+.include ../spice/wurx.spice
+.include ../spice/seq_cosim.spice
+.include rx_front.inc
+.save v(en) v(vddd) v(clk8) v(valid) v(dout) v(det) v(xwurx.outp) v(xwurx.outn)
+.tran 10p 405n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let outp = v(xwurx.outp)
+let outn = v(xwurx.outn)
+wrdata rx.dat en vddd clk8 valid dout det outp outn
+.endc

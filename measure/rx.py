@@ -1,0 +1,92 @@
+"""Figures of the whole-circuit benches rx_carrier and rx_quiet, from the waveforms they write.
+
+Run by signoff as the benches' post script, in the run's folder:
+
+    python3 measure/rx.py carrier rx.dat      t_detect_ns, gain_db
+    python3 measure/rx.py quiet rx.dat        false_fires, t_valid_ns
+
+The deck saves en and vddd beside the measured nodes: the enable time is where en crosses
+vddd / 2, so that the script and the deck cannot disagree on it.
+Exits 1 with a message, printing no figure, where a figure cannot be measured.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import MeasureError, column, decisions, first_rise, read_wrdata, settle_time, slot_samples, tone_amplitude  # noqa: E402
+
+INCIDENT_V = 316.2e-6  # the port's incident voltage at -60 dBm into 50 ohm: sqrt(2 * 50 * 1e-9)
+IF_HZ = 5e6  # 905 MHz carrier against the 900 MHz LO
+QUIET_WINDOW = 400e-9  # the specification's 0.4 us from enable
+SETTLE_DIFF_V = 4e-3  # outp - outn within 4 mV of its final value (DR-7)
+SETTLE_CM = 0.01  # and its common mode within 1 %
+
+
+def constants(waves):
+    """The digital supply (the vddd column, a node voltage) and the enable time (en through vddd / 2)."""
+    vddd = column(waves, "vddd")[0]
+    if not 0.5 < vddd < 2:
+        raise MeasureError(f"vddd = {vddd:g} V: not a supply of this kit's core devices")
+    t_en = first_rise(column(waves, "time"), column(waves, "en"), vddd / 2)
+    if t_en is None:
+        raise MeasureError("en never rose")
+    return t_en, vddd
+
+
+def carrier(waves):
+    t = column(waves, "time")
+    t_en, vddd = constants(waves)
+    figures = {}
+    detect = first_rise(t, column(waves, "det"), vddd / 2, after=t_en)
+    if detect is not None:
+        figures["t_detect_ns"] = (detect - t_en) * 1e9
+    stop = t[-1]
+    start = stop - 1 / IF_HZ  # the last whole IF period
+    if start < t_en:
+        raise MeasureError("the run is shorter than one IF period after enable")
+    diff = [p - n for p, n in zip(column(waves, "outp"), column(waves, "outn"))]
+    figures["gain_db"] = 20 * math.log10(tone_amplitude(t, diff, IF_HZ, start, stop) / INCIDENT_V)
+    return figures, detect is None
+
+
+def quiet(waves):
+    t = column(waves, "time")
+    t_en, vddd = constants(waves)
+    if t[-1] < t_en + QUIET_WINDOW:
+        raise MeasureError(f"the run ends {(t[-1] - t_en) * 1e9:.1f} ns after enable, before 400 ns")
+    made = decisions(waves, vddd, t_en, t_en + QUIET_WINDOW)
+    valid = first_rise(t, column(waves, "valid"), vddd / 2, after=t_en)
+    if valid is None:
+        raise MeasureError("valid never rose")
+    times, outp = slot_samples(waves, "outp", vddd)
+    _, outn = slot_samples(waves, "outn", vddd)
+    diff = [p - n for p, n in zip(outp, outn)]
+    cm = [(p + n) / 2 for p, n in zip(outp, outn)]
+    tail = cm[-max(1, len(cm) // 4):]
+    final_cm = sum(tail) / len(tail)
+    settled = max(settle_time(times, diff, SETTLE_DIFF_V), settle_time(times, cm, SETTLE_CM * abs(final_cm), final_cm))
+    return {"false_fires": sum(fired for _, fired in made), "decisions": len(made),
+            "t_valid_ns": (max(valid, settled) - t_en) * 1e9, "t_valid_rise_ns": (valid - t_en) * 1e9,
+            "t_settle_ns": (settled - t_en) * 1e9}, False
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("carrier", "quiet"):
+        print("usage: rx.py carrier|quiet WAVEFILE", file=sys.stderr)
+        return 2
+    try:
+        figures, missed = {"carrier": carrier, "quiet": quiet}[argv[1]](read_wrdata(argv[2]))
+    except MeasureError as error:
+        print(f"rx.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if missed:
+        print("rx.py: det never rose after enable: the carrier was not detected in this run", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

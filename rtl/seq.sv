@@ -1,0 +1,70 @@
+`timescale 1ns/1ps
+// seq: power-up sequencer of wurx, clocked at clk8 (fs/8, rising at each slot start).
+// Counts are in slots (clk8 rising edges) from en rising; set from the slow corner.
+//   - en low resets asynchronously: frst = arst = 1, cen = valid = det = 0.
+//   - en is released through a two-flop synchroniser (N_SYNC = 2 slots).
+//   - arst falls at slot N_ARST while frst still holds the filter at P = N (DR-3),
+//     frst falls at slot N_FRST, cen rises at slot N_CEN.
+//   - dec is the comparator's held decision, sampled at clk8 rising. The decision sampled
+//     at an edge was made in the slot before it, so it is valid when cen was already high
+//     then: valid rises one slot after cen, with the first valid decision.
+//   - det is set by the first valid decision that fires and holds until en falls.
+module seq #(
+    parameter int N_SYNC = 2,
+    parameter int N_ARST = 8,
+    parameter int N_FRST = 12,
+    parameter int N_CEN  = 24
+) (
+    input  logic clk8,
+    input  logic en,
+    input  logic dec,
+    output logic frst,
+    output logic arst,
+    output logic cen,
+    output logic valid,
+    output logic det
+);
+    // reset synchroniser: asserted with en low, released on the N_SYNC-th clk8 edge.
+    // The flops' reset is level-sensitive in silicon. A simulation that starts with en
+    // already low never sees a reset edge (clk8 is parked while en is low, so no clock
+    // edge comes either), so simulation alone adds a 1 ps pulse on the reset at power-up;
+    // it acts only through the real reset branches, so an unreset flop still shows 'x.
+    logic sim_por;
+`ifdef SYNTHESIS
+    assign sim_por = 1'b0;
+`else
+    initial begin
+        sim_por = 1'b0;
+        #0.001 sim_por = 1'b1;
+        #0.001 sim_por = 1'b0;
+    end
+`endif
+    wire rst = !en || sim_por;
+    logic [N_SYNC-1:0] sync;
+    always_ff @(posedge clk8 or posedge rst)
+        if (rst) sync <= '0;
+        else     sync <= {sync[N_SYNC-2:0], 1'b1};
+    wire rst_s = !sync[N_SYNC-1] || sim_por;
+
+    // slot: the number of the slot that the coming clk8 edge starts. clkgen starts slot 0
+    // (and clk8's first rising edge) as soon as en opens its gate, so the k-th edge after
+    // en starts slot k-1; the synchroniser spends slots 0 and 1. Saturates at N_CEN.
+    localparam int W = $clog2(N_CEN + 1);
+    logic [W-1:0] slot;
+    always_ff @(posedge clk8 or posedge rst_s)
+        if (rst_s) begin
+            slot  <= W'(N_SYNC);
+            arst  <= 1'b1;
+            frst  <= 1'b1;
+            cen   <= 1'b0;
+            valid <= 1'b0;
+            det   <= 1'b0;
+        end else begin
+            if (slot != W'(N_CEN)) slot <= slot + 1'b1;
+            if (slot == W'(N_ARST)) arst <= 1'b0;
+            if (slot == W'(N_FRST)) frst <= 1'b0;
+            if (slot == W'(N_CEN))  cen  <= 1'b1;
+            valid <= cen;
+            if (cen && dec) det <= 1'b1;
+        end
+endmodule

@@ -1,0 +1,45 @@
+* wurx: the 900 MHz discrete-time wake-up receiver front end, top level (not a listed cell).
+* The wiring of the five analog blocks and the sequencer, with estimated wire loads on the
+* nets between blocks. The blocks bring their own internal wire loads.
+*
+* The sequencer `seq` is not defined here: a function deck includes spice/seq_cosim.spice (the
+* RTL through ngspice's d_cosim and kit buffer cells), the power deck the kit-cell netlist
+* build/seq/seq_cells.spice that make generates from rtl/seq.sv.
+*
+* The five blocks are the configuration's cells: signoff puts their schematics (spice/NAME.spice)
+* or, once drawn, their extracted netlists in front of every deck, so they are not included here.
+*
+* Pins as in the architecture: rfin clk en vthp vthn vcm dout valid det clk8 vdd vddd vss.
+
+.subckt wurx rfin clk en vthp vthn vcm dout valid det clk8 vdd vddd vss
+* signal chain
+Xlnta rfin gmo ibl en frst vdd vss lnta
+Xcsf gmo lo lob ia ib da db ra rb frst pd sump sumn vdd vss csf
+Xamp sump sumn outp outn vcm ibl arst en vdd vss bbamp
+Xcmp outp outn vthp vthn ckc dout vdd vss cmp
+* clocks and control
+Xclk clk en cen lo lob ia ib da db ra rb clk8 ckc vddd vss clkgen
+Xseq clk8 en dout frst arst cen valid det vddd vss seq
+* pd = not en for the filter's discharge switches: a kit inverter on the digital supply
+Xpd pd en vddd vss sg13g2_inv_1
+
+* estimated wire loads between blocks (about 0.2 fF/um on Metal2-3 at these lengths)
+Cw_lo lo vss 4f          ; clkgen to the commutation switches, about 20 um
+Cw_lob lob vss 4f
+Cw_ia ia vss 6f          ; rotation phases run along the capacitor array, about 30 um
+Cw_ib ib vss 6f
+Cw_da da vss 6f
+Cw_db db vss 6f
+Cw_ra ra vss 6f
+Cw_rb rb vss 6f
+Cw_frst frst vss 8f      ; seq to lnta and csf, about 40 um
+Cw_pd pd vss 6f
+Cw_sump sump vss 2f      ; CH2 bottom plates to the amplifier inputs, kept short (about 10 um)
+Cw_sumn sumn vss 2f
+Cw_outp outp vss 4f      ; amplifier to comparator, about 20 um
+Cw_outn outn vss 4f
+Cw_ckc ckc vss 4f
+Cw_ibl ibl vss 6f        ; reference to the transconductor's mirror, about 30 um
+Cw_arst arst vss 4f
+Cw_dout dout vss 3f
+.ends wurx
