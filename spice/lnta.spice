@@ -42,6 +42,10 @@ XMpu ibl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMh vs ibl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6
 * Cdec 2 pF (36.5 um square): 90 ohm at 900 MHz, << 1/gmp = 2.5 kohm, so vs is AC ground
 XCdec vs vss cap_cmim w=36.5u l=36.5u
+* en low: vs (and through the PMOS stack, out and the gate) held at vdd, near vs's working
+* value (0.89 V at tt). Started from 0 instead, 30 uA had to charge Cdec and Cc (3 pF) and the
+* bias was not there when frst fell (startup: t_lnta 245 ns; now 72 ns at tt)
+XMpv vs en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * --- the inverter ---
 * Mp, Mn: 24 um at 30 uA, weak-to-moderate inversion: gm/Id near its top for the current
@@ -68,8 +72,10 @@ XMbnd vbnd vbnd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * Vsg,p between Mp and Mpc (window about Vg + 0.1 V - Vsg,c ... Vg - 0.12 V).
 XMbp vbp ibl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XRbp vbp vss vss rhigh w=0.5u l=15u
-* decoupling of the cascode gates at RF (500 fF, 18 um square: 350 ohm at 900 MHz); the
-* cascodes' Cgd would otherwise move their gates with out and cost Rout
-XCbn vbn vss cap_cmim w=18u l=18u
-XCbp vbp vss cap_cmim w=18u l=18u
+* decoupling of the cascode gates at RF (50 fF, 5.8 um square: 3.5 kohm at 900 MHz, against
+* the bias branches' 80 and 45 kohm and a cascode Cgd of about 3 fF); the cascodes' Cgd would
+* otherwise move their gates with out and cost Rout. 500 fF charged by 2.5 uA took 200 ns, so
+* the bias was still moving when frst fell: 50 fF settles within about 30 ns of the reference
+XCbn vbn vss cap_cmim w=5.8u l=5.8u
+XCbp vbp vss cap_cmim w=5.8u l=5.8u
 .ends lnta

@@ -34,6 +34,44 @@ what was changed. Open ones say so.
 2. **lo/lob switch too resistive at ss** (csf_leak, ss): 12 kohm at 2 um. Fix: 3 um, +1.4 dB at
    ss for about 1.3 fF more Cp.
 
+## clkgen (clock generator)
+
+1. **157 uA in power-down** (clkgen_phases, tt): a cross-coupled inverter pair between the lo and
+   lob drivers fought while both were parked low. Fix: the pair removed, the drivers' loads
+   matched with dummy gates instead.
+2. **114 uA in power-down**: a TSPC flip-flop's reset flavour disagreed with its d input in
+   reset. Fix: the multiplexer selects are both low in reset, so every flip-flop's forced state
+   agrees with its input.
+3. **Rotation-phase gaps of 90 to 250 ps**: delayed-rise and pin-feedback NOR non-overlap
+   generators were too slow, and decode skew added to them. Fix: cross-coupled NAND3 pairs
+   (64 to 86 ps at tt).
+4. **Slot phases switching 200 to 340 ps after the lo edge**, so a slot did not hold whole lo
+   periods. Fix: the slot counter on the gated clock, a shallow decode, and two long-channel
+   stages in the lo chains to line lo up with the phases.
+5. **lo/lob edges moving up to 10 ps every other cycle**: the state-dependent input capacitance
+   of flip-flop clock pins and of the multiplexer loaded the divider's outputs directly. Fix:
+   buffers and dummy gates.
+6. **Counter missing a step at ss -40 C**: a three-gate path from the divider to D, and one
+   flip-flop held its output at 0.4 V under its load. Fix: a one-gate multiplexer select, and
+   that output buffered.
+7. **Open: the lo/lob both-off gap** is 14 ps at tt and 29 ps at ss against 10 ps (no overlap at
+   any corner, 0.05 to 3.6 ps gap at ff). The crossing, set by the last stage's sizing, moves
+   about 25 ps between corners; it is set for no overlap at ff. Needs faster edges or a crossing
+   that tracks the switch threshold.
+8. **Open: rotation-phase gaps** track gate delay: 49.6 ps at ff, 115 ps at ss against 50 to 100.
+9. **Open: clkgen power** 440 uW at tt with the estimated switch loads, against its 400 uW budget
+   (the 1.3 mW row is on the whole macro).
+
+## seq (sequencer)
+
+1. **Never reset under d_cosim** (clkgen_phases): en starts low and the slot clock is parked, so
+   the simulator never sees an edge of the asynchronous reset, and every output stayed low. Fix:
+   a 1 ps power-on pulse into the same reset, in simulation only (`ifndef SYNTHESIS`), standing
+   for the level-sensitive reset that en low is in silicon. The Icarus reset test (not built
+   yet) must drive en itself and not lean on this pulse.
+2. **One slot early**: clkgen starts clk8 with the first rising edge after en, so the k-th edge
+   opens slot k - 1. Fix: the slot counter starts at N_SYNC; arst falls at 35.05 ns (slot 8).
+
 ## Benches
 
 1. `ac lin 2 f f` gave a single point: one `ac` per frequency instead (lnta_ac).
@@ -41,3 +79,14 @@ what was changed. Open ones say so.
    (csf_leak).
 3. A scratch deck with rfin floating converged to a false operating point; the benches have a DC
    path through the L-match's inductor.
+
+## Whole-circuit integration
+
+1. **lnta not settled 100 ns after enable** (startup, tt: t_lnta_ns = 245). The cascode gates'
+   500 fF decoupling charged from 2.5 uA bias branches (about 200 ns), and the header's drain
+   (2 pF of Cdec) and Cc (1 pF) started from 0 V with only the inverter's 30 uA to charge them,
+   so the bias was still moving when frst fell; after frst the gate could follow only through
+   Rf (300 kohm, 1 pF) and the output swung to the rail and back. Fix: the cascode gates'
+   decoupling cut to 50 fF (3.5 kohm at 900 MHz against 45 to 80 kohm of bias network), and the
+   header's drain held at vdd while en is low (its working value is 0.89 V), which also
+   starts the gate high. t_lnta_ns is 72 ns at tt.
