@@ -41,7 +41,8 @@ XIb ibl nb vss vss sg13_lv_nmos w=8u l=2u ng=2
 XV1 vcm pb vdd vdd sg13_lv_pmos w=2u l=2u            ; 5 uA
 XV2 vcm vcm vs vss sg13_lv_nmos w=5u l=0.5u          ; half an input device at half its current
 XV3 vs vs vss vss sg13_lv_nmos w=4u l=4u            ; diode near MN1's density: the tail's Vgs, so the tail keeps Vds > Vdsat
-XCv vcm vss cap_cmim w=6.3u l=6.3u                   ; 60 fF: quiet reference for the CMFB; small for start-up
+XCv vcm vss cap_cmim w=3.6u l=3.6u                   ; 20 fF: quiet reference for the CMFB; small for start-up
+*                                                      (60 fF left vcm 5 % low when arst fell at 35 ns)
 
 * ---- first stage ----
 XT tail nb vss vss sg13_lv_nmos w=16u l=2u ng=4           ; 20 uA tail
@@ -61,6 +62,15 @@ XRz1 d1 cz1 vss rhigh w=0.5u l=2u                    ; Rz about 1.5/gm2: zero in
 XCc1 cz1 oqp cap_cmim w=7.6u l=7.6u                  ; Cc 88 fF: GBW = gm1 / (2 pi Cc) about 250 MHz
 XRz2 d2 cz2 vss rhigh w=0.5u l=2u
 XCc2 cz2 oqn cap_cmim w=7.6u l=7.6u
+* reset-time slew helper: while en and arst are high, about 30 uA more sink on each output. The
+* outputs start at vdd (power-down park) and, with the summing nodes and CH2 on them through arst,
+* slewed down at 15 uA: the stage was still off its operating point when arst fell at 35 ns, the
+* summing nodes froze a 10 to 40 mV differential error (with mismatch) on CH2, and it came out x8
+* at the output and decayed with the high-pass (about 1 us): tens of mV of false offset.
+XKe1 oqp en ke1 vss sg13_lv_nmos w=0.5u l=0.13u
+XKa1 ke1 arst vss vss sg13_lv_nmos w=1u l=4u          ; long: the arst gate drive sets ~30 uA, no bias needed
+XKe2 oqn en ke2 vss sg13_lv_nmos w=0.5u l=0.13u
+XKa2 ke2 arst vss vss sg13_lv_nmos w=1u l=4u
 Vstbp oqp outp dc 0                                  ; stability probe (0 V), see header
 Istbp vss oqp dc 0                                   ; stability probe (0 A)
 Vstbn oqn outn dc 0

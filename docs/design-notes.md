@@ -80,6 +80,51 @@ what was changed. Open ones say so.
 3. A scratch deck with rfin floating converged to a false operating point; the benches have a DC
    path through the L-match's inductor.
 
+## bbamp (amplifier and reference)
+
+1. **Mirror ratios off by up to 2.6x** (bbamp_ac): drain-voltage sensitivity at L = 1 um and
+   narrow-finger effects. Fix: L = 2 um and equal 4 um fingers in every current source.
+2. **Start-up circuit left on at ss**: its sense device too weak at Vt = 0.44 V. Fix: a stronger
+   sense device; a 1 uA pull-up (not 0.2 uA) starts the reference in about 10 ns.
+3. **CMFB saturated at the corners**: the pair steered fully and its tail did not match what the
+   loads needed. Fix: exact mirror ratios, a wider diode, degenerated CMFB pairs.
+4. **CM loop phase margin 15 deg** (amp_stb): large capacitance on the CMFB control node and too
+   much CM gain. Fix: short-L loads and diode, degenerated pairs (62.5 deg at tt).
+5. **A stuck state with outputs and summing nodes at 0 V**: the input pair off, a fixed load held
+   the first stage's drains at vdd. Fix: every load under CMFB control, plus a 1 uA bleed.
+6. **Operating point fell back on a transient one** at ss in bbamp_ac and amp_stb (the
+   comparator's latch is bistable): `.nodeset` hints for the latch and the bias in those benches.
+7. **Not settled when arst falls** (offset, mismatch samples): in power-down the outputs sit at
+   vdd and came down through CH2 at only 15 uA, undershooting and still recovering at 35 ns;
+   with mismatch the summing nodes held 10 to 40 mV of differential error at release, which CH2
+   put on the output times 8 and the high-pass bled off over 0.5 to 1 us, through the whole
+   offset ramp (and after every wake-up in the chip). Fix: a 30 uA sink on each output active
+   only while en and arst are both high, and vcm's capacitor cut from 60 to 20 fF so vcm is
+   settled at 35 ns. The summing-node error at release is now below 1 mV.
+8. **Open: power-down 0.96 uA at ff** against its 0.7 uA budget (the 5 uA row is on the macro):
+   outputs, summing nodes and first-stage drains parked at vdd leave about 100 um of long NMOS
+   with 1.26 V across it, and the input and CMFB pairs on. Parking those nodes low needs start-up
+   and offset rechecked.
+9. **Open: the constant-gm reference on rhigh moves 0.46x (ss) to 2.2x (ff)** of its tt current
+   (rhigh's corners and temperature coefficient): bbamp draws 230 uA at ff against its 150 uA
+   budget, and lnta's current follows.
+
+## cmp (comparator)
+
+1. **Kickback starved the threshold pair** (cmp_time): the tail's fall kicked the bare 10 kohm
+   threshold nodes down by about 260 mV. Fix: 100 fF on every gate and the same 10 kohm on the
+   signal inputs, so all four gates see the same network.
+2. **More than 10 mV of hysteresis**: the SR latch loaded the StrongARM's outputs unequally with
+   its state. Fix: the outputs buffered before the SR latch.
+3. **Offset sigma 15.5 mV on the comparator alone** (offset, mismatch; found by turning
+   mismatch on for one device group at a time): the latch NMOS (1u/0.13u) gave about 12 mV,
+   because a strong 3u/0.13u tail left the 4u/0.9u inputs at about 0.35 V of overdrive and a gain
+   of about 1 before the latch fired. Fix: a weak tail (0.8u/0.5u), wide short inputs
+   (14u/0.35u, 2.5 mV a pair), a 2u/0.5u latch NMOS. The offset row over 30 samples at tt went
+   from -19..+80 mV (some never fired) to a sigma of 5.34 mV.
+4. **Open: the threshold's weight** is exact only while both pairs sit at one common mode; the
+   kick ripple through the feeds moved them apart by up to 13 mV at ss.
+
 ## Whole-circuit integration
 
 1. **lnta not settled 100 ns after enable** (startup, tt: t_lnta_ns = 245). The cascode gates'
