@@ -34,7 +34,7 @@ Ehp vthps vtps r 0 0.5
 Ehn vtns vthns r 0 0.5
 Rtp vthps vthp 10k
 Rtn vthns vthn 10k
-Xc outp outn vthp vthn ckc dout vddd 0 cmp
+Xc outp outn vthp vthn ckc dout vdd 0 cmp
 Xl dl dout vddd 0 sg13g2_buf_1
 .ic v(xc.q)=0 v(xc.qb)={vddd} v(dout)=0
 .save v(dout) v(r) v(outp) v(outn) v(ckc)
