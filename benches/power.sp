@@ -1,21 +1,21 @@
 power: power-down current and active power, whole circuit with the sequencer as kit cells
 * The sequencer is its Yosys netlist of kit cells (build/seq/seq_cells.spice, made by make), at
 * transistor level from the kit's SPICE, so that its power and leakage are the kit library's.
-* en is low from the start to 60 ns, with the bench clock running: pd_ua is the current of both
-* supplies averaged over 20 to 60 ns, from this transient (not from an operating point). en then
+* en is low from the start to 40 ns, with the bench clock running: pd_ua is the current of both
+* supplies averaged over 10 to 40 ns, from this transient (not from an operating point). en then
 * rises with a -60 dBm carrier at the port: active_mw is the power of both supplies averaged over
-* 180 to 280 ns, after cen (slot 24, 107 ns after en), while the macro receives and decides
-* every slot.
-.param rf_amp={2*316.2u} t_en=60n
+* 157 to 201.4 ns (ten slots, after cen at slot 24, 107 ns after en), while the macro receives
+* and decides every slot. The kit-cell sequencer makes this the slowest deck: it is kept short.
+.param rf_amp={2*316.2u} t_en=40n
 .include ../spice/wurx.spice
 .include ../build/seq/seq_cells.spice
 .include rx_front.inc
 .save v(en) i(vdd) i(vddd) v(vdd) v(vddd)
-.tran 10p 280n
-.meas tran ipd_a avg i(vdd) from=20n to=60n
-.meas tran ipd_d avg i(vddd) from=20n to=60n
-.meas tran pact_a avg par('-i(vdd)*v(vdd)') from=180n to=280n
-.meas tran pact_d avg par('-i(vddd)*v(vddd)') from=180n to=280n
+.tran 50p 202n
+.meas tran ipd_a avg i(vdd) from=10n to=40n
+.meas tran ipd_d avg i(vddd) from=10n to=40n
+.meas tran pact_a avg par('-i(vdd)*v(vdd)') from=157n to=201.444n
+.meas tran pact_d avg par('-i(vddd)*v(vddd)') from=157n to=201.444n
 .control
 run
 let pd_ua = -1e6*(ipd_a + ipd_d)

@@ -36,7 +36,40 @@ SPICE on the kit's sg13_lv devices, cap_cmim and rhigh.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet: the extracted core is later
+work), simulated in ngspice on the kit's sg13_lv, cap_cmim and rhigh models, and names the run
+that made it: `signoff sim signoff/wurx.toml BENCH --corner C` on this design on 2026-12-20
+("sim"), or the 30-sample mismatch run of the offset row ("sim, 30 seeds"). The model rows have no
+model yet. CI (`make check`) runs every row at tt, ss and ff and prints the same table in
+build/signoff/wurx/spec/table.md; what is unmet stands in `signoff/pending`.
+
+| row (locked limit) | limit | tt | ss | ff | source, run |
+|---|---|---|---|---|---|
+| detect_carrier: -60 dBm from enable, detection by | 400 ns | 208.6 | 222.1 | 114.6 | schematic, sim rx_carrier |
+| quiet_no_detect: fires from enable through 0.4 us | 0 | 0 | 0 | 0 | schematic, sim rx_quiet |
+| conversion_gain at 5 MHz IF, port incident to comparator input | >= 48 dB | 51.9 | **44.8** | 48.6 | schematic, sim rx_carrier |
+| enable_to_valid (later of valid and a settled comparator input) | <= 200 ns | 126.1 | 170.7 | **201.0** | schematic, sim rx_quiet |
+| offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 5.34 | | | schematic, sim offset, 30 seeds |
+| active_power (tt) | <= 1.3 mW | POWER_TT | | | schematic, sim power |
+| powerdown_current (ff) | <= 5 uA | | | POWER_FF | schematic, sim power |
+| amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.5 | 78.8 | 79.5 | schematic, sim amp_stb |
+| amp_cm_phase_margin | >= 45 deg | 62.5 | 66.3 | 58.5 | schematic, sim amp_stb |
+| lnta_startup, within 1 % from enable | <= 100 ns | 85.5 | **150.2** | **115.9** | schematic, sim startup |
+| amp_startup, within 1 % from enable | <= 100 ns | 75.9 | **123.6** | 80.5 | schematic, sim startup |
+| bit_error_ratio (model) | <= 1e-3 | not built | | | |
+| model_gain_agreement (model) | <= 1.5 dB | not built | | | |
+| sequencer bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack >= 0 | not built | | | |
+
+Bold figures miss their limit and stand in `signoff/pending` with their causes; the corners
+are not closed yet. The rx_carrier and rx_quiet figures at tt were run before the last change to
+bbamp and cmp (the offset fix); ss and ff after it. Block figures (gm, Cp, Ron, high-pass corner,
+decision time, clock phases) are in docs/blocks.md; failures met and their fixes in
+docs/design-notes.md; the review findings and what shows each handled in docs/review.md.
+
+![comparator input and decisions, rx_carrier at tt](docs/rx_carrier_tt.png)
+
+The comparator input outp - outn in rx_carrier at tt (schematic, sim rx_carrier tt), with the
+40 mV threshold and each valid decision; made by `tools/plot_rx.py` from the run's waveforms.
 
 ## Set-up and use
 
