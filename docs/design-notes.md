@@ -135,3 +135,15 @@ what was changed. Open ones say so.
    decoupling cut to 50 fF (3.5 kohm at 900 MHz against 45 to 80 kohm of bias network), and the
    header's drain held at vdd while en is low (its working value is 0.89 V), which also
    starts the gate high. t_lnta_ns is 72 ns at tt.
+
+## Run time (DR-15)
+
+1. **A whole-circuit run took 25 minutes, not 10** (rx_carrier, tt, 600 ns). Two causes found:
+   ngspice lowers trtol to 1 whenever XSPICE devices are in the deck (the sequencer's d_cosim),
+   which doubled the time points (fixed: `set xtrtol=7` in the configuration's start-up
+   lines, SPICE's own default); and `.tran 10p` caps ngspice's internal step at 10 ps, so a
+   600 ns run is at least 60,000 points. The power deck, with the sequencer as kit cells at
+   transistor level, ran over 35 minutes at 10 ps; at a 50 ps cap the kit-cell sequencer alone
+   ran 2.3 times faster (5,900 against 20,600 points for 200 ns). **Open**: rx_carrier and
+   rx_quiet keep the 10 ps cap, with which their figures were made; a 50 ps cap for them needs a
+   comparison of gain_db first.
