@@ -12,17 +12,21 @@ power: power-down current and active power, whole circuit with the sequencer as 
 .include rx_front.inc
 .save v(en) i(vdd) i(vddd) v(vdd) v(vddd)
 .tran 50p 202n
+* The supplies are constant sources, so power is their average current times their voltage (a
+* par() expression here would be a vector that .save leaves out).
 .meas tran ipd_a avg i(vdd) from=10n to=40n
 .meas tran ipd_d avg i(vddd) from=10n to=40n
-.meas tran pact_a avg par('-i(vdd)*v(vdd)') from=157n to=201.444n
-.meas tran pact_d avg par('-i(vddd)*v(vddd)') from=157n to=201.444n
+.meas tran iact_a avg i(vdd) from=157n to=201.444n
+.meas tran iact_d avg i(vddd) from=157n to=201.444n
+.meas tran vdd_v find v(vdd) at=100n
+.meas tran vddd_v find v(vddd) at=100n
 .control
 run
 let pd_ua = -1e6*(ipd_a + ipd_d)
 let pd_analog_ua = -1e6*ipd_a
 let pd_digital_ua = -1e6*ipd_d
-let active_mw = 1e3*(pact_a + pact_d)
-let active_analog_mw = 1e3*pact_a
-let active_digital_mw = 1e3*pact_d
+let active_mw = -1e3*(iact_a*vdd_v + iact_d*vddd_v)
+let active_analog_mw = -1e3*iact_a*vdd_v
+let active_digital_mw = -1e3*iact_d*vddd_v
 print pd_ua pd_analog_ua pd_digital_ua active_mw active_analog_mw active_digital_mw
 .endc
