@@ -13,15 +13,15 @@ power: power-down current and active power, whole circuit with the sequencer as 
 .save v(en) i(vdd) i(vddd) v(vdd) v(vddd)
 .tran 50p 202n
 * The supplies are constant sources, so power is their average current times their voltage (a
-* par() expression here would be a vector that .save leaves out).
-.meas tran ipd_a avg i(vdd) from=10n to=40n
-.meas tran ipd_d avg i(vddd) from=10n to=40n
-.meas tran iact_a avg i(vdd) from=157n to=201.444n
-.meas tran iact_d avg i(vddd) from=157n to=201.444n
-.meas tran vdd_v find v(vdd) at=100n
-.meas tran vddd_v find v(vddd) at=100n
+* par() expression would be a vector that .save leaves out).
 .control
 run
+meas tran ipd_a avg i(vdd) from=10n to=40n
+meas tran ipd_d avg i(vddd) from=10n to=40n
+meas tran iact_a avg i(vdd) from=157n to=201.444n
+meas tran iact_d avg i(vddd) from=157n to=201.444n
+meas tran vdd_v find v(vdd) at=100n
+meas tran vddd_v find v(vddd) at=100n
 let pd_ua = -1e6*(ipd_a + ipd_d)
 let pd_analog_ua = -1e6*ipd_a
 let pd_digital_ua = -1e6*ipd_d

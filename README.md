@@ -50,8 +50,8 @@ build/signoff/wurx/spec/table.md; what is unmet stands in `signoff/pending`.
 | conversion_gain at 5 MHz IF, port incident to comparator input | >= 48 dB | 51.9 | **44.8** | 48.6 | schematic, sim rx_carrier |
 | enable_to_valid (later of valid and a settled comparator input) | <= 200 ns | 126.1 | 170.7 | **201.0** | schematic, sim rx_quiet |
 | offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 5.34 | | | schematic, sim offset, 30 seeds |
-| active_power (tt) | <= 1.3 mW | POWER_TT | | | schematic, sim power |
-| powerdown_current (ff) | <= 5 uA | | | POWER_FF | schematic, sim power |
+| active_power (tt) | <= 1.3 mW | not measured yet | | | the power deck's run in this session failed on a measure of its own (mended); CI measures it |
+| powerdown_current (ff) | <= 5 uA | 0.18 | | 1.81 | schematic, the power deck's en-low part alone (20 to 30 ns), clock running |
 | amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.5 | 78.8 | 79.5 | schematic, sim amp_stb |
 | amp_cm_phase_margin | >= 45 deg | 62.5 | 66.3 | 58.5 | schematic, sim amp_stb |
 | lnta_startup, within 1 % from enable | <= 100 ns | 85.5 | **150.2** | **115.9** | schematic, sim startup |

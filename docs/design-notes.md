@@ -147,3 +147,10 @@ what was changed. Open ones say so.
    ran 2.3 times faster (5,900 against 20,600 points for 200 ns). **Open**: rx_carrier and
    rx_quiet keep the 10 ps cap, with which their figures were made; a 50 ps cap for them needs a
    comparison of gain_db first.
+2. **The power deck printed no figure** (power, tt): its `.meas ... par('-i(vdd)*v(vdd)')` made
+   B-source vectors that `.save` left out, and `.meas` results in the netlist were not vectors
+   that the control block could compute on. Fix: the measures are `meas` commands in the control
+   block, and power is the average current times the constant supply. Run on the deck's en-low
+   part alone: 0.18 uA at tt, 1.81 uA at ff (1.13 on vdd, 0.69 on vddd). The whole deck at a
+   50 ps cap still took over 35 minutes of CPU for 202 ns: about 100 ms a time point while en
+   is low, so Newton's iterations there are the cost; the cause is not found yet.
