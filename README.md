@@ -38,31 +38,33 @@ SPICE on the kit's sg13_lv devices, cap_cmim and rhigh.
 
 Every figure below is from the schematic (no block is drawn yet: the extracted core is later
 work), simulated in ngspice on the kit's sg13_lv, cap_cmim and rhigh models, and names the run
-that made it: `signoff sim signoff/wurx.toml BENCH --corner C` on this design on 2026-12-20
-("sim"), or the 30-sample mismatch run of the offset row ("sim, 30 seeds"). The model rows have no
-model yet. CI (`make check`) runs every row at tt, ss and ff and prints the same table in
+that made it: "CI" is `bash .ci/run` (`make check`) in a clean clone of commit 3519624 with an
+empty HOME on 2026-12-20, whose `signoff run` ran every bench at tt, ss and ff and the offset row
+over 30 fixed seeds; the circuits have not changed since, only the power deck's measures. The
+model rows have no model yet. CI (`make check`) runs every row at tt, ss and ff and prints the same table in
 build/signoff/wurx/spec/table.md; what is unmet stands in `signoff/pending`.
 
 | row (locked limit) | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| detect_carrier: -60 dBm from enable, detection by | 400 ns | 208.6 | 222.1 | 114.6 | schematic, sim rx_carrier |
-| quiet_no_detect: fires from enable through 0.4 us | 0 | 0 | 0 | 0 | schematic, sim rx_quiet |
-| conversion_gain at 5 MHz IF, port incident to comparator input | >= 48 dB | 51.9 | **44.8** | 48.6 | schematic, sim rx_carrier |
-| enable_to_valid (later of valid and a settled comparator input) | <= 200 ns | 126.1 | 170.7 | **201.0** | schematic, sim rx_quiet |
-| offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 5.34 | | | schematic, sim offset, 30 seeds |
+| detect_carrier: -60 dBm from enable, detection by | 400 ns | 204.1 | 222.1 | 114.6 | schematic, CI rx_carrier |
+| quiet_no_detect: fires from enable through 0.4 us | 0 | 0 | 0 | 0 | schematic, CI rx_quiet |
+| conversion_gain at 5 MHz IF, port incident to comparator input | >= 48 dB | 51.9 | **44.8** | 48.6 | schematic, CI rx_carrier |
+| enable_to_valid (later of valid and a settled comparator input) | <= 200 ns | 121.7 | 170.7 | **201.0** | schematic, CI rx_quiet |
+| offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 5.34 | | | schematic, CI offset, 30 seeds (range -12.0 to +12.4 mV) |
 | active_power (tt) | <= 1.3 mW | not measured yet | | | the power deck's run in this session failed on a measure of its own (mended); CI measures it |
 | powerdown_current (ff) | <= 5 uA | 0.18 | | 1.81 | schematic, the power deck's en-low part alone (20 to 30 ns), clock running |
-| amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.5 | 78.8 | 79.5 | schematic, sim amp_stb |
-| amp_cm_phase_margin | >= 45 deg | 62.5 | 66.3 | 58.5 | schematic, sim amp_stb |
-| lnta_startup, within 1 % from enable | <= 100 ns | 85.5 | **150.2** | **115.9** | schematic, sim startup |
-| amp_startup, within 1 % from enable | <= 100 ns | 75.9 | **123.6** | 80.5 | schematic, sim startup |
+| amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.5 | 78.8 | 79.4 | schematic, CI amp_stb |
+| amp_cm_phase_margin | >= 45 deg | 62.5 | 66.3 | 58.5 | schematic, CI amp_stb |
+| lnta_startup, within 1 % from enable | <= 100 ns | 85.5 | **150.2** | **115.9** | schematic, CI startup |
+| amp_startup, within 1 % from enable | <= 100 ns | 75.9 | **123.6** | 80.5 | schematic, CI startup |
 | bit_error_ratio (model) | <= 1e-3 | not built | | | |
 | model_gain_agreement (model) | <= 1.5 dB | not built | | | |
 | sequencer bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack >= 0 | not built | | | |
 
 Bold figures miss their limit and stand in `signoff/pending` with their causes; the corners
-are not closed yet. The rx_carrier and rx_quiet figures at tt were run before the last change to
-bbamp and cmp (the offset fix); ss and ff after it. Block figures (gm, Cp, Ron, high-pass corner,
+are not closed yet. In that CI run the power deck failed on a measure of its own (mended
+since), so the power rows there were not measured; the power-down figures above are from the
+deck's en-low part run alone (`ngspice` on the deck that signoff wrote, 20 to 30 ns). Block figures (gm, Cp, Ron, high-pass corner,
 decision time, clock phases) are in docs/blocks.md; failures met and their fixes in
 docs/design-notes.md; the review findings and what shows each handled in docs/review.md.
 
@@ -81,7 +83,11 @@ the IHP SG13G2 kit under `$PDK_ROOT` come with it; the Python packages come from
     make check    # the tests of the project's own measurement code and generator, then
                   # `signoff run` on each configuration in signoff/ (CI runs this)
 
-`.ci/run` installs what CI uses, runs `make check` and prints `signoff/pending`.
+`.ci/run` installs what CI uses, runs `make check` and prints `signoff/pending`. CI time: the
+whole-circuit decks take 15 to 25 minutes each on one core (rx_carrier 600 ns, rx_quiet 410 ns,
+saved nodes only), and the power deck, with the sequencer as kit cells, over 35; `signoff run`
+runs them side by side, so CI takes about an hour on 8 cores (the clean-clone run above reached
+its last deck, power, after 35 minutes), against the aim of 30 (DR-15, open).
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`): it runs the
 benches at the corners of `signoff/corners.toml` with fixed-seed mismatch and holds every figure
