@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import MeasureError, column, decisions, first_rise, read_wrdata, settle_time, slot_samples, tone_amplitude  # noqa: E402
+from waves import MeasureError, column, decisions, enable_time, first_rise, read_wrdata, settle_time, slot_samples, tone_amplitude  # noqa: E402
 
 INCIDENT_V = 316.2e-6  # the port's incident voltage at -60 dBm into 50 ohm: sqrt(2 * 50 * 1e-9)
 IF_HZ = 5e6  # 905 MHz carrier against the 900 MHz LO
@@ -24,20 +24,9 @@ SETTLE_DIFF_V = 4e-3  # outp - outn within 4 mV of its final value (DR-7)
 SETTLE_CM = 0.01  # and its common mode within 1 %
 
 
-def constants(waves):
-    """The digital supply (the vddd column, a node voltage) and the enable time (en through vddd / 2)."""
-    vddd = column(waves, "vddd")[0]
-    if not 0.5 < vddd < 2:
-        raise MeasureError(f"vddd = {vddd:g} V: not a supply of this kit's core devices")
-    t_en = first_rise(column(waves, "time"), column(waves, "en"), vddd / 2)
-    if t_en is None:
-        raise MeasureError("en never rose")
-    return t_en, vddd
-
-
 def carrier(waves):
     t = column(waves, "time")
-    t_en, vddd = constants(waves)
+    t_en, vddd = enable_time(waves)
     figures = {}
     detect = first_rise(t, column(waves, "det"), vddd / 2, after=t_en)
     if detect is not None:
@@ -53,7 +42,7 @@ def carrier(waves):
 
 def quiet(waves):
     t = column(waves, "time")
-    t_en, vddd = constants(waves)
+    t_en, vddd = enable_time(waves)
     if t[-1] < t_en + QUIET_WINDOW:
         raise MeasureError(f"the run ends {(t[-1] - t_en) * 1e9:.1f} ns after enable, before 400 ns")
     made = decisions(waves, vddd, t_en, t_en + QUIET_WINDOW)

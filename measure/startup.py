@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import MeasureError, column, first_rise, read_wrdata, settle_time  # noqa: E402
+from waves import MeasureError, column, enable_time, read_wrdata, settle_time  # noqa: E402
 
 TOLERANCE = 0.01  # within 1 % of final
 
@@ -25,10 +25,7 @@ def settled_after(waves, values, t_en):
 
 def figures(waves):
     t = column(waves, "time")
-    vddd = column(waves, "vddd")[0]
-    t_en = first_rise(t, column(waves, "en"), vddd / 2)
-    if t_en is None:
-        raise MeasureError("en never rose")
+    t_en, _ = enable_time(waves)
     cm = [(p + n) / 2 for p, n in zip(column(waves, "outp"), column(waves, "outn"))]
     return {"t_lnta_ns": settled_after(waves, column(waves, "gmo"), t_en),
             "t_amp_ns": max(settled_after(waves, cm, t_en), settled_after(waves, column(waves, "vcm"), t_en))}

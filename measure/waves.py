@@ -106,6 +106,17 @@ def first_rise(t, v, level, after=None):
     return every[0] if every else None
 
 
+def enable_time(waves):
+    """(t_en, vddd): where en crosses vddd / 2 upward, and the digital supply (the vddd column)."""
+    vddd = column(waves, "vddd")[0]
+    if not 0.5 < vddd < 2:
+        raise MeasureError(f"vddd = {vddd:g} V: not a supply of this kit's core devices")
+    t_en = first_rise(column(waves, "time"), column(waves, "en"), vddd / 2)
+    if t_en is None:
+        raise MeasureError("en never rose")
+    return t_en, vddd
+
+
 def decisions(waves, vddd, start, stop):
     """The valid decisions in [start, stop]: [(time of the clk8 edge, fired)].
 

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
-from waves import MeasureError, column, decisions, first_rise, read_wrdata, value_at  # noqa: E402
+from waves import MeasureError, column, decisions, enable_time, read_wrdata, value_at  # noqa: E402
 
 
 def main(argv):
@@ -23,10 +23,7 @@ def main(argv):
     try:
         waves = read_wrdata(argv[1])
         t = column(waves, "time")
-        vddd = column(waves, "vddd")[0]
-        t_en = first_rise(t, column(waves, "en"), vddd / 2)
-        if t_en is None:
-            raise MeasureError("en never rose")
+        t_en, vddd = enable_time(waves)
         diff = [1e3 * (p - n) for p, n in zip(column(waves, "outp"), column(waves, "outn"))]
         made = decisions(waves, vddd, t_en, t[-1])
     except MeasureError as error:

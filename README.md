@@ -70,7 +70,7 @@ docs/design-notes.md; the review findings and what shows each handled in docs/re
 
 ![comparator input and decisions, rx_carrier at tt](docs/rx_carrier_tt.png)
 
-The comparator input outp - outn in rx_carrier at tt (schematic, sim rx_carrier tt), with the
+The comparator input outp - outn in rx_carrier at tt (schematic, CI rx_carrier tt), with the
 40 mV threshold and each valid decision; made by `tools/plot_rx.py` from the run's waveforms.
 
 ## Set-up and use
