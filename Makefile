@@ -12,7 +12,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps main check test signoff clean
+.PHONY: all build deps main check test signoff crossings clean
 all: main
 
 include mk/seq.mk
@@ -38,6 +38,10 @@ signoff: build
 	for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
+
+# outside CI: each block's shortest bench at the crossings, rx_carrier at four start phases
+crossings: build
+	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 * 50 ohm port: a sine EMF of rf_amp behind 50 ohm, through the off-macro L-match to rfin
-Vsrc src 0 sin(0 {rf_amp} 905meg)
+Vsrc src 0 sin(0 {rf_amp} 905meg 0 0 {rf_phase})
 Rsrc src port 50
 Xmatch port rfin lmatch
 * 1.8 GHz bench clock, 50 ps edges, through 50 ohm

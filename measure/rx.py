@@ -24,14 +24,15 @@ SETTLE_DIFF_V = 4e-3  # outp - outn within 4 mV of its final value (DR-7)
 SETTLE_CM = 0.01  # and its common mode within 1 %
 
 
-def carrier(waves):
+def carrier(waves, stop=None):
+    """t_detect_ns, and gain_db over the last whole IF period before stop (default: the run's end)."""
     t = column(waves, "time")
     t_en, vddd = enable_time(waves)
     figures = {}
     detect = first_rise(t, column(waves, "det"), vddd / 2, after=t_en)
     if detect is not None:
         figures["t_detect_ns"] = (detect - t_en) * 1e9
-    stop = t[-1]
+    stop = t[-1] if stop is None else stop
     start = stop - 1 / IF_HZ  # the last whole IF period
     if start < t_en:
         raise MeasureError("the run is shorter than one IF period after enable")
@@ -62,11 +63,19 @@ def quiet(waves):
 
 
 def main(argv):
+    stop = None
+    if len(argv) == 5 and argv[1] == "carrier" and argv[3] == "--stop":
+        try:
+            stop = float(argv[4])
+        except ValueError:
+            stop = None
+        argv = argv[:3] if stop is not None else argv
     if len(argv) != 3 or argv[1] not in ("carrier", "quiet"):
-        print("usage: rx.py carrier|quiet WAVEFILE", file=sys.stderr)
+        print("usage: rx.py carrier|quiet WAVEFILE, or rx.py carrier WAVEFILE --stop SECONDS", file=sys.stderr)
         return 2
     try:
-        figures, missed = {"carrier": carrier, "quiet": quiet}[argv[1]](read_wrdata(argv[2]))
+        waves = read_wrdata(argv[2])
+        figures, missed = carrier(waves, stop) if argv[1] == "carrier" else quiet(waves)
     except MeasureError as error:
         print(f"rx.py: {error}", file=sys.stderr)
         return 1

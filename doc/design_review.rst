@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before any circuit, then the first whole circuit was measured and
+reviewed, then the bias amendment was reviewed on paper. Each finding below is a failing case
+with its severity, what was done about it, and the test or run that shows it handled. A run
+named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding still open says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR-1
+     - The commutated node's capacitance, any lo/lob overlap and a low-value feedback
+       resistor leak the filter's charge, so the gain could land anywhere from 41 to 76 dB.
+     - high
+     - Every leak in the gain equation, lo/lob break before make, Rf of 300 kohm for bias
+       only, cascoded transconductor, Cp kept near 26 fF.
+     - csf_leak (cp_ff, gp_us, gain_v2_db), lnta_ac (rout_kohm, cout_ff), clkgen_phases
+       (lo_overlap_ps); rx_carrier gain_db in CI. model_gain is not built yet.
+   * - DR-2
+     - A bare self-biased inverter's current moves about six-fold from ss -40 C to tt.
+     - high
+     - The inverter's current is forced by a PMOS header that mirrors the reference.
+     - lnta_ac i_lnta_ua and gm_ms at tt, ss and ff.
+   * - DR-3
+     - The amplifier reset released after the filter reset stores an IF sample on CH2.
+     - high
+     - seq releases arst at slot 8 while frst holds, frst at slot 12, cen at slot 24.
+     - clkgen_phases t_arst_ns, t_frst_ns, t_cen_ns; rx_carrier at four carrier start phases
+       at tt and ss (``make crossings``).
+   * - DR-4
+     - A slow ramp at the amplifier input passes through the high-pass and never fires.
+     - high
+     - The amplifier input stays quiet and the DC-coupled threshold is ramped down.
+     - offset bench; tests/test_offset_measure.py with planted +5, -5 and -200 mV.
+   * - DR-5
+     - sump/sumn named both CH2's top plates and the summing nodes.
+     - high
+     - sump/sumn are CH2's bottom plates, the top plates stay inside csf.
+     - csf and bbamp port lists.
+   * - DR-6
+     - The loop margin is lowest with CH2's top plate floating (feedback factor about 0.3).
+     - medium
+     - Compensated for the floating case.
+     - amp_stb pm_deg, worst of floating, on CR and grounded, in CI.
+   * - DR-7
+     - enable_to_valid could not fail, as valid is a count of slots.
+     - high
+     - t_valid_ns is the later of valid and a settled comparator input.
+     - rx_quiet t_valid_ns in CI; tests/test_waves.py.
+   * - DR-8
+     - A mid-rail switch is at threshold at ss -40 C 1.14 V.
+     - medium
+     - The filter's common mode is the NMOS Vgs (0.3 to 0.5 V), NMOS switches from vddd.
+     - csf_leak ron_lo_ohm and ron_rot_ohm at ss; sf and fs in ``make crossings``.
+   * - DR-9
+     - NMOS pairs starve at a vdd/2 common mode at ss; a threshold pair at another common
+       mode scales the threshold.
+     - medium
+     - vcm near 0.7 V from a Vgs + Vdsat replica; threshold vcm +- 20 mV.
+     - cmp_time at ss; amp_stb and startup in CI.
+   * - DR-10
+     - A pseudo-resistor biased from an unrelated reference moves 10 to 30 times.
+     - high
+     - Its gate from a diode-connected replica of the same device on a reference current.
+     - bbamp_ac hp_khz at tt, ss and ff.
+   * - DR-11
+     - Above about 55 dB the noise fires beyond a 1e-3 bit error ratio.
+     - high
+     - Gain window 49 to 53 dB (RB-3).
+     - rx_carrier gain_db in CI; the ber bench and model are not built yet.
+   * - DR-12
+     - Floating TSPC nodes in power-down drift to mid-rail at ff 85 C.
+     - high
+     - en forces every dynamic node and parks every phase low.
+     - power pd_ua at ff in CI, with the bench clock running; clkgen_phases pd_ua.
+   * - DR-13
+     - clkgen's power line ignored the switch gates' load.
+     - minor
+     - Re-budgeted at 400 uW.
+     - power active_mw at tt in CI.
+   * - DR-14
+     - The comparator's threshold pair was missing from the offset budget.
+     - minor
+     - Each pair sized for 3.3 mV sigma.
+     - offset, 30 seeds, in CI.
+   * - DR-15
+     - About 12 whole-circuit runs of 10 to 20 minutes each pass CI's time.
+     - minor
+     - Saved nodes only, decks as short as their figures need.
+     - The run table that .ci/run prints.
+   * - R2-1
+     - A one's decaying tail fires in the next zero, and a bit error bench whose bits all end
+       at one IF phase can hide it.
+     - high
+     - The ber bench draws the carrier phase for each bit and counts decisions after a guard
+       time.
+     - Not built yet (the model and its ber bench are pending).
+   * - RV-1
+     - The rhigh constant-gm reference moves 0.46x to 2.2x of its tt current: gain 44.8 dB at
+       ss, start-up 150 ns (lnta) and 124 ns (bbamp) at ss.
+     - high
+     - gm tracks a switched capacitor clocked by lo/lob.
+     - rx_carrier gain_db, startup t_lnta_ns and t_amp_ns in CI; block bench figures of the
+       reference.
+   * - RV-2
+     - The comparator's threshold pair weighs 0.74 of the signal pair, so 40 mV acts as 30 mV.
+     - high
+     - Weight within 2 %.
+     - tests/test_offset_measure.py at tt in CI, recorded at ss and ff.
+   * - RV-3
+     - With no carrier outp - outn steps to +7 mV (tt) and +12 mV (ff) after frst's release.
+     - high
+     - Within 2 mV of zero from valid on, its cause removed.
+     - rx_quiet drift_mv in CI.
+   * - RV-4
+     - CI spent about 245 core-minutes, over what a 2-core machine can run in 120 minutes.
+     - high
+     - At most 200 core-minutes, no run above 25.
+     - The run table and CPU time that .ci/run prints.
+   * - RV-5
+     - The review table was not where the specification names it, the stability probe sat
+       inside bbamp, and a bench named the cell library by an absolute path.
+     - minor
+     - One documents folder doc/ with this table; probes in the amp_stb bench; cells through
+       the kit's root.
+     - Files.
+   * - RB-1
+     - A beta multiplier with a switched-capacitor resistor and a smoothing capacitor is
+       unstable unless its mirror pole is dominant.
+     - high
+     - See the reference's design in spice/bbamp.spice.
+     - The reference's loop bench at ss and ff; startup in CI.
+   * - RB-2
+     - A switched capacitor has no DC path, so decks with an operating point see no bias.
+     - high
+     - The reference is its own subcircuit; .op and .ac decks take bench currents from a
+       short transient of it in the same deck.
+     - amp_stb in CI; lnta_ac, bbamp_ac, csf_leak.
+   * - RB-3
+     - Looser tolerances on the threshold weight and the quiet step leave a 53 dB corner at a
+       bit error ratio of 3e-3 to 9e-3.
+     - high
+     - Weight within 2 %, step within 2 mV, gain 49 to 53 dB.
+     - The gain window goal, drift_mv and the weight test.
+   * - RB-4
+     - An rhigh reference with a replica diode still spreads the gain by 6.9 dB.
+     - medium
+     - Dropped.
+     - None needed.
+   * - RB-5
+     - The whole-circuit decks alone reach about 181 core-minutes.
+     - high
+     - rx_carrier shortened to about 420 ns, faults on block benches, every run's time
+       tabulated.
+     - The run table that .ci/run prints.

@@ -1,0 +1,62 @@
+"""Known answers for the crossings table (tools/crossings.py) and rx.py's shortened window."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
+import rx  # noqa: E402
+from test_waves import clocked_waves  # noqa: E402
+from waves import MeasureError, read_wrdata  # noqa: E402
+
+
+def test_parse_figures_known_answer():
+    print("a line as signoff sim prints it, with another bench's line before it")
+    text = ("cmp_time x_sf: t_dec_ns=0.5\n"
+            "cmp_time x_ss_hot: tc2=6.692e-09, t_dec_ns=1.089, p_cmp_uw=-43.13\n"
+            "Not a sign-off.\n")
+    figures = crossings.parse_figures(text, "cmp_time", "x_ss_hot")
+    assert figures == {"tc2": 6.692e-09, "t_dec_ns": 1.089, "p_cmp_uw": -43.13}
+
+
+def test_parse_figures_with_an_at_suffix():
+    figures = crossings.parse_figures("rx_carrier tt_rf_phase_90.0: gain_db=50.5\n", "rx_carrier", "tt")
+    assert figures == {"gain_db": 50.5}
+
+
+def test_missing_and_garbled_lines_fail():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures("Not a sign-off.\n", "cmp_time", "x_sf")
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures("cmp_time x_sf: t_dec_ns=fast\n", "cmp_time", "x_sf")
+
+
+def test_failed_run_is_written_as_failed(tmp_path):
+    results = {"cmp_time-x_sf": ({}, "signoff sim exited 1"),
+               "cmp_time-x_fs": ({"t_dec_ns": 1.2, "p_cmp_uw": 40.0}, None)}
+    lines = crossings.table(results, "cmp_time", ["t_dec_ns", "p_cmp_uw"], ["x_sf", "x_fs", "x_ss_hot"])
+    assert "failed: signoff sim exited 1" in lines[2]
+    assert lines[3] == "| fs, 1.2 V, 27 C | 1.2 | 40 |"
+    assert "failed: not run" in lines[4]
+
+
+def test_rx_gain_before_a_stop_time(tmp_path):
+    print("a tone of 52 dB until 300 ns, then 46 dB: the window before 300 ns reads 52 dB")
+
+    def outs(t, n):
+        gain = 10 ** ((52 if t < 300e-9 else 46) / 20)
+        diff = rx.INCIDENT_V * gain * math.sin(2 * math.pi * 5e6 * t)
+        return [0.7 + diff / 2, 0.7 - diff / 2, 0.0]
+
+    path = clocked_waves(tmp_path / "w.dat", 136, set(), 28, extra=outs)
+    waves = read_wrdata(path)
+    assert rx.carrier(waves, 300e-9)[0]["gain_db"] == pytest.approx(52, abs=0.05)
+    assert rx.carrier(waves)[0]["gain_db"] == pytest.approx(46, abs=0.05)
+    with pytest.raises(MeasureError):
+        rx.carrier(waves, 900e-9)  # past the run's end
+    assert rx.main(["rx.py", "carrier", str(path), "--stop", "soon"]) == 2

@@ -65,10 +65,10 @@ Bold figures miss their limit and stand in `signoff/pending` with their causes; 
 are not closed yet. In that CI run the power deck failed on a measure of its own (mended
 since), so the power rows there were not measured; the power-down figures above are from the
 deck's en-low part run alone (`ngspice` on the deck that signoff wrote, 20 to 30 ns). Block figures (gm, Cp, Ron, high-pass corner,
-decision time, clock phases) are in docs/blocks.md; failures met and their fixes in
-docs/design-notes.md; the review findings and what shows each handled in docs/review.md.
+decision time, clock phases) are in doc/blocks.md; failures met and their fixes in
+doc/design-notes.md; the review findings and what shows each handled in doc/design_review.rst.
 
-![comparator input and decisions, rx_carrier at tt](docs/rx_carrier_tt.png)
+![comparator input and decisions, rx_carrier at tt](doc/rx_carrier_tt.png)
 
 The comparator input outp - outn in rx_carrier at tt (schematic, CI rx_carrier tt), with the
 40 mV threshold and each valid decision; made by `tools/plot_rx.py` from the run's waveforms.
@@ -108,4 +108,4 @@ While designing, one bench at one corner: `signoff sim signoff/wurx.toml BENCH -
 | tools/ | the sequencer's kit-cell netlist generator, the plot of a whole-circuit run |
 | signoff/ | the configuration, the locked limits and corners (copies), the pending list |
 | tests/ | tests of measure/ and tools/ |
-| docs/ | design notes (failures, causes, fixes), the review table |
+| doc/ | design notes (failures, causes, fixes), the review table |
