@@ -16,6 +16,7 @@ CONFIGS := $(filter-out %.limits.toml %corners.toml,$(wildcard signoff/*.toml))
 all: main
 
 include mk/seq.mk
+include mk/layout.mk
 
 # Python packages the project imports (tests and plots), from PyPI by name.
 deps: build/.deps
@@ -24,7 +25,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-build: deps seq
+build: deps seq layout
 
 main: build
 	mkdir -p build/main

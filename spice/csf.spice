@@ -26,8 +26,6 @@
 * period. 2 um gave 12 kohm at ss and cost 1.4 dB of gain there for 1.3 fF less Cp.
 XMlop in lo ch1p vss sg13_lv_nmos w=3u l=0.13u ng=2
 XMlon in lob ch1n vss sg13_lv_nmos w=3u l=0.13u ng=2
-* estimated wire load: the commutated node from lnta's cascode drains to both switches
-Cw_in in vss 3f
 
 * --- CH1: eight 100 fF units a side ---
 XCH1p1 ch1p vss cap_cmim w=8.11u l=8.11u
@@ -46,9 +44,6 @@ XCH1n5 ch1n vss cap_cmim w=8.11u l=8.11u
 XCH1n6 ch1n vss cap_cmim w=8.11u l=8.11u
 XCH1n7 ch1n vss cap_cmim w=8.11u l=8.11u
 XCH1n8 ch1n vss cap_cmim w=8.11u l=8.11u
-* estimated wire load: the CH1 unit array's routing (adds to CH1, 0.6 %)
-Cw_ch1p ch1p vss 5f
-Cw_ch1n ch1n vss 5f
 
 * --- rotating capacitors ---
 XCRap crap vss cap_cmim w=8.11u l=8.11u
@@ -75,9 +70,6 @@ XMrb crbp rb crbn vss sg13_lv_nmos w=2u l=0.13u ng=2
 * --- CH2: top plate v2p/v2n here, bottom plate on bbamp's summing node ---
 XCH2p v2p sump cap_cmim w=8.11u l=8.11u
 XCH2n v2n sumn cap_cmim w=8.11u l=8.11u
-* estimated wire load: v2p/v2n run from the rotating units to CH2
-Cw_v2p v2p vss 2f
-Cw_v2n v2n vss 2f
 
 * --- filter reset (P = N) ---
 XMfr1 ch1p frst ch1n vss sg13_lv_nmos w=2u l=0.13u ng=2

@@ -1,0 +1,314 @@
+"""csf: the drawn filter core."""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+sys.path.insert(0, str(KIT / "python"))
+sys.path.insert(0, str(KIT / "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("csf")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(metal, text, x, y, pin=True):
+    number = LAYERS[metal][0]
+    top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    if pin:
+        square_layer = layout.layer(number, 2)
+        top.shapes(square_layer).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+def place(pcell, params, x, y):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+# --- MIM array: 5 x 5 units of 100 fF, common centroid ---------------------------------
+UNIT = 8.11           # 100 fF: 1.5 fF/um2 x 65.8 um2 + 0.04 fF/um x 32.4 um
+PITCH_X = 10.0        # plates 0.69 apart (Metal5), top plates 2.44 (TopMetal1 1.64)
+PITCH_Y = 12.4        # the channel below each row holds the units' TopVia1 landings
+ARRAY_Y = 13.0        # the array's bottom row, above the switch row and its tracks
+PLATE = 0.6           # Metal5 bottom plate beyond the MIM (MIM.c)
+LINE_WIDTH = 0.3
+CH1_LINE_WIDTH = 1.0
+
+
+def line_width(net):
+    return CH1_LINE_WIDTH if net.startswith("ch1") else LINE_WIDTH
+
+# Ring of CH1 in a checkerboard (P where column + row is even), so that each side's eight
+# units are point-symmetric about the centre. Rotating units and CH2 in the centre ring, each
+# P unit opposite its N twin. The three dummies (top plate on its own vss bottom plate) fill
+# the middle row.
+CENTRE = {(1, 3): "crap", (2, 3): "v2n", (3, 3): "crbn",
+          (1, 2): "dummy", (2, 2): "dummy", (3, 2): "dummy",
+          (1, 1): "crbp", (2, 1): "v2p", (3, 1): "cran"}
+BOTTOM_PLATE = {"v2p": "sump", "v2n": "sumn"}
+
+# Every unit has its own Metal4 drop line, at an offset set by its row, so that each unit
+# carries about the same wiring (0.16 fF/um under a plate) and CH1, CR and CH2 keep their
+# ratios with it: CH1's units average the same row as the rotating and CH2 units. A shared
+# line a net and column left CR with 15 % wiring against CH1's 7 % and a1 2 % low.
+ROW_LINE = [1.2, 2.6, 4.0, 5.4, 6.8]
+BOTTOM_LINE = {"sump": 0.3, "sumn": 7.9}   # column 2, outside its four top-plate lines
+
+
+def unit_net(column, row):
+    if (column, row) in CENTRE:
+        return CENTRE[(column, row)]
+    return "ch1p" if (column + row) % 2 == 0 else "ch1n"
+
+
+def unit_origin(column, row):
+    return column * PITCH_X, ARRAY_Y + row * PITCH_Y
+
+
+# the highest point that each drop line must reach: {(net, x): top}
+drops = {}
+
+
+def drop(net, x, y_via):
+    drops[(net, x)] = max(drops.get((net, x), y_via + 0.145), y_via + 0.145)
+    square("Via4", x, y_via, 0.19)
+
+
+for row in range(5):
+    for column in range(5):
+        net = unit_net(column, row)
+        x0, y0 = unit_origin(column, row)
+        place("cmim", {"w": "8.11u", "l": "8.11u"}, x0, y0)
+
+        # top plate: TopMetal1 out of the unit's bottom edge to a Metal5 island in the channel
+        x = x0 + ROW_LINE[row]
+        box("TopMetal1", x - 0.82, y0 - 2.84, x + 0.82, y0 + 0.8)
+        box("Metal5", x - 0.82, y0 - 2.84, x + 0.82, y0 - 1.2)
+        square("TopVia1", x, y0 - 2.02, 0.42)
+        if net == "dummy":
+            box("Metal5", x - 0.82, y0 - 2.84, x + 0.82, y0 - PLATE)
+            continue
+        drop(net, x, y0 - 1.5)
+
+        # CH2's bottom plate: its own line from under the plate
+        if net in BOTTOM_PLATE:
+            bottom = BOTTOM_PLATE[net]
+            drop(bottom, x0 + BOTTOM_LINE[bottom], y0 - 0.35)
+
+# vss: the CH1, CR and dummy plates joined on Metal5; CH2's plates (sump, sumn) kept apart
+for row in range(5):
+    for column in range(4):
+        left, right = unit_net(column, row), unit_net(column + 1, row)
+        if left not in BOTTOM_PLATE and right not in BOTTOM_PLATE:
+            x0, y0 = unit_origin(column, row)
+            box("Metal5", x0 + UNIT + PLATE, y0 - PLATE, x0 + PITCH_X - PLATE, y0 + UNIT + PLATE)
+for column in (0, 3):
+    x0, _ = unit_origin(column, 0)
+    _, y_last = unit_origin(column, 4)
+    box("Metal5", x0 + UNIT + PLATE, ARRAY_Y - PLATE, x0 + PITCH_X - PLATE, y_last + UNIT + PLATE)
+    xv = x0 + (UNIT + PITCH_X) / 2
+    drop("vss", xv, ARRAY_Y - 0.3)
+
+# --- switch row ------------------------------------------------------------------------
+# name, width, fingers, gate, (outer, middle) diffusions for two fingers, (source, drain)
+# for one. P's rotating and CH2 switches sit left under their lines, N's right; the P-to-N
+# switches (ra, rb, frst) between, each between its two nets' lines. The rotating and CH2
+# nodes take the shared middle diffusion where they can.
+ROW = [
+    ("tap",),
+    ("pd5", "0.5u", 1, "pd", ("vss", "crbp")),
+    ("ibp", "4u", 2, "ib", ("ch1p", "crbp")),
+    ("dbp", "3u", 2, "db", ("v2p", "crbp")),
+    ("pd3", "0.5u", 1, "pd", ("vss", "crap")),
+    ("iap", "4u", 2, "ia", ("ch1p", "crap")),
+    ("dap", "3u", 2, "da", ("v2p", "crap")),
+    ("pd7", "0.5u", 1, "pd", ("vss", "v2p")),
+    ("tap",),
+    ("ra", "2u", 2, "ra", ("crap", "cran")),
+    ("rb", "2u", 2, "rb", ("crbp", "crbn")),
+    ("pd1", "0.5u", 1, "pd", ("vss", "ch1p")),
+    ("gap", 1.4),
+    ("fr2", "1u", 2, "frst", ("v2p", "v2n")),
+    ("tap",),
+    ("pd8", "0.5u", 1, "pd", ("vss", "v2n")),
+    ("dan", "3u", 2, "da", ("v2n", "cran")),
+    ("ian", "4u", 2, "ia", ("ch1n", "cran")),
+    ("pd4", "0.5u", 1, "pd", ("vss", "cran")),
+    ("dbn", "3u", 2, "db", ("v2n", "crbn")),
+    ("ibn", "4u", 2, "ib", ("ch1n", "crbn")),
+    ("pd6", "0.5u", 1, "pd", ("vss", "crbn")),
+    ("tap",),
+    ("pd2", "0.5u", 1, "pd", ("vss", "ch1n")),
+    ("lop", "3u", 2, "lo", ("ch1p", "in")),
+    ("lon", "3u", 2, "lob", ("ch1n", "in")),
+    ("fr1", "2u", 2, "frst", ("ch1n", "ch1p")),
+    ("tap",),
+]
+# A P-to-N switch joins its two outer diffusions under the channel, so that only the left one
+# rises: P's track can then end left of the middle diffusion and N's start right of it, on
+# one level.
+P_TO_N = {"ra", "rb", "fr1", "fr2"}
+GATES = ["lo", "lob", "ia", "ib", "da", "db", "ra", "rb", "frst", "pd"]
+# Track levels above the row: P's nets end where N's begin. The rotating and CH2 nodes take
+# the low levels (short risers), CH1 and vss the high ones, since CH1's wiring is shared by
+# eight units.
+LEVEL = {"in": 0, "v2p": 1, "v2n": 1, "crap": 2, "cran": 2, "crbp": 3, "crbn": 3,
+         "vss": 4, "ch1p": 5, "ch1n": 6}
+GATE_Y0, GATE_STEP, TRACK_Y0, TRACK_STEP = -1.6, 0.6, 3.0, 0.9
+TRACK_END = 0.145     # a track's end beyond its last via
+
+
+def gate_y(gate):
+    return GATE_Y0 - GATE_STEP * GATES.index(gate)
+
+
+def track_y(net):
+    return TRACK_Y0 + TRACK_STEP * LEVEL[net]
+
+
+def micrometres(text):
+    return float(text.rstrip("u"))
+
+
+# every connection to a track: (net, x, via onto Metal3)
+taps_on_tracks = []
+# every Metal4 riser from a middle diffusion: (net, x)
+risers = []
+gate_contacts = []
+ROW_X = -1.5          # fr2 then lands between the v2p and v2n lines
+x = ROW_X
+
+for entry in ROW:
+    if entry[0] == "gap":
+        x += entry[1]
+        continue
+    if entry[0] == "tap":
+        place("ptap1", {"w": "0.78u", "l": "0.78u"}, x + 0.5, 0)
+        square("Via1", x + 0.89, 0.39, 0.19)
+        box("Metal2", x + 0.89 - 0.145, 0.39 - 0.145, x + 0.89 + 0.145, track_y("vss") + 0.145)
+        taps_on_tracks.append(("vss", x + 0.89, "Via2"))
+        x += 1.8
+        continue
+
+    name, width, fingers, gate, (outer, middle) = entry
+
+    # A middle riser must stop short of any array line of another net that comes down past
+    # its end: such a switch moves right, a few steps at most.
+    for step in range(16):
+        if not any(n in LEVEL and n != middle and abs(x + 0.66 - xd) < line_width(n) / 2 + 0.4 and track_y(n) - 0.5 < track_y(middle)
+                   for n, xd in drops):
+            break
+        x += 0.3
+    else:
+        raise SystemExit(f"csf.py: no place for {name}'s riser clear of the array lines")
+    place("nmos", {"w": width, "l": "0.13u", "ng": fingers}, x, 0)
+    finger = micrometres(width) / fingers
+
+    # gate: poly bar under the channel to one contact, then Metal1 down to its Metal2 track
+    if fingers == 2:
+        box("GatPoly", x + 0.34, -0.62, x + 0.98, -0.18)
+        xg = x + 0.66
+    else:
+        box("GatPoly", x + 0.255, -0.62, x + 0.555, -0.18)
+        xg = x + 0.405
+    square("Cont", xg, -0.45, 0.16)
+    box("Metal1", xg - 0.13, gate_y(gate) - 0.145, xg + 0.13, -0.32)
+    square("Via1", xg, gate_y(gate), 0.19)
+    gate_contacts.append((gate, xg))
+
+    # Diffusions: the outer ones rise on Metal2, the middle one on Metal4. Two Metal2 risers
+    # 0.22 um apart over several um coupled source to drain by about 1 fF, and a P-to-N switch
+    # (ra, rb, frst) then adds twice that to the differential CR or CH2.
+    via_y = finger + 0.25
+    strips = [(0.15, outer), (0.66, middle)] + ([(1.17, outer)] if fingers == 2 else [])
+    if name in P_TO_N:
+        for offset in (0.15, 1.17):
+            box("Metal1", x + offset - 0.08, -0.95, x + offset + 0.08, 0.1)
+            square("Metal1", x + offset, -0.85, 0.29)
+            square("Via1", x + offset, -0.85, 0.19)
+        box("Metal2", x + 0.005, -1.0, x + 1.315, -0.7)
+        strips = strips[:2]
+    for offset, net in strips:
+        xs = x + offset
+        box("Metal1", xs - 0.08, finger - 0.1, xs + 0.08, via_y)
+        square("Metal1", xs, via_y, 0.29)
+        square("Via1", xs, via_y, 0.19)
+        if offset == 0.66:
+            for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
+                box(metal, xs - 0.145, via_y - 0.145, xs + 0.145, via_y + 0.355)
+                square(via, xs, via_y, 0.19)
+            box("Metal4", xs - 0.15, via_y - 0.145, xs + 0.15, track_y(net) + 0.145)
+            taps_on_tracks.append((net, xs, "Via3"))
+            risers.append((net, xs))
+        else:
+            box("Metal2", xs - 0.145, via_y - 0.145, xs + 0.145, track_y(net) + 0.145)
+            taps_on_tracks.append((net, xs, "Via2"))
+    x += 2.1 if fingers == 2 else 1.6
+
+# --- tracks ----------------------------------------------------------------------------
+for net, xs, via in taps_on_tracks:
+    square(via, xs, track_y(net), 0.19)
+
+
+for (net, xd), y_top in drops.items():
+    if net in LEVEL:
+        # a riser of the same net that lands close by: one via, and Metal4 joined across
+        near = [xs for n, xs in risers if n == net and abs(xs - xd) < line_width(net) / 2 + 0.15 + 0.21]
+        for xs in near:
+            box("Metal4", min(xs, xd), track_y(net) - 0.145, max(xs, xd), track_y(net) + 0.145)
+        if not any(abs(xs - xd) < 0.41 for xs in near):
+            square("Via3", xd, track_y(net), 0.19)
+        box("Metal4", xd - line_width(net) / 2, track_y(net) - 0.145, xd + line_width(net) / 2, y_top)
+    else:
+        # sump, sumn: their lines end above the tracks, labelled there
+        y_end = TRACK_Y0 + TRACK_STEP * max(LEVEL.values()) + 0.8
+        box("Metal4", xd - LINE_WIDTH / 2, y_end - 0.3, xd + LINE_WIDTH / 2, y_top)
+        label("Metal4", net, xd, y_end)
+
+spans = {}
+for net in LEVEL:
+    xs = [xt for n, xt, _ in taps_on_tracks if n == net] + [xd for n, xd in drops if n == net]
+    spans[net] = (min(xs) - TRACK_END, max(xs) + TRACK_END)
+    box("Metal3", spans[net][0], track_y(net) - 0.15, spans[net][1], track_y(net) + 0.15)
+    label("Metal3", net, min(xs), track_y(net), pin=net in ("in", "vss"))
+for net, (x1, x2) in spans.items():
+    for other, (x3, x4) in spans.items():
+        if net < other and LEVEL[net] == LEVEL[other] and x3 < x2 + 0.21 and x1 < x4 + 0.21:
+            raise SystemExit(f"csf.py: the {net} and {other} tracks overlap on level {LEVEL[net]}: {x1:.2f}..{x2:.2f}, {x3:.2f}..{x4:.2f}")
+
+left = min(xg for _, xg in gate_contacts) - 1.0
+for gate in GATES:
+    xs = [xg for g, xg in gate_contacts if g == gate]
+    y = gate_y(gate)
+    box("Metal2", left, y - 0.15, max(xs) + 0.3, y + 0.15)
+    label("Metal2", gate, left + 0.2, y)
+
+# vdd: a port of the architecture that no device here uses
+y_vdd = gate_y(GATES[-1]) - GATE_STEP
+box("Metal2", left, y_vdd - 0.15, left + 2.0, y_vdd + 0.15)
+label("Metal2", "vdd", left + 0.2, y_vdd)
+
+out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/csf.gds")
+out.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(out))
+print(f"csf.py: wrote {out} ({top.dbbox().width():.1f} x {top.dbbox().height():.1f} um)")
