@@ -52,11 +52,15 @@ PITCH_Y = 12.4        # the channel below each row holds the units' TopVia1 land
 ARRAY_Y = 13.0        # the array's bottom row, above the switch row and its tracks
 PLATE = 0.6           # Metal5 bottom plate beyond the MIM (MIM.c)
 LINE_WIDTH = 0.3
+# CH1's lines 1 um wide, 0.4 um apart in the ring columns: the extra wiring and P-to-N
+# coupling on CH1 stand against the rotating node's four switches, which left a1 0.9 % low
+# with 0.3 um lines.
 CH1_LINE_WIDTH = 1.0
 
 
 def line_width(net):
     return CH1_LINE_WIDTH if net.startswith("ch1") else LINE_WIDTH
+
 
 # Ring of CH1 in a checkerboard (P where column + row is even), so that each side's eight
 # units are point-symmetric about the centre. Rotating units and CH2 in the centre ring, each
@@ -69,8 +73,8 @@ BOTTOM_PLATE = {"v2p": "sump", "v2n": "sumn"}
 
 # Every unit has its own Metal4 drop line, at an offset set by its row, so that each unit
 # carries about the same wiring (0.16 fF/um under a plate) and CH1, CR and CH2 keep their
-# ratios with it: CH1's units average the same row as the rotating and CH2 units. A shared
-# line a net and column left CR with 15 % wiring against CH1's 7 % and a1 2 % low.
+# ratios with it: CH1's units average the same row as the rotating and CH2 units. One line
+# shared by a net's units in a column left CR with 15 % wiring against CH1's 9 %.
 ROW_LINE = [1.2, 2.6, 4.0, 5.4, 6.8]
 BOTTOM_LINE = {"sump": 0.3, "sumn": 7.9}   # column 2, outside its four top-plate lines
 
@@ -215,8 +219,8 @@ for entry in ROW:
     # A middle riser must stop short of any array line of another net that comes down past
     # its end: such a switch moves right, a few steps at most.
     for step in range(16):
-        if not any(n in LEVEL and n != middle and abs(x + 0.66 - xd) < line_width(n) / 2 + 0.4 and track_y(n) - 0.5 < track_y(middle)
-                   for n, xd in drops):
+        if not any(n in LEVEL and n != middle and abs(x + 0.66 - xd) < line_width(n) / 2 + 0.4
+                   and track_y(n) - 0.5 < track_y(middle) for n, xd in drops):
             break
         x += 0.3
     else:
@@ -236,9 +240,9 @@ for entry in ROW:
     square("Via1", xg, gate_y(gate), 0.19)
     gate_contacts.append((gate, xg))
 
-    # Diffusions: the outer ones rise on Metal2, the middle one on Metal4. Two Metal2 risers
-    # 0.22 um apart over several um coupled source to drain by about 1 fF, and a P-to-N switch
-    # (ra, rb, frst) then adds twice that to the differential CR or CH2.
+    # Diffusions: the outer ones rise on Metal2, the middle one on Metal4. Metal2 risers
+    # 0.22 um apart coupled source to drain by several fF, and on a P-to-N switch (ra, rb,
+    # frst) twice that adds to the differential CR or CH2.
     via_y = finger + 0.25
     strips = [(0.15, outer), (0.66, middle)] + ([(1.17, outer)] if fingers == 2 else [])
     if name in P_TO_N:
@@ -290,11 +294,13 @@ for net in LEVEL:
     xs = [xt for n, xt, _ in taps_on_tracks if n == net] + [xd for n, xd in drops if n == net]
     spans[net] = (min(xs) - TRACK_END, max(xs) + TRACK_END)
     box("Metal3", spans[net][0], track_y(net) - 0.15, spans[net][1], track_y(net) + 0.15)
+    # inner nets carry text only: their names reach the extracted netlist for the bench's probes
     label("Metal3", net, min(xs), track_y(net), pin=net in ("in", "vss"))
 for net, (x1, x2) in spans.items():
     for other, (x3, x4) in spans.items():
         if net < other and LEVEL[net] == LEVEL[other] and x3 < x2 + 0.21 and x1 < x4 + 0.21:
-            raise SystemExit(f"csf.py: the {net} and {other} tracks overlap on level {LEVEL[net]}: {x1:.2f}..{x2:.2f}, {x3:.2f}..{x4:.2f}")
+            raise SystemExit(f"csf.py: the {net} and {other} tracks overlap on level {LEVEL[net]}: "
+                             f"{x1:.2f}..{x2:.2f}, {x3:.2f}..{x4:.2f}")
 
 left = min(xg for _, xg in gate_contacts) - 1.0
 for gate in GATES:
