@@ -1,20 +1,21 @@
-csf_poles: the filter core's two poles from charge sharing, a1 on CH1 and a2 into an empty CH2
-* Two runs of one sequence, the second with the differential reversed. pd empties every node
-* first. Each run: lo, lob, ia, da and frst hold CH1, CRa and CH2 together at the 0.35 V
-* common mode from `in` (a reset leaves a rotating capacitor at the filter's common mode), lo
-* then fills CH1p from `in` and lob CH1n, 0.45 V and 0.25 V, ia shares CH1 with CRa, and da
-* dumps CRa into CH2. measure/poles.py takes a1 and a2 from the differences between the two
-* runs, which cancel the charge that the gates inject whatever the signal.
-* Starting CRa and CH2 at 0 V put a 0.35 V common-mode step into each share, and a 1 %
-* P-to-N difference of parasitics turned it into 2 % of a1.
+csf_poles: pole ratios of the drawn filter core by charge sharing
 
 .param tr = 50p
 
 Vdd vdd 0 {vdd}
 
+* Two runs of one sequence, the second with the differential reversed: measure/poles.py
+* takes a1 and a2 from the differences between the runs, which cancel the charge that the
+* gates inject whatever the signal.
+* Each run: the common-mode preset (lo, lob, ia, da and frst together, as a reset leaves a
+* rotating capacitor at the filter's common mode), CH1p filled by lo, CH1n by lob, the share
+* (ia), the dump (da). Starting CRa and CH2 at 0 V instead put a 0.35 V common-mode step into
+* each share, which the drawn core's P-to-N differences of parasitics turned into about 0.8 %
+* of a1.
+.param o = 93n
+
 * source of the commutated node: 0.35 V, then 0.45 V while lo fills CH1p and 0.25 V for lob
 * (the second run the other way round)
-.param o = 93n
 Vin in_s 0 pwl(0 0 2.5n 0 2.6n 0.35 22.5n 0.35 22.6n 0.45 43.5n 0.45 43.6n 0.25
 + {o+2.5n} 0.25 {o+2.6n} 0.35 {o+22.5n} 0.35 {o+22.6n} 0.25 {o+43.5n} 0.25 {o+43.6n} 0.45)
 Rin in_s in 500

@@ -1,16 +1,4 @@
-"""Figures of the csf_poles bench: the filter core's poles from two charge-sharing steps.
-
-    python3 measure/poles.py poles.dat     a1, a2, pole_error_pct
-
-The bench runs one sequence twice, the differential reversed the second time. Each run holds
-ia and da twice: first together with lo, lob and frst (the common-mode preset), then alone
-(the share, then the dump). a1 is the change of CH1's differential voltage between the two
-runs just after the share, over that just before it. 1 - a2 is the change of CH2's
-differential voltage just after the dump, over the rotating capacitor's just before it.
-Taking differences between the runs cancels the charge that the switches inject whatever the
-signal. pole_error_pct is the larger relative error of a1 against 0.889 and a2 against 0.5.
-Exits 1 with a message, printing no figure, where a figure cannot be measured.
-"""
+"""Pole ratios of the filter core, from the csf_poles waveforms."""
 
 import sys
 from pathlib import Path
@@ -53,6 +41,13 @@ def pole_error_pct(a1, a2):
 
 
 def figures(waves):
+    """a1, a2 and pole_error_pct from the bench's two runs (the second reversed).
+
+    Each run pulses ia and da twice: with lo, lob and frst (the common-mode preset), then alone
+    (the share, then the dump). a1 is the change of CH1's differential voltage between the runs
+    just after the share, over that just before it; 1 - a2 the change of CH2's just after the
+    dump, over the rotating capacitor's just before it.
+    """
     t = column(waves, "time")
     shares = pulses(t, column(waves, "ia"), 4)[1::2]
     dumps = pulses(t, column(waves, "da"), 4)[1::2]
@@ -67,6 +62,7 @@ def figures(waves):
 
 
 def main(argv):
+    """Prints a1, a2 and pole_error_pct; exits 1, printing no figure, where one can't be measured."""
     if len(argv) != 2:
         print("usage: poles.py WAVEFILE", file=sys.stderr)
         return 2
