@@ -154,3 +154,30 @@ what was changed. Open ones say so.
    part alone: 0.18 uA at tt, 1.81 uA at ff (1.13 on vdd, 0.69 on vddd). The whole deck at a
    50 ps cap still took over 35 minutes of CPU for 202 ns: about 100 ms a time point while en
    is low, so Newton's iterations there are the cost; the cause is not found yet.
+
+## csf layout (the drawn filter core)
+
+The core is drawn by layout/csf.py and judged by `signoff run signoff/csf.toml` (DRC, LVS and the
+pole ratios a1 and a2 on the extraction, bench csf_poles).
+
+1. **a1 1.7 % low with one drop line a column** (csf_poles, extracted, tt): CR carried 15 % of
+   wiring against CH1's 9 %. Fix: one Metal4 line a unit, offset by row, so CH1 units and the
+   centre units see the same line length on average.
+2. **5.8 fF between v2p and v2n** from a switch's source and drain risers on Metal2 side by side
+   (0.22 um apart); 1 fF there moves a2 by about 1 %. Fix: the middle diffusion rises on Metal4.
+3. **P and N tracks on one level collide** at the P-to-N switches (ra, rb, frst). Fix: their outer
+   diffusions joined under the channel on Metal2, so only one outer diffusion rises.
+4. **a1 0.8 % off in the bench**: CRa and CH2 started at 0 V, and the 0.35 V common-mode step acted
+   through P/N differences of the parasitics. Fix: the bench presets the common mode.
+5. **a2 read 3.4 % high in a single run** from the gates' injected charge. Fix: the bench runs the
+   sequence twice with the differential reversed and takes differences.
+6. **a2 about 1 % high**: the v2 tracks ran beside the floating CRb tracks. Fix: the track order
+   in, v2, CRa, CRb, vss, CH1p, CH1n.
+7. **a1 0.9 % low** from the switch junctions on the rotating nodes. Fix: CH1's lines widened to
+   1 um, which adds the same kind of capacitance to CH1.
+8. **Via3 spacing (DRC)** where a riser landed beside a line of its own net. Fix: one via.
+9. **Open: the drawing costs about 1.0 dB of gain to V2 at tt and 0.4 dB at ss** (csf_leak, 31.8
+   against 32.9 dB for the schematic without wire loads): wiring on the rotating nodes raises GR,
+   and on the commutated node raises Gp. Most of it is Metal4 under the vss plates (0.16 fF/um
+   against 0.06 in the open); lines routed clear of the plates might win back 0.2 to 0.3 dB (not
+   tried).
