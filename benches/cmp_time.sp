@@ -6,26 +6,30 @@ cmp_time: StrongARM decision time with 1 mV overdrive, and its power at 225 MHz
 * The overdrive alternates sign every slot, so dout toggles on every decision. ckc: 225 MHz, 50 ps edges, 50 ohm.
 * Load: a kit sg13g2_buf_1 on dout (on vddd). The comparator runs from vdd here (vdd = vddd at
 * every corner; the top level decides which supply feeds it).
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vcmb=0.7 tslot=4.4444n
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vcm vcm 0 {vcmb}
+* ibc: 10 uA from the reference, here a bench source on a supply of its own
+Vbias vbias 0 {vdd}
+Ibc vbias ibc 10u
 * threshold: vthp - vthn = 0
 Vtp vtps vcm 0
 Vtn vcm vtns 0
 Rtp vtps vthp 10k
 Rtn vtns vthn 10k
-* signal: -1 mV in odd slots, +1 mV in even slots, changed just after each decision starts
-* (2.4 ns into the slot), so the gates' 10 kohm x 100 fF networks settle for 4 time constants
-Vsp sps vcm PULSE(-0.5m 0.5m {2.4n} 50p 50p {tslot-50p} {2*tslot})
-Vsn vcm sns PULSE(-0.5m 0.5m {2.4n} 50p 50p {tslot-50p} {2*tslot})
+* signal: -1 mV in even slots, +1 mV in odd slots, changed at the start of each slot as the
+* amplifier's dump changes it in the chip. The first stage integrates for about a nanosecond
+* after ckc rises, so the input must not move then; the gates' 10 kohm x 100 fF networks have
+* 2 time constants before ckc rises, which leaves 0.76 mV of the 1 mV overdrive: a harder case.
+Vsp sps vcm PULSE(0.5m -0.5m {0.1n} 50p 50p {tslot-50p} {2*tslot})
+Vsn vcm sns PULSE(0.5m -0.5m {0.1n} 50p 50p {tslot-50p} {2*tslot})
 Rsp sps inp 1k
 Rsn sns inn 1k
 * comparator clock: high in the second half of each slot
 Vck cks 0 PULSE(0 {vddd} {tslot/2} 50p 50p {tslot/2-50p} {tslot})
 Rck cks ckc 50
-Xc inp inn vthp vthn ckc dout vdd 0 cmp
+Xc inp inn vthp vthn ckc ibc dout vdd 0 cmp
 Xl dl dout vddd 0 sg13g2_buf_1
 .ic v(xc.q)=0 v(xc.qb)={vddd} v(dout)=0
 .save v(ckc) v(dout) v(vddd) i(vdd)

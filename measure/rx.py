@@ -3,7 +3,7 @@
 Run by signoff as the benches' post script, in the run's folder:
 
     python3 measure/rx.py carrier rx.dat      t_detect_ns, gain_db
-    python3 measure/rx.py quiet rx.dat        false_fires, t_valid_ns
+    python3 measure/rx.py quiet rx.dat        false_fires, t_valid_ns, drift_mv
 
 The deck saves en and vddd beside the measured nodes: the enable time is where en crosses
 vddd / 2, so that the script and the deck cannot disagree on it.
@@ -58,7 +58,16 @@ def quiet(waves):
     settled = max(settle_time(times, diff, SETTLE_DIFF_V), settle_time(times, cm, SETTLE_CM * abs(final_cm), final_cm))
     return {"false_fires": sum(fired for _, fired in made), "decisions": len(made),
             "t_valid_ns": (max(valid, settled) - t_en) * 1e9, "t_valid_rise_ns": (valid - t_en) * 1e9,
-            "t_settle_ns": (settled - t_en) * 1e9}, False
+            "t_settle_ns": (settled - t_en) * 1e9,
+            "drift_mv": drift(times, diff, valid, t_en + QUIET_WINDOW) * 1e3}, False
+
+
+def drift(times, diff, start, stop):
+    """The largest |outp - outn| among the mid-slot samples in [start, stop] (RV-3)."""
+    window = [abs(value) for at, value in zip(times, diff) if start <= at <= stop]
+    if not window:
+        raise MeasureError(f"no mid-slot sample between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return max(window)
 
 
 def main(argv):

@@ -1,62 +1,68 @@
-* cmp: StrongARM comparator with two input pairs into one latch, and an SR latch.
-* dout goes high when (inp - inn) > (vthp - vthn): inp and vthn discharge the same side (xa),
-* inn and vthp the other (xb); both pairs at vcm (about 0.7 V) common mode, equal sizes, so the
-* threshold pair weighs exactly as the signal pair. Evaluates while ckc is high, precharges
-* (all four internal nodes to vdd) while ckc is low; the NAND SR latch holds the decision for
-* the whole slot, so dout changes only just after ckc rises. oa/ob are buffered first.
-* Offset: each pair W L = 14 x 0.35 um2, sigma(dVt) = sqrt(2) 3.9 mV um / sqrt(4.9 um2) = 2.5 mV,
-* 3.5 mV for the two pairs. The latch's and precharge's own mismatch reaches the input divided by
-* the integration gain (about gm/Id x Vtn of the input devices while xa/xb fall): the first cut
-* (3 um tail at full gate drive, 4/0.9 inputs at Vov about 0.35 V, 1/0.13 latch NMOS) had a gain
-* near 1 and 15 mV of offset sigma from the latch NMOS alone (found with per-group mm_ok runs).
-* Now a weak tail keeps the wide inputs near moderate inversion (gain about 4) and the latch NMOS
-* are 2/0.5: about 4.5 mV sigma in all over 14 samples (inputs about 3.1, the rest about 2).
-.subckt cmp inp inn vthp vthn ckc dout vdd vss
+* cmp: double-tail comparator with signal and threshold pairs
+.subckt cmp inp inn vthp vthn ckc ibc dout vdd vss
 
-* ---- clocked tail and the two input pairs (one device a side, separate instances) ----
-XMt tl ckc vss vss sg13_lv_nmos w=0.8u l=0.5u      ; tail: weak on purpose, about 40 uA peak: the inputs stay at
-*                                                    low Vov (high gm/Id), so the latch's offset is divided by ~4
-XM1 xa gp tl vss sg13_lv_nmos w=14u l=0.35u ng=2   ; signal pair: 4.9 um2 for 2.5 mV a pair; wide and short for
-*                                                    gm/Id; two fingers share the drain (less xa/xb charge, power)
-XM2 xb gn tl vss sg13_lv_nmos w=14u l=0.35u ng=2
-XM3 xb vthp tl vss sg13_lv_nmos w=14u l=0.35u ng=2  ; threshold pair, crossed: vthp on inn's side
-XM4 xa vthn tl vss sg13_lv_nmos w=14u l=0.35u ng=2
+* bias and tails
+* Each pair has its own tail, a current source mirrored from ibc. Both pairs then carry the
+* same current whatever their common modes, so the threshold pair weighs as the signal pair.
+* One shared tail split its current exponentially with the pairs' common-mode difference and
+* weighed the threshold pair 0.74 of the signal pair.
+XMb ibc ibc vss vss sg13_lv_nmos w=3u l=1.5u           ; diode, 10 uA, 0.40 V at tt
+XCb ibc vss cap_cmim w=8.1u l=8.1u                     ; 100 fF: holds ibc against the tails' switching kicks
+XMs1 tsig ibc ws1 vss sg13_lv_nmos w=6u l=1.5u ng=2    ; signal tail, 2 x ibc; 9 um2 for about 2 % match to the threshold tail
+XMs2 tthr ibc ws2 vss sg13_lv_nmos w=6u l=1.5u ng=2    ; threshold tail, the same
+XMw1 ws1 ckc vss vss sg13_lv_nmos w=3u l=0.13u ng=2    ; clock switch below the source: about 10 mV of drop
+XMw2 ws2 ckc vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
-* ---- input networks: the tail's fall at each evaluation kicks every gate down through Cgs
-* (about 10 fC). On a bare 10 kohm threshold node that starved the threshold pair (found in
-* cmp_time), and unequal source resistances shift the pairs' common modes apart (the kicks'
-* ripple averages differently), which weighs one pair above the other. So all four gates get
-* the same network: 10 kohm (rhigh here for inp/inn; the chip's own threshold feed for
-* vthp/vthn) and 100 fF to vss. 1.1 ns: 145 MHz, nothing at the 5 MHz IF.
-XRgp inp gp vss rhigh w=1u l=6.8u        ; 4x the first cut's area: the kicks' mean current
-*                                                    (about 2 uA) times the pair's R mismatch is an offset
+* input pairs
+* One device a side, separate instances. inp and vthn discharge fa, inn and vthp discharge fb,
+* so dout fires when (inp - inn) > (vthp - vthn).
+XM1 fa gp tsig vss sg13_lv_nmos w=7u l=0.7u ng=2       ; 4.9 um2 for 2.5 mV a pair; 7/0.7 halves the drain charge of 14/0.35
+XM2 fb gn tsig vss sg13_lv_nmos w=7u l=0.7u ng=2
+XM3 fb vthp tthr vss sg13_lv_nmos w=7u l=0.7u ng=2
+XM4 fa vthn tthr vss sg13_lv_nmos w=7u l=0.7u ng=2
+
+* input networks
+* The tails' turn-on kicks every gate down through Cgs. All four gates get the same network,
+* 10 kohm (rhigh here for inp/inn, the chip's own threshold feed for vthp/vthn) and 100 fF,
+* so the kicks settle alike on both pairs. 1 ns, nothing at the 5 MHz IF.
+XRgp inp gp vss rhigh w=1u l=6.8u                      ; 6.8 um2: the kicks' mean current times the R mismatch is an offset
 XRgn inn gn vss rhigh w=1u l=6.8u
 XCgp gp vss cap_cmim w=8.1u l=8.1u
 XCgn gn vss cap_cmim w=8.1u l=8.1u
 XCtp vthp vss cap_cmim w=8.1u l=8.1u
 XCtn vthn vss cap_cmim w=8.1u l=8.1u
 
-* ---- cross-coupled latch ----
-XN5 oa ob xa vss sg13_lv_nmos w=2u l=0.5u         ; 1 um2: 3.9 mV a device, about 1.5 mV at the input
-XN6 ob oa xb vss sg13_lv_nmos w=2u l=0.5u
-XP5 oa ob vdd vdd sg13_lv_pmos w=1u l=0.13u
-XP6 ob oa vdd vdd sg13_lv_pmos w=1u l=0.13u
+* first stage precharge
+XP9 fa ckc vdd vdd sg13_lv_pmos w=1u l=0.13u
+XP10 fb ckc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* ---- precharge (ckc low) ----
-XP7 oa ckc vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XP8 ob ckc vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XP9 xa ckc vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; xa/xb precharged too: no memory between slots
-XP10 xb ckc vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* second stage
+* A latch with its own clocked PMOS tail, held low while fa and fb are high; the side whose
+* f node falls first releases its output. Regeneration draws on this tail, never on the
+* current-source tails: a StrongARM latch on them stalled with oa and ob near 0.6 V at ss.
+XI1 ckb ckc vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2 ckb ckc vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPt ls ckb vdd vdd sg13_lv_pmos w=0.5u l=0.2u          ; weak: its current crosses XR1/XR2 until fa/fb fall (power)
+XP5 oa ob ls vdd sg13_lv_pmos w=2u l=0.2u              ; 0.25 to 0.4 um2: divided by the first stage's gain of about 10
+XP6 ob oa ls vdd sg13_lv_pmos w=2u l=0.2u
+XN5 oa ob vss vss sg13_lv_nmos w=1u l=0.25u
+XN6 ob oa vss vss sg13_lv_nmos w=1u l=0.25u
+XR1 oa fa vss vss sg13_lv_nmos w=1u l=0.25u
+XR2 ob fb vss vss sg13_lv_nmos w=1u l=0.25u
 
-* ---- buffers: oa/ob see two equal static inverter inputs, never the SR latch, whose state
-* would load one side more than the other (the Miller effect of a gate whose output is free to
-* move): that gave over 10 mV of hysteresis in cmp_time's first run ----
-XB1 sa oa vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XB2 sa oa vss vss sg13_lv_nmos w=0.3u l=0.13u
-XB3 sb ob vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XB4 sb ob vss vss sg13_lv_nmos w=0.3u l=0.13u
+* buffers
+* oa and ob see two equal static inverter inputs, never the SR latch: its state loaded one
+* side more than the other and gave over 10 mV of hysteresis in the first cut.
+XB1 sn oa vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XB2 sn oa vss vss sg13_lv_nmos w=0.3u l=0.13u
+XB3 rn ob vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XB4 rn ob vss vss sg13_lv_nmos w=0.3u l=0.13u
+XB5 sa sn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XB6 sa sn vss vss sg13_lv_nmos w=0.3u l=0.13u
+XB7 sb rn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XB8 sb rn vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* ---- SR latch (NOR, active-high: sa = not oa sets q, sb = not ob resets; both low in precharge) ----
+* SR latch, NOR, sa sets q and sb resets it
 XQ1 q1 sb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XQ2 q qb q1 vdd sg13_lv_pmos w=1u l=0.13u
 XQ3 q sb vss vss sg13_lv_nmos w=0.4u l=0.13u
@@ -65,7 +71,8 @@ XQ5 q2 sa vdd vdd sg13_lv_pmos w=1u l=0.13u
 XQ6 qb q q2 vdd sg13_lv_pmos w=1u l=0.13u
 XQ7 qb sa vss vss sg13_lv_nmos w=0.4u l=0.13u
 XQ8 qb q vss vss sg13_lv_nmos w=0.4u l=0.13u
-* output inverter on qb (dout = q) and a matching dummy inverter on q: equal latch loads
+
+* output, with a dummy inverter on q for equal latch loads
 XO1 dout qb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XO2 dout qb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XO3 qd q vdd vdd sg13_lv_pmos w=1u l=0.13u

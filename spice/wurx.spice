@@ -16,7 +16,10 @@
 Xlnta rfin gmo ibl en frst vdd vss lnta
 Xcsf gmo lo lob ia ib da db ra rb frst pd sump sumn vdd vss csf
 Xamp sump sumn outp outn vcm ibl arst en vdd vss bbamp
-Xcmp outp outn vthp vthn ckc dout vdd vss cmp
+Xcmp outp outn vthp vthn ckc ibc dout vdd vss cmp
+* STAND-IN, dropped when the branches merge: ibc for cmp, 10 uA mirrored from lnta's ibl diode
+* (the same 4u/0.5u device), until the reference's own ibc output is wired here
+XIcs ibc ibl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 * clocks and control
 Xclk clk en cen lo lob ia ib da db ra rb clk8 ckc vddd vss clkgen
 Xseq clk8 en dout frst arst cen valid det vddd vss seq
@@ -40,6 +43,7 @@ Cw_outp outp vss 4f      ; amplifier to comparator, about 20 um
 Cw_outn outn vss 4f
 Cw_ckc ckc vss 4f
 Cw_ibl ibl vss 6f        ; reference to the transconductor's mirror, about 30 um
+Cw_ibc ibc vss 4f        ; reference to the comparator, about 20 um
 Cw_arst arst vss 4f
 Cw_dout dout vss 3f
 .ends wurx

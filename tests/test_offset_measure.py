@@ -1,66 +1,87 @@
-"""The offset bench's threshold search against a known answer (DR-4).
+"""The offset bench's threshold search against a known answer (DR-4, RV-2).
 
 A source of +5 mV or -5 mV is planted in series with the amplifier's positive output, in front
 of the comparator, in copies of benches/offset.sp. Without mismatch the bench's vos_mv must move
-by that amount, in that direction: a swapped sign, a factor of 2 or a search that stops at the
-wrong decision fails. Each run is one ngspice transient of bbamp and cmp at tt (about a minute).
+by that amount, in that direction, to within 2 %: a swapped sign, a factor of 2, a threshold pair
+that weighs less than the signal pair or a search that stops at the wrong decision fails.
+The copies ramp at 0.04 mV a decision over an 8 mV window around the answer, so that the
+bench's 1 mV step does not hide a 2 % weight error; the window is no help to a wrong answer,
+which then finds no threshold or fires before the ramp, and gives no figure.
+Each run is one ngspice transient of bbamp and cmp (about 2 CPU-minutes), two at a time.
+The corner is tt, or WURX_CORNER (ss, ff) for the recorded runs.
 """
 
+import os
 import re
 import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/offset_plant.toml"
+CORNER = os.environ.get("WURX_CORNER", "tt")
+FINE_RATE = 9e3  # 0.04 mV a decision at 225 MHz
+
+# planted volts, and the ramp's window (start, stop) in volts around the expected threshold
+PLANTS = {
+    "zero": ("0", 4e-3, -4e-3),
+    "plus": ("5m", 9e-3, 1e-3),
+    "minus": ("-5m", -1e-3, -9e-3),
+    "never": ("-200m", 4e-3, -4e-3),
+}
 
 
-def planted(volts):
+def planted(volts, start, stop):
     deck = (ROOT / "benches/offset.sp").read_text()
-    line = "Xc outp outn vthp vthn ckc dout vdd 0 cmp"
-    if line not in deck:
-        raise AssertionError(f"benches/offset.sp no longer has the line {line!r} that the test plants in front of")
-    return deck.replace(line, f"Vplant outq outp {volts}\nXc outq outn vthp vthn ckc dout vdd 0 cmp")
+    line = "Xc outp outn vthp vthn ckc ibc dout vdd 0 cmp"
+    ramp = re.search(r"^\.param tslot=\S+ t0=\S+ rstart=\S+ rstop=\S+ rate=\S+$", deck, re.M)
+    if line not in deck or not ramp:
+        raise AssertionError("benches/offset.sp no longer has the comparator line or the ramp's .param line "
+                             "that the test edits")
+    deck = deck.replace(line, f"Vplant outq outp {volts}\nXc outq outn vthp vthn ckc ibc dout vdd 0 cmp")
+    return deck.replace(ramp[0], f".param tslot=4.4444n t0=100n rstart={start} rstop={stop} rate={FINE_RATE}")
 
 
-def start(name):
-    out = ROOT / "build/tests" / f"sim_{name}"
-    return subprocess.Popen(["signoff", "sim", CONFIG, name, "--corner", "tt", "--out", str(out)], cwd=ROOT,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+def simulate(name):
+    out = ROOT / "build/tests" / f"sim_{name}_{CORNER}"
+    print(f"offset plant {name} at {CORNER}: running", flush=True)
+    done = subprocess.run(["signoff", "sim", CONFIG, f"plant_{name}", "--corner", CORNER, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    print(f"offset plant {name} at {CORNER}: done", flush=True)
+    return done
 
 
-def vos(name, process):
-    stdout, stderr = process.communicate(timeout=1800)
-    found = re.search(r"vos_mv=(-?[\d.eE+-]+)", stdout)
-    if process.returncode or not found:
-        raise AssertionError(f"signoff sim {name} gave no vos_mv:\n{stdout}\n{stderr}")
+def vos(name, done):
+    found = re.search(r"vos_mv=(-?[\d.eE+-]+)", done.stdout)
+    if done.returncode or not found:
+        raise AssertionError(f"signoff sim {name} gave no vos_mv:\n{done.stdout}\n{done.stderr}")
     return float(found[1])
 
 
 @pytest.fixture(scope="module")
 def runs():
-    """The four planted runs, started together (one ngspice thread each)."""
+    """The four planted runs, two at a time (one ngspice thread each)."""
     folder = ROOT / "build/tests"
     folder.mkdir(parents=True, exist_ok=True)
-    for name, volts in (("zero", "0"), ("plus", "5m"), ("minus", "-5m"), ("never", "-200m")):
-        (folder / f"offset_plant_{name}.sp").write_text(planted(volts))
-    return {name: start(f"plant_{name}") for name in ("zero", "plus", "minus", "never")}
+    for name, (volts, start, stop) in PLANTS.items():
+        (folder / f"offset_plant_{name}.sp").write_text(planted(volts, start, stop))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(PLANTS, pool.map(simulate, PLANTS)))
 
 
 @pytest.fixture(scope="module")
 def offsets(runs):
-    return {name: vos(name, runs[name]) for name in ("zero", "plus", "minus")}
+    found = {name: vos(name, runs[name]) for name in ("zero", "plus", "minus")}
+    print(f"vos_mv at {CORNER}: " + ", ".join(f"{name} {value:.3f}" for name, value in found.items()))
+    return found
 
 
-# Listed miss (signoff/pending, cmp_threshold_weight): at tt without mismatch a planted 5 mV moves
-# vos_mv by 6.8 mV in both signs, so the threshold pair weighs about 0.74 of the signal pair in
-# the comparator and the 40 mV bench threshold acts as about 29 mV at the signal input. The case
-# stays in, failing, until the comparator is mended; it does not fail CI.
-@pytest.mark.xfail(reason="listed miss cmp_threshold_weight: 6.8 mV per planted 5 mV at tt", strict=False)
 def test_planted_offsets_move_vos_by_their_value_and_sign(offsets):
-    assert offsets["plus"] - offsets["zero"] == pytest.approx(5.0, abs=1.0)
-    assert offsets["minus"] - offsets["zero"] == pytest.approx(-5.0, abs=1.0)
+    assert offsets["plus"] - offsets["zero"] == pytest.approx(5.0, abs=0.1)
+    assert offsets["minus"] - offsets["zero"] == pytest.approx(-5.0, abs=0.1)
 
 
 def test_planted_signs_are_not_swapped(offsets):
@@ -68,7 +89,25 @@ def test_planted_signs_are_not_swapped(offsets):
 
 
 def test_a_comparator_that_never_fires_gives_no_figure(runs):
-    # -200 mV in front of the comparator: it never fires on the ramp (+80 down to -20 mV), so the
-    # bench's search finds nothing, and no vos_mv may be printed or taken as a pass
+    # -200 mV in front of the comparator: it never fires on the ramp, so the bench's search finds
+    # nothing, and no vos_mv may be printed or taken as a pass
     with pytest.raises(AssertionError, match="gave no vos_mv"):
         vos("never", runs["never"])
+
+
+def test_a_comparator_that_fires_before_the_ramp_gives_no_figure():
+    # the plus plant's deck with its window moved 6 mV below the answer: the first decisions fire
+    # while r is still held, which is no threshold
+    folder = ROOT / "build/tests"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offset_plant_early.sp").write_text(planted("5m", -1e-3, -2e-3))
+    with pytest.raises(AssertionError, match="gave no vos_mv"):
+        vos("early", simulate("early"))
+
+
+def test_the_deck_edit_refuses_a_changed_bench(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/offset.sp").write_text("offset\n.param tslot=4.4444n\nXc a b c d e f g h 0 cmp\n")
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    with pytest.raises(AssertionError, match="no longer has"):
+        planted("5m", 9e-3, 1e-3)

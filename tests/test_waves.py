@@ -99,6 +99,39 @@ def test_quiet_figures(tmp_path):
     assert figures["t_valid_ns"] == pytest.approx(max(figures["t_valid_rise_ns"], figures["t_settle_ns"]))
 
 
+def drift_waves(path, excursions):
+    """Quiet outputs at +1 mV differential, with the given (slot, volts) excursions."""
+    def outs(t, n):
+        diff = excursions.get(n, 1e-3)
+        return [0.7 + diff / 2, 0.7 - diff / 2, 0.0]
+
+    return read_wrdata(clocked_waves(path, 100, set(), 28, extra=outs))
+
+
+def test_quiet_drift_known_answer_in_both_orders_and_signs(tmp_path):
+    # before valid (slot 10) and after 400 ns from enable (slot 95) do not count
+    early_negative = drift_waves(tmp_path / "a.dat", {10: 0.05, 35: -0.005, 60: 0.003, 95: 0.04})
+    assert rx.quiet(early_negative)[0]["drift_mv"] == pytest.approx(5.0, rel=1e-6)
+    late_positive = drift_waves(tmp_path / "b.dat", {10: -0.05, 35: 0.003, 60: 0.0062, 95: -0.04})
+    assert rx.quiet(late_positive)[0]["drift_mv"] == pytest.approx(6.2, rel=1e-6)
+    late_negative = drift_waves(tmp_path / "c.dat", {35: 0.0021, 60: -0.0033})
+    assert rx.quiet(late_negative)[0]["drift_mv"] == pytest.approx(3.3, rel=1e-6)
+
+
+def test_quiet_drift_refuses_an_empty_window_and_a_missing_output(tmp_path):
+    with pytest.raises(MeasureError):
+        rx.drift([1e-9, 2e-9], [0.001, 0.002], 5e-9, 9e-9)
+    waves = drift_waves(tmp_path / "w.dat", {})
+    del waves["outn"]
+    with pytest.raises(MeasureError):
+        rx.quiet(waves)
+    garbled = tmp_path / "g.dat"
+    lines = (tmp_path / "w.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    assert rx.main(["rx.py", "quiet", str(garbled)]) == 1
+
+
 def test_carrier_gain_and_detection(tmp_path):
     gain = 10 ** (52 / 20)  # 52 dB on the port's 316.2 uV
 

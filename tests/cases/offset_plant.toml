@@ -30,3 +30,7 @@ deck = "build/tests/offset_plant_minus.sp"
 [[bench]]
 name = "plant_never"
 deck = "build/tests/offset_plant_never.sp"
+
+[[bench]]
+name = "plant_early"
+deck = "build/tests/offset_plant_early.sp"
