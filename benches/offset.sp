@@ -9,8 +9,8 @@ offset: amplifier and comparator offset at the comparator input (DR-4)
 .param tr={(rstart-rstop)/rate}
 
 * ramp of 1 mV a decision (225 mV/us) from +40 to -40 mV: the resolution is a seventh of the
-* 7 mV sigma bound and the range +-5.7 of it; the first cut's 0.4 mV a decision over 100 mV
-* cost 2.6 times as long for no better sigma
+* 7 mV sigma bound and the range +-5.7 of it. Start no higher than +40 mV: held at +80 mV, the
+* threshold left some seeds' trip point up to 6 mV away for the rest of the run
 
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
