@@ -122,8 +122,30 @@ what was changed. Open ones say so.
    of about 1 before the latch fired. Fix: a weak tail (0.8u/0.5u), wide short inputs
    (14u/0.35u, 2.5 mV a pair), a 2u/0.5u latch NMOS. The offset row over 30 samples at tt went
    from -19..+80 mV (some never fired) to a sigma of 5.34 mV.
-4. **Open: the threshold's weight** is exact only while both pairs sit at one common mode; the
-   kick ripple through the feeds moved them apart by up to 13 mV at ss.
+4. **The threshold's weight** was exact only while both pairs sat at one common mode (the
+   kick ripple through the feeds moved them apart by up to 13 mV at ss). Closed by item 6.
+5. **The offset bench halved the threshold** (offset, every run of the first cut): the feed
+   resistor of vthn took vcm instead of vcm - r/2, so the comparator saw r/2 as its threshold.
+   The first cut's 5.34 mV offset sigma and the 0.74 weight of the threshold pair were both read
+   through this halving and are void. Fix: the feed mended; the first cut was not rerun on it.
+6. **Two pairs on one tail weigh unequally** (RV-2): the tail's current splits exponentially
+   with the pairs' common-mode difference. Fix: the comparator is now a double-tail design, each
+   input pair on its own current-source tail mirrored from the reference's ibc. A planted +5 and
+   -5 mV move the measured threshold by +5.08 and -5.08 mV at tt, +5.04 and -5.08 at ss, +5.04
+   and -5.08 at ff (weight within 1.6 %).
+7. **A StrongARM on current-source tails stalled** (cmp_time, ss): decisions went missing at ss
+   and took 2.1 ns at tt, because the latch regenerated only as fast as the tails discharged the
+   pairs' sources, and oa/ob stalled near 0.6 V. Fix: the double tail, the latch on a clocked
+   PMOS tail of its own.
+8. **89 uW at tt** with a 3 um latch tail, its current crossing the reset devices until the
+   first stage's nodes fall. Fix: 0.5/0.2 um. Open: 48.5 uW plus 12 uW of bias at tt against a
+   budget of about 40 uW (the 1.3 mW row is on the macro).
+9. **cmp_time's first +1 mV decision came out wrong**: the input changed while the integrating
+   first stage was still working. Fix: the input changes at the start of the slot.
+10. **Open: the offset ramp's start moves the trip point** (offset, 3 seeds at tt): vos_mv moved by
+    up to 2.3 mV between a 1 mV and a 0.4 mV ramp, and by up to 6 mV between ramps that start at
+    +40 and +80 mV, while the amplifier's averaged output moved 0.34 mV. Some memory in the
+    amplifier and comparator under mismatch shifts the trip point; its cause is not found.
 
 ## Whole-circuit integration
 
@@ -135,6 +157,23 @@ what was changed. Open ones say so.
    decoupling cut to 50 fF (3.5 kohm at 900 MHz against 45 to 80 kohm of bias network), and the
    header's drain held at vdd while en is low (its working value is 0.89 V), which also
    starts the gate high. t_lnta_ns is 72 ns at tt.
+
+2. **Open: a P/N step on the filter with no carrier** (RV-3; csf_quiet, which holds the summing
+   nodes and prints v2p - v2n, and rx_quiet's drift_mv). The lo and lob switches put about
+   2.3 mV of their own gate charge on whichever CH1 side they connect, and the rotating
+   capacitor leaves CH1 at the slot edge while lo is still on, so every slot it samples CH1p at
+   its connected level and CH1n at its isolated level. Swapping lo and lob at csf flips the sign,
+   bench clocks with the slot edge on lo's rising edge give -2.0 mV, and a 60 kohm source in
+   place of lnta keeps it; lo and lob match within 1.7 ps, so clkgen's duty is not the cause.
+   v2_mv is +1.17 mV at tt, +0.26 at ss, +0.73 at ff on the schematic csf (8 times that at the
+   comparator). Attempt 1: a dummy NMOS on each CH1 driven by the opposite phase; 1.1 um gave
+   -0.02 (tt), +0.04 (ss) and -0.87 mV (ff), and no single width holds 0.25 mV (2 mV at the
+   comparator) at all three corners, so it was not taken. A fix likely needs both CH1 sides in
+   the same state when the rotating capacitor leaves them (a both-off window at the slot edge in
+   clkgen and csf); not tried. The drawn core adds its own share: its P and N halves are not
+   mirror images in coupling (for example ch1p to sumn 6.0 fF against ch1n to sump 0.35 fF, lo to
+   crap 0.16 fF against lob to cran 0.002 fF), and csf_quiet gives -1.41 mV on the extraction
+   against +1.00 mV on the schematic at tt.
 
 ## Run time (DR-15)
 
