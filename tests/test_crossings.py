@@ -60,3 +60,14 @@ def test_rx_gain_before_a_stop_time(tmp_path):
     with pytest.raises(MeasureError):
         rx.carrier(waves, 900e-9)  # past the run's end
     assert rx.main(["rx.py", "carrier", str(path), "--stop", "soon"]) == 2
+
+
+def test_saved_results_round_trip(tmp_path):
+    print("a run saved as json is read back, and a garbled one fails")
+    (tmp_path / "cmp_time-x_sf.json").write_text('["cmp_time-x_sf", {"t_dec_ns": 1.2}, null]')
+    (tmp_path / "cmp_time-x_fs.json").write_text('["cmp_time-x_fs", {}, "signoff sim exited 1"]')
+    results = crossings.saved_results(tmp_path)
+    assert results == {"cmp_time-x_sf": ({"t_dec_ns": 1.2}, None), "cmp_time-x_fs": ({}, "signoff sim exited 1")}
+    (tmp_path / "bad.json").write_text('["cmp_time-x_sf", {"t_dec_ns": 1.2}')
+    with pytest.raises(ValueError):
+        crossings.saved_results(tmp_path)

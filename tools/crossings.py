@@ -1,6 +1,7 @@
 """Crossings outside CI"""
 
 import argparse
+import json
 import re
 import subprocess
 import sys
@@ -23,6 +24,7 @@ BLOCK_BENCHES = {
     "clkgen_phases": ["lo_duty_pct", "lo_gap_ps", "lo_overlap_ps", "phase_gap_min_ps", "phase_gap_max_ps", "pd_ua"],
     "bbamp_ac": ["gain_db", "hp_khz", "bw_mhz", "vcm_v"],
     "cmp_time": ["t_dec_ns", "p_cmp_uw"],
+    "ref_loop": ["ibl_ua", "iba_ua", "ibc_ua", "t_ref_ns", "pm_deg"],
 }
 PHASES = [0, 90, 180, 270]
 PHASE_CORNERS = ["tt", "ss"]
@@ -51,13 +53,15 @@ def parse_figures(text, bench, corner):
     raise CrossingError(f"{bench} {corner}: no figures printed")
 
 
-def jobs():
+def jobs(benches):
     for bench in BLOCK_BENCHES:
-        for corner in CROSSINGS:
-            yield bench, corner, []
-    for corner in PHASE_CORNERS:
-        for phase in PHASES:
-            yield "rx_carrier", corner, [f"rf_phase={phase}", f"t_stop={LONG_STOP:g}"]
+        if bench in benches:
+            for corner in CROSSINGS:
+                yield bench, corner, []
+    if "rx_carrier" in benches:
+        for corner in PHASE_CORNERS:
+            for phase in PHASES:
+                yield "rx_carrier", corner, [f"rf_phase={phase}", f"t_stop={LONG_STOP:g}"]
 
 
 def run(job, out):
@@ -76,9 +80,20 @@ def run(job, out):
         figures = parse_figures(done.stdout, bench, corner)
         if bench == "rx_carrier":
             figures |= short_gain(folder)
-        return tag, figures, None
+        result = tag, figures, None
     except CrossingError as error:
-        return tag, {}, str(error)
+        result = tag, {}, str(error)
+    (out / f"{tag}.json").write_text(json.dumps(result))
+    return result
+
+
+def saved_results(out):
+    """{tag: (figures, error)} from every run saved under out, so runs can be made in parts."""
+    results = {}
+    for path in sorted(out.glob("*.json")):
+        tag, figures, error = json.loads(path.read_text())
+        results[tag] = (figures, error)
+    return results
 
 
 def short_gain(folder):
@@ -133,12 +148,14 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.md")
     parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--benches", default=",".join([*BLOCK_BENCHES, "rx_carrier"]),
+                        help="run these benches only; the document takes every run saved in --out")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(args.workers) as pool:
-        done = list(pool.map(lambda job: run(job, out), jobs()))
-    results = {tag: (figures, error) for tag, figures, error in done}
+        list(pool.map(lambda job: run(job, out), jobs(args.benches.split(","))))
+    results = saved_results(out)
     write_document(results, Path(args.doc))
     failed = [tag for tag, (_, error) in results.items() if error]
     print(f"crossings: {len(results) - len(failed)} runs gave figures, {len(failed)} failed: {' '.join(failed)}")
