@@ -6,7 +6,8 @@ amp_stb: bbamp loop gain by Tian's method, differential (three CH2 states) and c
 * node and i the current from it into the pin through the probe:
 *   T = (2 (A D - B C) - A + D) / (2 (B C - A D) + A - D + 1),
 *   A = v(x), B = i in run 1; C = v(x), D = i in run 2.
-* Six copies of the amplifier, each with its own bias, CH2 (100 fF) on each summing node and
+* Six copies of the amplifier, each with its own bench iba set to gmref's output at this corner
+* (a short transient of gmref in this deck, before the operating point), CH2 (100 fF) on each summing node and
 * the comparator (precharging) plus 10 fF of wire on each output:
 *   1 float: CH2's top plate floating (the reset half slot; 3 fF of switch junctions), DM
 *   2 cr:    CH2's top plate on a 100 fF rotating capacitor through 1 kohm (the dump), DM
@@ -14,16 +15,16 @@ amp_stb: bbamp loop gain by Tian's method, differential (three CH2 states) and c
 *   4-6:     the same three, common mode
 * Floating plates keep their DC through 10 Gohm (leakage stand-in).
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include gmref_bias.inc
 Vdd vdd 0 {vdd}
-Vdl vdl 0 {vdd}
 Vddd vddd 0 {vddd}
 Ven en 0 {vddd}
 Varst arst 0 0
 Vckc ckc 0 0
 Vq4 vq4 0 0.4
 * ---- copy K: float DM ----
-XD1 sump1 sumn1 outp1 outn1 vcm1 ibl1 arst en vdd 0 bbamp
-XPl1 ibl1 ibl1 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XD1 sump1 sumn1 outp1 outn1 vcm1 iba1 arst en vdd 0 bbamp
+Iba1 0 iba1 dc 10u
 XCp1 tp1 sump1 cap_cmim w=8.11u l=8.11u
 XCn1 tn1 sumn1 cap_cmim w=8.11u l=8.11u
 Cjp1 tp1 0 3f
@@ -43,8 +44,8 @@ XL1 dl1 dout1 vddd 0 sg13g2_buf_1
 .nodeset v(xc1.q)=0 v(xc1.qb)={vddd} v(xc1.qd)={vddd} v(dout1)=0 v(dl1)=0
 .nodeset v(sump1)=0.7 v(sumn1)=0.7 v(outp1)=0.7 v(outn1)=0.7
 * ---- copy K: cr DM ----
-XD2 sump2 sumn2 outp2 outn2 vcm2 ibl2 arst en vdd 0 bbamp
-XPl2 ibl2 ibl2 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XD2 sump2 sumn2 outp2 outn2 vcm2 iba2 arst en vdd 0 bbamp
+Iba2 0 iba2 dc 10u
 XCp2 tp2 sump2 cap_cmim w=8.11u l=8.11u
 XCn2 tn2 sumn2 cap_cmim w=8.11u l=8.11u
 Rsp2 tp2 crp2 1k
@@ -68,8 +69,8 @@ XL2 dl2 dout2 vddd 0 sg13g2_buf_1
 .nodeset v(xc2.q)=0 v(xc2.qb)={vddd} v(xc2.qd)={vddd} v(dout2)=0 v(dl2)=0
 .nodeset v(sump2)=0.7 v(sumn2)=0.7 v(outp2)=0.7 v(outn2)=0.7
 * ---- copy K: gnd DM ----
-XD3 sump3 sumn3 outp3 outn3 vcm3 ibl3 arst en vdd 0 bbamp
-XPl3 ibl3 ibl3 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XD3 sump3 sumn3 outp3 outn3 vcm3 iba3 arst en vdd 0 bbamp
+Iba3 0 iba3 dc 10u
 XCp3 tp3 sump3 cap_cmim w=8.11u l=8.11u
 XCn3 tn3 sumn3 cap_cmim w=8.11u l=8.11u
 Rsp3 tp3 vq4 1k
@@ -87,8 +88,8 @@ XL3 dl3 dout3 vddd 0 sg13g2_buf_1
 .nodeset v(xc3.q)=0 v(xc3.qb)={vddd} v(xc3.qd)={vddd} v(dout3)=0 v(dl3)=0
 .nodeset v(sump3)=0.7 v(sumn3)=0.7 v(outp3)=0.7 v(outn3)=0.7
 * ---- copy K: float CM ----
-XD4 sump4 sumn4 outp4 outn4 vcm4 ibl4 arst en vdd 0 bbamp
-XPl4 ibl4 ibl4 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XD4 sump4 sumn4 outp4 outn4 vcm4 iba4 arst en vdd 0 bbamp
+Iba4 0 iba4 dc 10u
 XCp4 tp4 sump4 cap_cmim w=8.11u l=8.11u
 XCn4 tn4 sumn4 cap_cmim w=8.11u l=8.11u
 Cjp4 tp4 0 3f
@@ -108,8 +109,8 @@ XL4 dl4 dout4 vddd 0 sg13g2_buf_1
 .nodeset v(xc4.q)=0 v(xc4.qb)={vddd} v(xc4.qd)={vddd} v(dout4)=0 v(dl4)=0
 .nodeset v(sump4)=0.7 v(sumn4)=0.7 v(outp4)=0.7 v(outn4)=0.7
 * ---- copy K: cr CM ----
-XD5 sump5 sumn5 outp5 outn5 vcm5 ibl5 arst en vdd 0 bbamp
-XPl5 ibl5 ibl5 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XD5 sump5 sumn5 outp5 outn5 vcm5 iba5 arst en vdd 0 bbamp
+Iba5 0 iba5 dc 10u
 XCp5 tp5 sump5 cap_cmim w=8.11u l=8.11u
 XCn5 tn5 sumn5 cap_cmim w=8.11u l=8.11u
 Rsp5 tp5 crp5 1k
@@ -133,8 +134,8 @@ XL5 dl5 dout5 vddd 0 sg13g2_buf_1
 .nodeset v(xc5.q)=0 v(xc5.qb)={vddd} v(xc5.qd)={vddd} v(dout5)=0 v(dl5)=0
 .nodeset v(sump5)=0.7 v(sumn5)=0.7 v(outp5)=0.7 v(outn5)=0.7
 * ---- copy K: gnd CM ----
-XD6 sump6 sumn6 outp6 outn6 vcm6 ibl6 arst en vdd 0 bbamp
-XPl6 ibl6 ibl6 vdl vdl sg13_lv_pmos w=4u l=0.5u
+XD6 sump6 sumn6 outp6 outn6 vcm6 iba6 arst en vdd 0 bbamp
+Iba6 0 iba6 dc 10u
 XCp6 tp6 sump6 cap_cmim w=8.11u l=8.11u
 XCn6 tn6 sumn6 cap_cmim w=8.11u l=8.11u
 Rsp6 tp6 vq4 1k
@@ -152,13 +153,30 @@ XL6 dl6 dout6 vddd 0 sg13g2_buf_1
 .nodeset v(xc6.q)=0 v(xc6.qb)={vddd} v(xc6.qd)={vddd} v(dout6)=0 v(dl6)=0
 .nodeset v(sump6)=0.7 v(sumn6)=0.7 v(outp6)=0.7 v(outn6)=0.7
 * bias hints for Newton (without them ss fell back on a failing transient op)
-.nodeset v(xd1.nb)=0.34 v(xd1.pb)=0.5 v(vcm1)=0.72 v(xd1.d1)=0.62 v(xd1.d2)=0.62 v(xd1.cmx)=0.59 v(xd1.tail)=0.35 v(xd1.hpg)=0.4
-.nodeset v(xd2.nb)=0.34 v(xd2.pb)=0.5 v(vcm2)=0.72 v(xd2.d1)=0.62 v(xd2.d2)=0.62 v(xd2.cmx)=0.59 v(xd2.tail)=0.35 v(xd2.hpg)=0.4
-.nodeset v(xd3.nb)=0.34 v(xd3.pb)=0.5 v(vcm3)=0.72 v(xd3.d1)=0.62 v(xd3.d2)=0.62 v(xd3.cmx)=0.59 v(xd3.tail)=0.35 v(xd3.hpg)=0.4
-.nodeset v(xd4.nb)=0.34 v(xd4.pb)=0.5 v(vcm4)=0.72 v(xd4.d1)=0.62 v(xd4.d2)=0.62 v(xd4.cmx)=0.59 v(xd4.tail)=0.35 v(xd4.hpg)=0.4
-.nodeset v(xd5.nb)=0.34 v(xd5.pb)=0.5 v(vcm5)=0.72 v(xd5.d1)=0.62 v(xd5.d2)=0.62 v(xd5.cmx)=0.59 v(xd5.tail)=0.35 v(xd5.hpg)=0.4
-.nodeset v(xd6.nb)=0.34 v(xd6.pb)=0.5 v(vcm6)=0.72 v(xd6.d1)=0.62 v(xd6.d2)=0.62 v(xd6.cmx)=0.59 v(xd6.tail)=0.35 v(xd6.hpg)=0.4
+.nodeset v(iba1)=0.34 v(xd1.pbl)=0.6 v(vcm1)=0.72 v(xd1.d1)=0.62 v(xd1.d2)=0.62 v(xd1.cmx)=0.59 v(xd1.tail)=0.35 v(xd1.hpg)=0.4
+.nodeset v(iba2)=0.34 v(xd2.pbl)=0.6 v(vcm2)=0.72 v(xd2.d1)=0.62 v(xd2.d2)=0.62 v(xd2.cmx)=0.59 v(xd2.tail)=0.35 v(xd2.hpg)=0.4
+.nodeset v(iba3)=0.34 v(xd3.pbl)=0.6 v(vcm3)=0.72 v(xd3.d1)=0.62 v(xd3.d2)=0.62 v(xd3.cmx)=0.59 v(xd3.tail)=0.35 v(xd3.hpg)=0.4
+.nodeset v(iba4)=0.34 v(xd4.pbl)=0.6 v(vcm4)=0.72 v(xd4.d1)=0.62 v(xd4.d2)=0.62 v(xd4.cmx)=0.59 v(xd4.tail)=0.35 v(xd4.hpg)=0.4
+.nodeset v(iba5)=0.34 v(xd5.pbl)=0.6 v(vcm5)=0.72 v(xd5.d1)=0.62 v(xd5.d2)=0.62 v(xd5.cmx)=0.59 v(xd5.tail)=0.35 v(xd5.hpg)=0.4
+.nodeset v(iba6)=0.34 v(xd6.pbl)=0.6 v(vcm6)=0.72 v(xd6.d1)=0.62 v(xd6.d2)=0.62 v(xd6.cmx)=0.59 v(xd6.tail)=0.35 v(xd6.hpg)=0.4
 .control
+* reference current at this corner
+let gr_iba = 0
+tran 20p 60n
+meas tran gr_iba avg i(vgr_a) from=48.889n to=60n
+if gr_iba < 1u
+  echo "gmref gave no bias current: no figures"
+  quit 1
+end
+let iba_ua = 1e6*gr_iba
+print iba_ua
+alter @iba1[dc] = gr_iba
+alter @iba2[dc] = gr_iba
+alter @iba3[dc] = gr_iba
+alter @iba4[dc] = gr_iba
+alter @iba5[dc] = gr_iba
+alter @iba6[dc] = gr_iba
+
 * run 1: voltage injection
 alter @v.xd1.vstbp[acmag]=1
 alter @v.xd1.vstbp[acphase]=180

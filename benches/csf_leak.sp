@@ -4,8 +4,10 @@ csf_leak: lnta + csf from the L-match with the -60 dBm 905 MHz carrier: V1 and V
 * half; odd slots the same with a and b exchanged. 40 ps edges, 30 ohm source resistance,
 * 75 ps between phases of one capacitor at mid-swing; lo and lob meet at mid-swing (a 10 ps
 * gap at the switches' 0.75 V turn-on). pd high from t = 0 to 3 ns, frst to 30 ns.
-* sump/sumn: a 0.7 V source through 100 ohm stands for bbamp's virtual ground.
+* sump/sumn: a 0.7 V source through 100 ohm stands for bbamp's virtual ground. lnta's ibl is a
+* bench sink set to gmref's output at this corner, from a short transient of gmref in this deck.
 .include lmatch.inc
+.include gmref_bias.inc
 
 .param tlo = {1/900e6}
 .param tsl = {4/900e6}
@@ -20,7 +22,8 @@ Vsrc src 0 dc 0 sin(0 {2*316.2u} 905meg)
 Rsrc src port 50
 Xm port rfin lmatch
 
-Ibl ibl 0 10u
+* lnta biased as gmref biases it at this corner (set in the control block)
+Ibl ibl 0 dc 10u
 Xl rfin inc ibl en frst vdd 0 lnta
 Xc inc lo lob ia ib da db ra rb frst pd sump sumn vdd 0 csf
 
@@ -63,9 +66,21 @@ XRlo dlo gon ncm 0 sg13_lv_nmos w=3u l=0.13u ng=2
 Vrro dro ncm 1m
 XRro dro gon ncm 0 sg13_lv_nmos w=4u l=0.13u ng=2
 
-.save v(xc.ch1p) v(xc.ch1n) v(xc.v2p) v(xc.v2n) v(inc) i(vrlo) i(vrro)
+.save v(xc.ch1p) v(xc.ch1n) v(xc.v2p) v(xc.v2n) v(inc) i(vrlo) i(vrro) i(vgr_l)
 
 .control
+* reference current at this corner
+let gr_ibl = 0
+tran 20p 60n
+meas tran gr_ibl avg i(vgr_l) from=48.889n to=60n
+if gr_ibl < 1u
+  echo "gmref gave no bias current: no figures"
+  quit 1
+end
+let ibl_ua = 1e6*gr_ibl
+print ibl_ua
+alter @ibl[dc] = gr_ibl
+
 op
 let vcm_dc = v(inc)
 let ron_lo_ohm = -1e-3/i(vrlo)

@@ -1,6 +1,7 @@
 lnta_ac: transconductor bias, gm, output admittance and input network at 900 MHz (DR-1, DR-2)
 * Three copies of the same lnta, each behind the 50 ohm source and the L-match, each with
-* its own 10 uA bench sink on ibl (the stand-in for bbamp's constant-gm reference):
+* its own bench sink on ibl, set to what gmref gives lnta at this corner (a short transient of
+* gmref on bench clocks, in this deck, before the operating point):
 *   A  out loaded by a filter stand-in (lo switch on into CH1 + CR, lob switch off into the
 *      other side): supply current, bias, gain from the port's incident voltage to the gate;
 *   B  out AC-shorted through an ammeter (1 uF to ground, open at DC so the bias is the
@@ -8,6 +9,7 @@ lnta_ac: transconductor bias, gm, output admittance and input network at 900 MHz
 *   C  source off, 1 A AC into out with the filter stand-in removed: the output admittance
 *      that the commutated node sees (Rout, Cout), through Rf and the gate network too.
 .include lmatch.inc
+.include gmref_bias.inc
 
 Vdd vdd 0 {vdd}
 VddA vdda 0 {vdd}
@@ -20,7 +22,7 @@ Rfr frst_s frst 50
 VsA srcA 0 dc 0 ac 2
 RsA srcA portA 50
 XmA portA rfinA lmatch
-IblA iblA 0 10u
+IblA iblA 0 dc 10u
 XA rfinA outA iblA en frst vdda 0 lnta
 * filter stand-in: one 2 um switch on (gate at vddd) into CH1 + CR = 900 fF, one off
 XSonA outA en c1A 0 sg13_lv_nmos w=2u l=0.13u ng=2
@@ -32,7 +34,7 @@ C2A c2A 0 0.9p
 VsB srcB 0 dc 0 ac 2
 RsB srcB portB 50
 XmB portB rfinB lmatch
-IblB iblB 0 10u
+IblB iblB 0 dc 10u
 XB rfinB outB iblB en frst vdd 0 lnta
 VamB outB amB 0
 CbigB amB 0 1u
@@ -41,11 +43,25 @@ CbigB amB 0 1u
 VsC srcC 0 dc 0
 RsC srcC portC 50
 XmC portC rfinC lmatch
-IblC iblC 0 10u
+IblC iblC 0 dc 10u
 XC rfinC outC iblC en frst vdd 0 lnta
 IoC 0 outC dc 0 ac 1
 
 .control
+* reference current at this corner
+let gr_ibl = 0
+tran 20p 60n
+meas tran gr_ibl avg i(vgr_l) from=48.889n to=60n
+if gr_ibl < 1u
+  echo "gmref gave no bias current: no figures"
+  quit 1
+end
+let ibl_ua = 1e6*gr_ibl
+print ibl_ua
+alter @ibla[dc] = gr_ibl
+alter @iblb[dc] = gr_ibl
+alter @iblc[dc] = gr_ibl
+
 op
 let i_lnta_ua = -1e6*i(vdda)
 let vout_dc = v(outa)

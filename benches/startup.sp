@@ -1,17 +1,22 @@
-startup: transconductor and amplifier with its reference, out of power-down
+startup: transconductor, amplifier and reference out of power-down, on clkgen's clocks
 * lnta (through the port and L-match, no carrier) into csf, csf's CH2 bottom plates on bbamp's
-* summing nodes, bbamp loaded by cmp. The clocks are parked low as clkgen parks them before its
-* first slot; the resets come from the bench at the sequencer's counts: arst falls at slot 8 and
-* frst at slot 12 after en (4.444 ns slots), pd = not en. Figures (post script
-* measure/startup.py): t_lnta_ns, lnta's output bias within 1 % of final from en; t_amp_ns, the
-* later of the amplifier's output common mode and its vcm within 1 % of final from en.
-.param t_en=5n slot={8/1.8g}
+* summing nodes, bbamp loaded by cmp, all biased by gmref. clkgen runs from the 1.8 GHz bench
+* clock (50 ohm, 50 ps edges) and en, so lo and lob reach gmref and csf as in the chip; cen stays
+* low. arst falls at slot 8 and frst at slot 12 after en (4.444 ns slots), as seq releases
+* them; pd = not en. Figures (measure/startup.py, on averages over each LO period): t_lnta_ns,
+* lnta's output bias within 1 % of final from en; t_amp_ns, the later of the amplifier's output
+* common mode and its vcm within 1 % of final from en.
+.param t_en=5n slot={8/1.8g} tper={1/1.8g} tedge=50p
 .include lmatch.inc
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vsrc src 0 0
 Rsrc src port 50
 Xmatch port rfin lmatch
+
+* controls through 50 ohm
+Vclk clks 0 pulse(0 {vddd} 1n {tedge} {tedge} {tper/2-tedge} {tper})
+Rclk clks clk 50
 Ven ens 0 pwl(0 0 {t_en} 0 {t_en+50p} {vddd})
 Ren ens en 50
 Vpd pds 0 pwl(0 {vddd} {t_en} {vddd} {t_en+50p} 0)
@@ -20,27 +25,37 @@ Varst arsts 0 pwl(0 {vddd} {t_en+8*slot} {vddd} {t_en+8*slot+50p} 0)
 Rarst arsts arst 50
 Vfrst frsts 0 pwl(0 {vddd} {t_en+12*slot} {vddd} {t_en+12*slot+50p} 0)
 Rfrst frsts frst 50
-* clocks parked low, through 50 ohm as clkgen's drivers hold them
-Vpark park 0 0
-Rlo park lo 50
-Rlob park lob 50
-Ria park ia 50
-Rib park ib 50
-Rda park da 50
-Rdb park db 50
-Rra park ra 50
-Rrb park rb 50
-Rckc park ckc 50
+Vcen cen 0 0
+
+* the chain
+Xclk clk en cen lo lob ia ib da db ra rb clk8 ckc vddd 0 clkgen
+Xref lo lob en ibl iba ibc vdd 0 gmref
 Xlnta rfin gmo ibl en frst vdd 0 lnta
 Xcsf gmo lo lob ia ib da db ra rb frst pd sump sumn vdd 0 csf
-Xamp sump sumn outp outn vcm ibl arst en vdd 0 bbamp
+Xamp sump sumn outp outn vcm iba arst en vdd 0 bbamp
 Xcmp outp outn vcm vcm ckc dout vdd 0 cmp
+* ibc on an NMOS diode standing for cmp's
+XDc ibc ibc 0 0 sg13_lv_nmos w=4u l=1u ng=2
 Cl_dout dout 0 5f
-.save v(en) v(vddd) v(gmo) v(outp) v(outn) v(vcm)
-.tran 20p 250n
+
+* wire loads as in wurx
+Cw_lo lo 0 4f
+Cw_lob lob 0 4f
+Cw_ia ia 0 6f
+Cw_ib ib 0 6f
+Cw_da da 0 6f
+Cw_db db 0 6f
+Cw_ra ra 0 6f
+Cw_rb rb 0 6f
+Cw_ibl ibl 0 6f
+Cw_iba iba 0 3f
+Cw_ibc ibc 0 4f
+
+.save v(en) v(vddd) v(gmo) v(outp) v(outn) v(vcm) v(ibl)
+.tran 20p 200n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat en vddd gmo outp outn vcm
+wrdata startup.dat en vddd gmo outp outn vcm ibl
 .endc

@@ -15,8 +15,10 @@
 * signal chain
 Xlnta rfin gmo ibl en frst vdd vss lnta
 Xcsf gmo lo lob ia ib da db ra rb frst pd sump sumn vdd vss csf
-Xamp sump sumn outp outn vcm ibl arst en vdd vss bbamp
+Xamp sump sumn outp outn vcm iba arst en vdd vss bbamp
 Xcmp outp outn vthp vthn ckc dout vdd vss cmp
+* bias reference (ibc is for cmp, not wired to it yet)
+Xref lo lob en ibl iba ibc vdd vss gmref
 * clocks and control
 Xclk clk en cen lo lob ia ib da db ra rb clk8 ckc vddd vss clkgen
 Xseq clk8 en dout frst arst cen valid det vddd vss seq
@@ -40,6 +42,8 @@ Cw_outp outp vss 4f      ; amplifier to comparator, about 20 um
 Cw_outn outn vss 4f
 Cw_ckc ckc vss 4f
 Cw_ibl ibl vss 6f        ; reference to the transconductor's mirror, about 30 um
+Cw_iba iba vss 3f        ; reference to the amplifier, about 15 um
+Cw_ibc ibc vss 4f        ; reference to the comparator, about 20 um
 Cw_arst arst vss 4f
 Cw_dout dout vss 3f
 .ends wurx

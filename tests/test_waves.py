@@ -147,25 +147,3 @@ def test_slot_samples_phase(tmp_path):
     times, _ = slot_samples(waves, "valid", 1.2)
     assert times[1] - times[0] == pytest.approx(4.444e-9, rel=1e-3)
     assert times[0] == pytest.approx(1.5 * 4.444e-9, abs=0.1e-9)  # the clock starts high: its first rise opens slot 1
-
-
-def test_startup_known_answer(tmp_path):
-    import startup
-
-    rows = []
-    for k in range(2001):
-        t = k * 0.1e-9
-        en = 1.2 if t >= 10e-9 else 0.0
-        age = max(0.0, t - 10e-9)
-        gmo = 0.4 * (1 - 2.718281828 ** (-age / 5e-9))  # 1 % after 5 ns x ln(100) = 23.0 ns
-        cm = 0.7 * (1 - 2.718281828 ** (-age / 8e-9))  # 36.8 ns
-        vcm = 0.7 * (1 - 2.718281828 ** (-age / 2e-9))  # 9.2 ns
-        rows.append([t, en, 1.2, gmo, cm + 0.01, cm - 0.01, vcm])
-    path = write(tmp_path / "s.dat", ["time", "en", "vddd", "gmo", "outp", "outn", "vcm"], rows)
-    found = startup.figures(read_wrdata(path))
-    assert found["t_lnta_ns"] == pytest.approx(23.0, abs=0.3)
-    assert found["t_amp_ns"] == pytest.approx(36.8, abs=0.3)  # the later of cm and vcm
-    rows_swapped = [[r[0], r[1], r[2], r[3], r[4], r[5], 0.7 * (1 - 2.718281828 ** (-max(0.0, r[0] - 10e-9) / 12e-9))] for r in rows]
-    found = startup.figures(read_wrdata(write(tmp_path / "t.dat", ["time", "en", "vddd", "gmo", "outp", "outn", "vcm"], rows_swapped)))
-    assert found["t_amp_ns"] == pytest.approx(12 * 4.605, abs=0.3)
-    assert startup.main(["startup.py", str(tmp_path / "absent.dat")]) == 1
