@@ -1,6 +1,7 @@
 startup: transconductor, amplifier and reference out of power-down, on clkgen's clocks
 * lnta (through the port and L-match, no carrier) into csf, csf's CH2 bottom plates on bbamp's
-* summing nodes, bbamp loaded by cmp, all biased by gmref. clkgen runs from the 1.8 GHz bench
+* summing nodes, bbamp loaded by cmp, all biased by gmref; the threshold and the vcm pin's load
+* as in the rx decks. clkgen runs from the 1.8 GHz bench
 * clock (50 ohm, 50 ps edges) and en, so lo and lob reach gmref and csf as in the chip; cen stays
 * low. arst falls at slot 8 and frst at slot 12 after en (4.444 ns slots), as seq releases
 * them; pd = not en. Figures (measure/startup.py, on averages over each LO period): t_lnta_ns,
@@ -33,7 +34,15 @@ Xref lo lob en ibl iba ibc vdd 0 gmref
 Xlnta rfin gmo ibl en frst vdd 0 lnta
 Xcsf gmo lo lob ia ib da db ra rb frst pd sump sumn vdd 0 csf
 Xamp sump sumn outp outn vcm iba arst en vdd 0 bbamp
-Xcmp outp outn vcm vcm ckc dout vdd 0 cmp
+Xcmp outp outn vthp vthn ckc dout vdd 0 cmp
+* threshold from the vcm pin +- 20 mV through 10 kohm, drawing nothing from it, as the rx decks
+Ethp thps thpo vcm 0 1
+Vthp thpo 0 20m
+Rthp thps vthp 10k
+Ethn thns thno vcm 0 1
+Vthn 0 thno 20m
+Rthn thns vthn 10k
+Cl_vcm vcm 0 20f
 * ibc on an NMOS diode standing for cmp's
 XDc ibc ibc 0 0 sg13_lv_nmos w=4u l=1u ng=2
 Cl_dout dout 0 5f

@@ -1,45 +1,49 @@
 * bbamp: baseband amplifier and the bias reference of wurx
 
 * ---- gmref: beta multiplier on a switched-capacitor resistor ----
+* gm(MN1) = k / R with R = 1 / (2 fLO Csc), k between 1 (strong inversion) and ln 4 (weak), so
+* the transconductor's gm follows the filter's f C products over corners.
 .subckt gmref lo lob en ibl iba ibc vdd vss
 
-* enable
-XIe1 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XIe2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+* enable; enb also drives the start kick below
+XIe1 enb en vdd vdd sg13_lv_pmos w=2u l=0.13u
+XIe2 enb en vss vss sg13_lv_nmos w=1u l=0.13u
 
-* core: gm(MN1) = k fsc Csc, k = 1 (strong) to ln 4 (weak inversion), K = 4
-XR1 nb nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2        ; MN1, 10 uA: short enough for a fast nb node
+* core, K = 4
+XR1 nb nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2        ; MN1, 12 uA at tt: L = 0.5u keeps nb's pole fast
 XR2 pb nb rs vss sg13_lv_nmos w=16u l=0.5u ng=8        ; MN2 = 4 x MN1, one wide device
-XR3 nb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2          ; 1:1 PMOS mirror
-XR4 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XCpb pb vdd cap_cmim w=1u l=1u                      ; dominant pole at the mirror gate (RB-1)
-XCs rs vss cap_cmim w=16u l=16u                         ; smoothing: holds rs between dumps
+XR3 nb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2          ; 1:1 mirror; its four gates on pb (about 100 fF)
+XR4 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2          ;   make the mirror's pole the dominant one (RB-1)
+XCs rs vss cap_cmim w=16u l=16u                         ; 384 fF: R Cs = 3 ns, a 15 % step on rs at each dump
 
-* switched-capacitor resistor, two units in antiphase: R = 1 / (2 fLO Csc)
-XSa1 rs lo ca vss sg13_lv_nmos w=1u l=0.13u
-XSa2 ca lob vss vss sg13_lv_nmos w=1u l=0.13u
+* switched-capacitor resistor: two units in antiphase, R = 1 / (2 fLO Csc), 8 kohm
+XSa1 rs lo ca vss sg13_lv_nmos w=1u l=0.13u             ; rs near 70 mV: NMOS switches fully on at ss
+XSa2 ca lob vss vss sg13_lv_nmos w=1u l=0.13u           ;   (Ron Csc about 50 ps, a tenth of a half period)
 XSb1 rs lob cb vss sg13_lv_nmos w=1u l=0.13u
 XSb2 cb lo vss vss sg13_lv_nmos w=1u l=0.13u
-XCa ca vss cap_cmim w=6.8u l=6.8u
+XCa ca vss cap_cmim w=6.8u l=6.8u                       ; Csc 69 fF: sets ibl to 12 uA at tt
 XCb cb vss cap_cmim w=6.8u l=6.8u
 
-* power-down
+* power-down: gates to the rails, capacitors discharged (their start values)
 XR5 pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XR6 nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XR7 rs enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XR8 ca enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XR9 cb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* start-up
-XS1 pb su nb vss sg13_lv_nmos w=4u l=0.5u
-XS2 su nb vss vss sg13_lv_nmos w=8u l=0.5u
-XS3 su enb vdd vdd sg13_lv_pmos w=0.3u l=2u
-XS4 su enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* start kick: enb's fall pulls pb about 0.5 V down at once, near its working value
+XCk pb enb cap_cmim w=8.2u l=8.2u                       ; 100 fF against about 120 fF on pb
+
+* start-up: while nb is low, su is high and XS1 pulls pb down and nb up
+XS1 pb su nb vss sg13_lv_nmos w=4u l=0.5u               ; strong: pb has to fall 0.6 V at once
+XS2 su nb vss vss sg13_lv_nmos w=8u l=0.5u              ; sense: twice MN1, so su falls before nb settles
+XS3 su enb vdd vdd sg13_lv_pmos w=0.3u l=2u             ; pull-up, a few uA, off with en low
+XS4 su enb vss vss sg13_lv_nmos w=0.3u l=0.13u          ; en low: start-up parked off
 
 * outputs
-XOl ibl nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2       ; ibl: 1:1 with MN1, sunk from lnta's PMOS diode
-XOa iba pb vdd vdd sg13_lv_pmos w=4.15u l=1u ng=2         ; iba: 1:1, into bbamp's NMOS diode
-XOc ibc pb vdd vdd sg13_lv_pmos w=4.15u l=1u ng=2         ; ibc: 1:1, into cmp's NMOS diode
+XOl ibl nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2        ; ibl: 1:1 with MN1, sunk from lnta's PMOS diode
+XOa iba pb vdd vdd sg13_lv_pmos w=4.15u l=1u ng=2       ; iba: 10 uA at tt into bbamp's NMOS diode
+XOc ibc pb vdd vdd sg13_lv_pmos w=4.15u l=1u ng=2       ; ibc: 10 uA at tt into cmp's NMOS diode
 .ends gmref
 
 .subckt bbamp sump sumn outp outn vcm iba arst en vdd vss
@@ -53,6 +57,8 @@ XIa2 arstb arst vss vss sg13_lv_nmos w=0.3u l=0.13u
 * ---- bias: the reference's iba into the mirror diode ----
 XB1 iba iba vss vss sg13_lv_nmos w=8u l=2u ng=2           ; 10 uA; L = 2u: little DIBL, so the mirrors copy it at any Vds
 XB2 iba enb vss vss sg13_lv_nmos w=0.5u l=0.13u           ; en low: mirror gates to vss
+XCk iba en cap_cmim w=11.5u l=11.5u                        ; start kick, 200 fF: en's rise lifts the mirror gates (about
+*                                                            450 fF) near their working value, which 10 uA alone took 40 ns to reach
 XB3 pbl iba vss vss sg13_lv_nmos w=4u l=2u                ; 5 uA for the PMOS bias of the vcm replica
 XB4 pbl pbl vdd vdd sg13_lv_pmos w=2u l=2u
 XB5 pbl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; en low: PMOS gates to vdd
@@ -63,6 +69,8 @@ XV2 vcm vcm vs vss sg13_lv_nmos w=5u l=0.5u          ; half an input device at h
 XV3 vs vs vss vss sg13_lv_nmos w=4u l=4u            ; diode near XB1's density: the tail's Vgs, so the tail keeps Vds > Vdsat
 XCv vcm vss cap_cmim w=3.6u l=3.6u                   ; 20 fF: quiet reference for the CMFB; small for start-up
 *                                                      (60 fF left vcm 5 % low when arst fell at 35 ns)
+XCkv vcm en cap_cmim w=16.3u l=16.3u                  ; start kick, 400 fF: en's rise lifts vcm (about 400 fF, most of it
+*                                                      the pseudo-resistor replica) by about 0.5 V; 5 uA alone took 40 ns
 
 * ---- first stage ----
 XT tail iba vss vss sg13_lv_nmos w=16u l=2u ng=4           ; 20 uA tail
