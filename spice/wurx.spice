@@ -17,7 +17,7 @@ Xlnta rfin gmo ibl en frst vdd vss lnta
 Xcsf gmo lo lob ia ib da db ra rb frst pd sump sumn vdd vss csf
 Xamp sump sumn outp outn vcm iba arst en vdd vss bbamp
 Xcmp outp outn vthp vthn ckc dout vdd vss cmp
-* bias reference (ibc is for cmp, not wired to it yet)
+* bias reference, defined in bbamp's file (ibc is for cmp, not wired to it yet)
 Xref lo lob en ibl iba ibc vdd vss gmref
 * clocks and control
 Xclk clk en cen lo lob ia ib da db ra rb clk8 ckc vddd vss clkgen
