@@ -1,7 +1,7 @@
 offset: amplifier and comparator offset at the comparator input (DR-4)
 * bbamp + cmp as in the chip: each summing node on CH2 = 100 fF whose top plate is held quiet at
-* the filter's common mode (0.4 V through 1 kohm); ibl on lnta's PMOS diode stand-in; ibc 10 uA
-* from a bench source; en rises at 1 ns; arst high from the start, released at 35 ns (slot 8), as
+* the filter's common mode (0.4 V through 1 kohm); gmref biases both on bench lo/lob, its ibl on
+* a stand-in for lnta's PMOS diode; en rises at 1 ns; arst high from the start, released at 35 ns (slot 8), as
 * seq does; ckc from a bench pulse at 225 MHz (50 ps edges, 50 ohm). The threshold
 * vthp - vthn = vcm +- r/2 through 10 kohm each, r held at rstart until t0, then ramped down at
 * 'rate' to rstop. vos_mv is r at the start of the first decision that fires.
@@ -28,8 +28,18 @@ Rsp vq4 tp 1k
 Rsn vq4 tn 1k
 XCp tp sump cap_cmim w=8.11u l=8.11u
 XCn tn sumn cap_cmim w=8.11u l=8.11u
-Xd sump sumn outp outn vcm ibl arst en vdd 0 bbamp
-XPl ibl ibl vdl vdl sg13_lv_pmos w=4u l=0.5u
+Xd sump sumn outp outn vcm iba arst en vdd 0 bbamp
+Cwp_iba iba 0 3f
+
+* reference on lo and lob as clkgen gives them, through 50 ohm
+Vlo los 0 pulse(0 {vddd} 1.3n 50p 50p {0.5/900meg-60p} {1/900meg})
+Vlob lobs 0 pulse(0 {vddd} {1.3n+0.5/900meg} 50p 50p {0.5/900meg-60p} {1/900meg})
+Rlo los lo 50
+Rlob lobs lob 50
+Clo lo 0 15f
+Clob lob 0 15f
+Xref lo lob en ibl iba ibc vdd 0 gmref
+XPl ibl ibl vdl vdl sg13_lv_pmos w=4u l=0.5u ng=2
 Cwp outp 0 10f
 Cwn outn 0 10f
 
@@ -42,9 +52,7 @@ Ehn vtns vthns r 0 0.5
 Rtp vthps vthp 10k
 Rtn vthns vthn 10k
 
-* comparator, its bias on a supply of its own
-Vbias vbias 0 {vdd}
-Ibc vbias ibc 10u
+* comparator
 Xc outp outn vthp vthn ckc ibc dout vdd 0 cmp
 Xl dl dout vddd 0 sg13g2_buf_1
 .ic v(xc.q)=0 v(xc.qb)={vddd} v(dout)=0

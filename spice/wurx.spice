@@ -1,25 +1,16 @@
-* wurx: the 900 MHz discrete-time wake-up receiver front end, top level (not a listed cell).
-* The wiring of the five analog blocks and the sequencer, with estimated wire loads on the
-* nets between blocks. The blocks bring their own internal wire loads.
-*
-* The sequencer `seq` is not defined here: a function deck includes spice/seq_cosim.spice (the
-* RTL through ngspice's d_cosim and kit buffer cells), the power deck the kit-cell netlist
-* build/seq/seq_cells.spice that make generates from rtl/seq.sv.
-*
-* The five blocks are the configuration's cells: signoff puts their schematics (spice/NAME.spice)
-* or, once drawn, their extracted netlists in front of every deck, so they are not included here.
-*
-* Pins as in the architecture: rfin clk en vthp vthn vcm dout valid det clk8 vdd vddd vss.
+* wurx: 900 MHz wake-up receiver front end, top level
 
+* The sequencer comes from the deck: spice/seq_cosim.spice (RTL in d_cosim) in the function
+* decks, build/seq/seq_cells.spice (kit cells) in the power deck. The blocks are the
+* configuration's cells, put in front of every deck by signoff (csf as its extraction).
 .subckt wurx rfin clk en vthp vthn vcm dout valid det clk8 vdd vddd vss
 * signal chain
 Xlnta rfin gmo ibl en frst vdd vss lnta
 Xcsf gmo lo lob ia ib da db ra rb frst pd sump sumn vdd vss csf
-Xamp sump sumn outp outn vcm ibl arst en vdd vss bbamp
+Xamp sump sumn outp outn vcm iba arst en vdd vss bbamp
 Xcmp outp outn vthp vthn ckc ibc dout vdd vss cmp
-* STAND-IN, dropped when the branches merge: ibc for cmp, 10 uA mirrored from lnta's ibl diode
-* (the same 4u/0.5u device), until the reference's own ibc output is wired here
-XIcs ibc ibl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+* bias reference (in bbamp's file)
+Xref lo lob en ibl iba ibc vdd vss gmref
 * clocks and control
 Xclk clk en cen lo lob ia ib da db ra rb clk8 ckc vddd vss clkgen
 Xseq clk8 en dout frst arst cen valid det vddd vss seq
@@ -43,6 +34,7 @@ Cw_outp outp vss 4f      ; amplifier to comparator, about 20 um
 Cw_outn outn vss 4f
 Cw_ckc ckc vss 4f
 Cw_ibl ibl vss 6f        ; reference to the transconductor's mirror, about 30 um
+Cw_iba iba vss 3f        ; reference to the amplifier, about 15 um
 Cw_ibc ibc vss 4f        ; reference to the comparator, about 20 um
 Cw_arst arst vss 4f
 Cw_dout dout vss 3f
