@@ -1,44 +1,70 @@
-# Block benches: figures
+# Block benches
 
-Figures printed by the block benches (no rows: design figures for the review table), each run
-with `signoff sim signoff/wurx.toml BENCH --corner C` on the netlists of this commit, schematic
-(no layout yet), on 2026-12-20. lnta_ac and csf_leak sink a fixed 10 uA from ibl in place of the
-reference (bench stand-in); in the chip the reference's current moves with the corner (bbamp_ac's
-i_ibl_ua). csf_leak's clocks are bench pulse sources with 30 to 50 ps edges, its CH2 bottom
-plates a bench DC source at 0.7 V for the amplifier's virtual ground.
+The block benches print design figures that no locked row judges. You run one with
+`signoff sim signoff/wurx.toml BENCH --corner C`. The figures below come from such runs on
+2026-12-21, on the schematic of each block except csf, which is its extraction from
+build/layout/csf.gds wherever a bench contains it. Corners are tt (1.2 V, 27 C), ss (1.14 V,
+-40 C, wcs passives) and ff (1.26 V, 85 C, bcs passives).
 
-| bench | figure | tt | ss | ff | note |
-|---|---|---|---|---|---|
-| lnta_ac | i_lnta_ua | 44.3 | 35.7 | 46.1 | DR-2: forced by the header, not the self-bias |
-| lnta_ac | gm_ms at 900 MHz | 0.953 | 0.911 | 0.800 | DR-2 |
-| lnta_ac | rout_kohm at 900 MHz | 35.8 | 51.0 | 25.0 | target 200: open (design notes) |
-| lnta_ac | cout_ff | 19.4 | 18.5 | 20.3 | DR-1 |
-| lnta_ac | vout_dc, V (filter common mode) | 0.435 | 0.517 | 0.344 | DR-8 |
-| lnta_ac | rfin_gain_db, port incident to rfin | 16.9 | 16.6 | 17.0 | the L-match |
-| csf_leak | cp_ff, whole commutated node | 26.5 | 25.5 | 27.4 | DR-1: target 30 |
-| csf_leak | gp_us = 2 fLO Cp | 47.7 | 45.9 | 49.4 | DR-1 |
-| csf_leak | ron_lo_ohm | 816 | 6873 | 403 | DR-8 |
-| csf_leak | ron_rot_ohm | 584 | 4621 | 294 | DR-8 |
-| csf_leak | gain_v2_db, port incident to V2 at 5 MHz | 32.3 | 31.7 | 31.3 | DR-1 |
-| bbamp_ac | gain_db at 5 MHz (CH2/Cf) | 17.49 | 17.33 | 17.56 | |
-| bbamp_ac | hp_khz | 196 | 80 | 427 | DR-10: window 50 to 500 |
-| bbamp_ac | bw_mhz, closed loop | 24.9 | 17.0 | 35.2 | |
-| bbamp_ac | i_bbamp_ua (reference included) | 106 | 50 | 230 | budget 150: open at ff |
-| bbamp_ac | i_ibl_ua, reference into lnta | 11.5 | 5.3 | 24.6 | |
-| bbamp_ac | vcm_v | 0.702 | 0.760 | 0.725 | DR-9 |
-| cmp_time | t_dec_ns, 1 mV overdrive | 1.07 | 1.35 | 0.96 | DR-9: within 2.2 at ss |
-| cmp_time | p_cmp_uw at 225 MHz | 44.5 | 36.0 | 54.9 | budget about 40 |
-| amp_stb | pm_deg, worst of floating / on CR / grounded | 78.5 | | | the row runs at every corner in CI |
-| amp_stb | pm_cm_deg | 62.5 | | | |
-| clkgen_phases | lo_duty_pct | 49.9 | | | 50 +- 3 |
-| clkgen_phases | lo_gap_ps, both below 0.75 V | 14.3 | | | at most 10: open (design notes) |
-| clkgen_phases | lo_overlap_ps, both above 0.75 V | 0 | | | never |
-| clkgen_phases | phase_gap_min_ps / max | 64.4 / 85.7 | | | 50 to 100 |
-| clkgen_phases | t_arst_ns / t_frst_ns / t_cen_ns from en | 35.0 / 52.8 / 106.2 | | | slots 8, 12, 24 (DR-3) |
-| clkgen_phases | p_clkgen_uw, estimated switch loads | 440 | | | budget 400: open |
-| clkgen_phases | pd_ua, en low, clock running | 0.004 (magnitude) | | | DR-12 |
+Decks with an operating point (lnta_ac, csf_leak, bbamp_ac, amp_stb) cannot bias themselves
+from gmref, whose switched capacitor has no DC path. Each of them first runs a 60 ns transient
+of a copy of gmref on bench clocks (benches/gmref_bias.inc), measures its output currents over
+ten LO periods, and sets its bench current sources to those values before `op` and `ac`.
 
-clkgen_phases at ss and ff was run on the first cut only (its author's runs, with the same
-netlist less comments and one unused subcircuit): lo_gap_ps 28.8 (ss) and 3.6 (ff), no overlap,
-phase gaps 85.9 to 115.2 ps (ss) and 49.6 to 67.9 ps (ff), pd 0.26 uA at ff with the clock
-running and 0.20 uA with it stopped. amp_stb at ss and ff, and the blocks' rows, run in CI.
+## Reference (gmref)
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| ref_loop | ibl / iba / ibc, uA | 12.00 / 10.13 / 10.12 | 8.43 / 7.80 / 7.78 | 15.13 / 11.89 / 11.88 |
+| ref_loop | t_ref_ns, ibl within 1 % from en | 20.0 | 14.4 | 18.9 |
+| ref_loop | overshoot of a 0.5 uA step into pb, % | 0 | 0 | 0 |
+| ref_loop | pm_deg (76 is printed for no overshoot, a lower bound) | >= 76 | >= 76 | >= 76 |
+| ref_loop | pd_ref_ua, power-down | 0.006 | 0.00003 | 0.284 |
+| bbamp_ac | i_ref_ua, supply current with its outputs | 45.0 | 35.4 | 52.5 |
+
+## Transconductor and filter
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| lnta_ac | i_lnta_ua | 52.8 | 31.4 | 69.0 |
+| lnta_ac | gm_ms at 900 MHz | 1.094 | 0.836 | 1.006 |
+| csf_leak | gain_v2_db, port incident voltage to V2 at 5 MHz, schematic csf | 33.65 | 31.75 | 32.61 |
+| csf_leak | gain_v2_db, extracted csf, lnta on a fixed 10 uA | 31.84 | 31.98 | |
+| csf_leak | cp_ff, commutated node, extracted csf | 25.3 | | |
+
+## Amplifier
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| bbamp_ac | gain_db at 5 MHz (CH2/Cf) | 17.48 | 17.38 | 17.54 |
+| bbamp_ac | hp_khz (window 50 to 500) | 193 | 114 | 269 |
+| bbamp_ac | bw_mhz, closed loop | 24.8 | 22.6 | 26.8 |
+| bbamp_ac | i_bbamp_ua, iba not included | 88.6 | 68.1 | 104.3 |
+| bbamp_ac | vcm_v | 0.712 | 0.816 | 0.614 |
+| amp_stb | pm_deg / pm_cm_deg | 78.6 / 63.5 | 84.3 / 73.0 | 74.6 / 52.5 |
+
+## Comparator
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| cmp_time | t_dec_ns, 0.76 mV of effective overdrive | 1.85 | 1.94 | 1.89 |
+| cmp_time | p_cmp_uw on vdd at 225 MHz (the 10 uA bias adds 12 uW at tt) | 48.5 | 38.6 | 64.2 |
+| tests/test_offset_measure.py | threshold shift for a planted +5 / -5 mV, mV | +5.08 / -5.08 | +5.04 / -5.08 | +5.04 / -5.08 |
+
+## Clock generator
+
+The clock generator has not changed since the first cut. Its figures at tt are lo_duty_pct 49.9,
+lo_gap_ps 14.3 (at most 10: open), lo_overlap_ps 0, phase gaps 64.4 to 85.7 ps, p_clkgen_uw 440
+with the estimated switch loads, and pd_ua 0.004. Its first cut was run at ss and ff as well:
+lo_gap_ps 28.8 (ss) and 3.6 (ff), no overlap, phase gaps 85.9 to 115.2 ps (ss) and 49.6 to
+67.9 ps (ff). The crossings are in doc/crossings.md.
+
+## Drawn filter core
+
+`signoff run signoff/csf.toml` gives DRC 0 errors and an LVS match. The core is 51.9 x 79.1 um
+(csf.area_um2 4106) with 279 fF of wiring (csf.wiring_fF). The pole ratios of the extraction,
+worst of 10 mismatch samples, are within 0.42 % at tt (a1 0.8852 to 0.8854, a2 0.4994 to
+0.5001), 0.42 % at ss and 0.43 % at ff; signoff's run judges the row at tt, and ss and ff were
+run with `signoff sim signoff/csf.toml csf_poles --corner ss --samples 10` (and ff).
+
+![the drawn filter core](csf_layout.png)
