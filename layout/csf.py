@@ -45,16 +45,29 @@ def place(pcell, params, x, y):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
 
-# --- MIM array: 5 x 5 units of 100 fF, common centroid ---------------------------------
+# P and N are drawn as mirror images about a vertical axis, P to the left: every coupling of
+# a P net then has its twin on N, and the differential filter sees clock feedthrough and
+# common-mode steps as common mode.
+TWIN = {"ch1p": "ch1n", "crap": "cran", "crbp": "crbn", "v2p": "v2n", "sump": "sumn",
+        "lo": "lob", "ra": "rb"}
+TWIN.update({n: p for p, n in TWIN.items()})
+
+
+def twin(net):
+    return TWIN.get(net, net)
+
+
+# --- MIM array: 6 x 4 units of 100 fF, P in the left three columns ----------------------
 UNIT = 8.11           # 100 fF: 1.5 fF/um2 x 65.8 um2 + 0.04 fF/um x 32.4 um
 PITCH_X = 10.0        # plates 0.69 apart (Metal5), top plates 2.44 (TopMetal1 1.64)
 PITCH_Y = 12.4        # the channel below each row holds the units' TopVia1 landings
 ARRAY_Y = 13.0        # the array's bottom row, above the switch row and its tracks
 PLATE = 0.6           # Metal5 bottom plate beyond the MIM (MIM.c)
+COLUMNS, ROWS = 6, 4
+AXIS = ((COLUMNS - 1) * PITCH_X + UNIT) / 2
 LINE_WIDTH = 0.3
-# CH1's lines 1 um wide, 0.4 um apart in the ring columns: the extra wiring and P-to-N
-# coupling on CH1 stand against the rotating node's four switches, which left a1 0.9 % low
-# with 0.3 um lines.
+# CH1's lines 1 um wide: the extra wiring on CH1 stands against the rotating node's four
+# switches, which left a1 0.9 % low with 0.3 um lines.
 CH1_LINE_WIDTH = 1.0
 
 
@@ -62,31 +75,42 @@ def line_width(net):
     return CH1_LINE_WIDTH if net.startswith("ch1") else LINE_WIDTH
 
 
-# Ring of CH1 in a checkerboard (P where column + row is even), so that each side's eight
-# units are point-symmetric about the centre. Rotating units and CH2 in the centre ring, each
-# P unit opposite its N twin. The three dummies (top plate on its own vss bottom plate) fill
-# the middle row.
-CENTRE = {(1, 3): "crap", (2, 3): "v2n", (3, 3): "crbn",
-          (1, 2): "dummy", (2, 2): "dummy", (3, 2): "dummy",
-          (1, 1): "crbp", (2, 1): "v2p", (3, 1): "cran"}
+def mirror(x):
+    return 2 * AXIS - x
+
+
+# P's half, point-symmetric about its centre for CH1 (rows 0 and 3, and two opposite
+# corners of the middle rows). CR a and b sit in the middle column, CH2 next to the axis so
+# that v2p and v2n face each other; the dummy (top plate on its own vss bottom plate) at
+# the outer edge.
+P_HALF = {(0, 0): "ch1p", (1, 0): "ch1p", (2, 0): "ch1p",
+          (0, 1): "ch1p", (1, 1): "crap", (2, 1): "v2p",
+          (0, 2): "dummy", (1, 2): "crbp", (2, 2): "ch1p",
+          (0, 3): "ch1p", (1, 3): "ch1p", (2, 3): "ch1p"}
 BOTTOM_PLATE = {"v2p": "sump", "v2n": "sumn"}
 
 # Every unit has its own Metal4 drop line, at an offset set by its row, so that each unit
 # carries about the same wiring (0.16 fF/um under a plate) and CH1, CR and CH2 keep their
-# ratios with it: CH1's units average the same row as the rotating and CH2 units. One line
-# shared by a net's units in a column left CR with 15 % wiring against CH1's 9 %.
-ROW_LINE = [1.2, 2.6, 4.0, 5.4, 6.8]
-BOTTOM_LINE = {"sump": 0.3, "sumn": 7.9}   # column 2, outside its four top-plate lines
+# ratios with it: CH1's units average the same row as the two rotating units. N's offsets
+# are P's mirrored.
+ROW_LINE = [1.2, 2.6, 4.0, 5.4]
+BOTTOM_LINE = 7.9     # CH2's bottom plate, beyond its column's top-plate lines
 
 
 def unit_net(column, row):
-    if (column, row) in CENTRE:
-        return CENTRE[(column, row)]
-    return "ch1p" if (column + row) % 2 == 0 else "ch1n"
+    if column < COLUMNS // 2:
+        return P_HALF[(column, row)]
+    return twin(P_HALF[(COLUMNS - 1 - column, row)])
 
 
 def unit_origin(column, row):
     return column * PITCH_X, ARRAY_Y + row * PITCH_Y
+
+
+def in_unit(column, offset):
+    """x of a line at offset from P's unit edge, mirrored on N's side"""
+    x0 = column * PITCH_X
+    return x0 + offset if column < COLUMNS // 2 else x0 + UNIT - offset
 
 
 # the highest point that each drop line must reach: {(net, x): top}
@@ -98,14 +122,14 @@ def drop(net, x, y_via):
     square("Via4", x, y_via, 0.19)
 
 
-for row in range(5):
-    for column in range(5):
+for row in range(ROWS):
+    for column in range(COLUMNS):
         net = unit_net(column, row)
         x0, y0 = unit_origin(column, row)
         place("cmim", {"w": "8.11u", "l": "8.11u"}, x0, y0)
 
         # top plate: TopMetal1 out of the unit's bottom edge to a Metal5 island in the channel
-        x = x0 + ROW_LINE[row]
+        x = in_unit(column, ROW_LINE[row])
         box("TopMetal1", x - 0.82, y0 - 2.84, x + 0.82, y0 + 0.8)
         box("Metal5", x - 0.82, y0 - 2.84, x + 0.82, y0 - 1.2)
         square("TopVia1", x, y0 - 2.02, 0.42)
@@ -116,74 +140,63 @@ for row in range(5):
 
         # CH2's bottom plate: its own line from under the plate
         if net in BOTTOM_PLATE:
-            bottom = BOTTOM_PLATE[net]
-            drop(bottom, x0 + BOTTOM_LINE[bottom], y0 - 0.35)
+            drop(BOTTOM_PLATE[net], in_unit(column, BOTTOM_LINE), y0 - 0.35)
 
 # vss: the CH1, CR and dummy plates joined on Metal5; CH2's plates (sump, sumn) kept apart
-for row in range(5):
-    for column in range(4):
+for row in range(ROWS):
+    for column in range(COLUMNS - 1):
         left, right = unit_net(column, row), unit_net(column + 1, row)
         if left not in BOTTOM_PLATE and right not in BOTTOM_PLATE:
             x0, y0 = unit_origin(column, row)
             box("Metal5", x0 + UNIT + PLATE, y0 - PLATE, x0 + PITCH_X - PLATE, y0 + UNIT + PLATE)
-for column in (0, 3):
+for column in (0, COLUMNS - 2):
     x0, _ = unit_origin(column, 0)
-    _, y_last = unit_origin(column, 4)
+    _, y_last = unit_origin(column, ROWS - 1)
     box("Metal5", x0 + UNIT + PLATE, ARRAY_Y - PLATE, x0 + PITCH_X - PLATE, y_last + UNIT + PLATE)
-    xv = x0 + (UNIT + PITCH_X) / 2
-    drop("vss", xv, ARRAY_Y - 0.3)
+    drop("vss", x0 + (UNIT + PITCH_X) / 2, ARRAY_Y - 0.3)
 
 # --- switch row ------------------------------------------------------------------------
+# P's half from the axis outwards, each entry with its N twin at the mirrored place:
 # name, width, fingers, gate, (outer, middle) diffusions for two fingers, (source, drain)
-# for one. P's rotating and CH2 switches sit left under their lines, N's right; the P-to-N
-# switches (ra, rb, frst) between, each between its two nets' lines. The rotating and CH2
-# nodes take the shared middle diffusion where they can.
+# for one. fr2 sits on the axis. ra and rb are drawn as a mirrored pair (ra's P node and
+# rb's N node on the rising outer diffusion), and fr1 has no twin: its slot on N's side
+# stays empty.
+AXIS_SWITCH = ("fr2", "1u", 2, "frst", ("v2p", "v2n"))
 ROW = [
-    ("tap",),
-    ("pd5", "0.5u", 1, "pd", ("vss", "crbp")),
-    ("ibp", "4u", 2, "ib", ("ch1p", "crbp")),
-    ("dbp", "3u", 2, "db", ("v2p", "crbp")),
-    ("pd3", "0.5u", 1, "pd", ("vss", "crap")),
-    ("iap", "4u", 2, "ia", ("ch1p", "crap")),
-    ("dap", "3u", 2, "da", ("v2p", "crap")),
-    ("pd7", "0.5u", 1, "pd", ("vss", "v2p")),
-    ("tap",),
-    ("ra", "2u", 2, "ra", ("crap", "cran")),
-    ("rb", "2u", 2, "rb", ("crbp", "crbn")),
-    ("pd1", "0.5u", 1, "pd", ("vss", "ch1p")),
-    ("gap", 1.4),
-    ("fr2", "1u", 2, "frst", ("v2p", "v2n")),
-    ("tap",),
-    ("pd8", "0.5u", 1, "pd", ("vss", "v2n")),
-    ("dan", "3u", 2, "da", ("v2n", "cran")),
-    ("ian", "4u", 2, "ia", ("ch1n", "cran")),
-    ("pd4", "0.5u", 1, "pd", ("vss", "cran")),
-    ("dbn", "3u", 2, "db", ("v2n", "crbn")),
-    ("ibn", "4u", 2, "ib", ("ch1n", "crbn")),
-    ("pd6", "0.5u", 1, "pd", ("vss", "crbn")),
-    ("tap",),
-    ("pd2", "0.5u", 1, "pd", ("vss", "ch1n")),
-    ("lop", "3u", 2, "lo", ("ch1p", "in")),
-    ("lon", "3u", 2, "lob", ("ch1n", "in")),
-    ("fr1", "2u", 2, "frst", ("ch1n", "ch1p")),
-    ("tap",),
+    (("fr1", "2u", 2, "frst", ("ch1p", "ch1n")), None),
+    (("ra", "2u", 2, "ra", ("crap", "cran")), ("rb", "2u", 2, "rb", ("crbn", "crbp"))),
+    (("lop", "3u", 2, "lo", ("ch1p", "in")), ("lon", "3u", 2, "lob", ("ch1n", "in"))),
+    (("pd1", "0.5u", 1, "pd", ("vss", "ch1p")), "twin"),
+    (("tap",), "twin"),
+    (("pd7", "0.5u", 1, "pd", ("vss", "v2p")), "twin"),
+    (("dap", "3u", 2, "da", ("v2p", "crap")), "twin"),
+    (("iap", "4u", 2, "ia", ("ch1p", "crap")), "twin"),
+    (("pd3", "0.5u", 1, "pd", ("vss", "crap")), "twin"),
+    (("dbp", "3u", 2, "db", ("v2p", "crbp")), "twin"),
+    (("ibp", "4u", 2, "ib", ("ch1p", "crbp")), "twin"),
+    (("pd5", "0.5u", 1, "pd", ("vss", "crbp")), "twin"),
+    (("tap",), "twin"),
 ]
-# A P-to-N switch joins its two outer diffusions under the channel, so that only the left one
-# rises: P's track can then end left of the middle diffusion and N's start right of it, on
-# one level.
+TWIN_NAME = {"lop": "lon", "pd1": "pd2", "pd7": "pd8", "dap": "dan", "iap": "ian", "pd3": "pd4",
+             "dbp": "dbn", "ibp": "ibn", "pd5": "pd6", "tap": "tap"}
+# A P-to-N switch joins its two outer diffusions under the channel, so that only one rises:
+# the two nets' tracks then meet on one level, one ending at the outer diffusion and the
+# other starting at the middle one.
 P_TO_N = {"ra", "rb", "fr1", "fr2"}
-GATES = ["lo", "lob", "ia", "ib", "da", "db", "ra", "rb", "frst", "pd"]
+GATE_LEVEL = {"lo": 0, "lob": 0, "ia": 1, "ib": 2, "da": 3, "db": 4, "ra": 5, "rb": 5,
+              "frst": 6, "pd": 7}
 # Track levels above the row: P's nets end where N's begin. The rotating and CH2 nodes take
 # the low levels (short risers), CH1 and vss the high ones, since CH1's wiring is shared by
 # eight units.
 LEVEL = {"in": 0, "v2p": 1, "v2n": 1, "crap": 2, "cran": 2, "crbp": 3, "crbn": 3,
-         "vss": 4, "ch1p": 5, "ch1n": 6}
+         "vss": 4, "ch1p": 5, "ch1n": 5}
 GATE_Y0, GATE_STEP, TRACK_Y0, TRACK_STEP = -1.6, 0.6, 3.0, 0.9
 TRACK_END = 0.145     # a track's end beyond its last via
+SPACE = 0.78          # between two devices' diffusions
 
 
 def gate_y(gate):
-    return GATE_Y0 - GATE_STEP * GATES.index(gate)
+    return GATE_Y0 - GATE_STEP * GATE_LEVEL[gate]
 
 
 def track_y(net):
@@ -194,39 +207,33 @@ def micrometres(text):
     return float(text.rstrip("u"))
 
 
+def footprint(entry):
+    if entry[0] == "tap":
+        return 1.02
+    return 1.32 if entry[2] == 2 else 0.81
+
+
 # every connection to a track: (net, x, via onto Metal3)
 taps_on_tracks = []
 # every Metal4 riser from a middle diffusion: (net, x)
 risers = []
 gate_contacts = []
-ROW_X = -1.5          # fr2 then lands between the v2p and v2n lines
-x = ROW_X
 
-for entry in ROW:
-    if entry[0] == "gap":
-        x += entry[1]
-        continue
-    if entry[0] == "tap":
-        place("ptap1", {"w": "0.78u", "l": "0.78u"}, x + 0.5, 0)
-        square("Via1", x + 0.89, 0.39, 0.19)
-        box("Metal2", x + 0.89 - 0.145, 0.39 - 0.145, x + 0.89 + 0.145, track_y("vss") + 0.145)
-        taps_on_tracks.append(("vss", x + 0.89, "Via2"))
-        x += 1.8
-        continue
 
+def draw_tap(x):
+    """a substrate tap whose footprint starts at x"""
+    place("ptap1", {"w": "0.78u", "l": "0.78u"}, x + 0.12, 0)
+    square("Via1", x + 0.51, 0.39, 0.19)
+    box("Metal2", x + 0.51 - 0.145, 0.39 - 0.145, x + 0.51 + 0.145, track_y("vss") + 0.145)
+    taps_on_tracks.append(("vss", x + 0.51, "Via2"))
+
+
+def draw_switch(entry, x, flipped):
+    """a switch whose footprint starts at x; flipped puts its outer node on the right"""
     name, width, fingers, gate, (outer, middle) = entry
-
-    # A middle riser must stop short of any array line of another net that comes down past
-    # its end: such a switch moves right, a few steps at most.
-    for step in range(16):
-        if not any(n in LEVEL and n != middle and abs(x + 0.66 - xd) < line_width(n) / 2 + 0.4
-                   and track_y(n) - 0.5 < track_y(middle) for n, xd in drops):
-            break
-        x += 0.3
-    else:
-        raise SystemExit(f"csf.py: no place for {name}'s riser clear of the array lines")
     place("nmos", {"w": width, "l": "0.13u", "ng": fingers}, x, 0)
     finger = micrometres(width) / fingers
+    size = footprint(entry)
 
     # gate: poly bar under the channel to one contact, then Metal1 down to its Metal2 track
     if fingers == 2:
@@ -251,13 +258,15 @@ for entry in ROW:
             square("Metal1", x + offset, -0.85, 0.29)
             square("Via1", x + offset, -0.85, 0.19)
         box("Metal2", x + 0.005, -1.0, x + 1.315, -0.7)
-        strips = strips[:2]
+        strips = [(1.17, outer), (0.66, middle)] if flipped else strips[:2]
+    elif flipped:
+        strips = [(size - offset, net) for offset, net in strips]
     for offset, net in strips:
         xs = x + offset
         box("Metal1", xs - 0.08, finger - 0.1, xs + 0.08, via_y)
         square("Metal1", xs, via_y, 0.29)
         square("Via1", xs, via_y, 0.19)
-        if offset == 0.66:
+        if net == middle:
             for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
                 box(metal, xs - 0.145, via_y - 0.145, xs + 0.145, via_y + 0.355)
                 square(via, xs, via_y, 0.19)
@@ -267,12 +276,47 @@ for entry in ROW:
         else:
             box("Metal2", xs - 0.145, via_y - 0.145, xs + 0.145, track_y(net) + 0.145)
             taps_on_tracks.append((net, xs, "Via2"))
-    x += 2.1 if fingers == 2 else 1.6
+
+
+def riser_clear(entry, x, flipped):
+    """a middle riser must stop short of any array line of another net that comes down past
+    its end"""
+    if entry[0] == "tap":
+        return True
+    middle = entry[4][1]
+    xm = x + footprint(entry) - 0.66 if flipped and entry[2] == 1 else x + 0.66
+    return not any(n in LEVEL and n != middle and abs(xm - xd) < line_width(n) / 2 + 0.4
+                   and track_y(n) - 0.5 < track_y(middle) for n, xd in drops)
+
+
+draw_switch(AXIS_SWITCH, AXIS - 0.66, False)
+edge = AXIS - 0.66
+for entry, other in ROW:
+    size = footprint(entry)
+    x = edge - SPACE - size
+    # such a switch moves outwards, a few steps at most
+    for step in range(16):
+        if riser_clear(entry, x, False) and (not isinstance(other, tuple)
+                                             or riser_clear(other, mirror(x + size), True)):
+            break
+        x -= 0.3
+    else:
+        raise SystemExit(f"csf.py: no place for {entry[0]}'s riser clear of the array lines")
+    if entry[0] == "tap":
+        draw_tap(x)
+        draw_tap(mirror(x + size))
+    else:
+        draw_switch(entry, x, False)
+        if other == "twin":
+            name, width, fingers, gate, nets = entry
+            other = (TWIN_NAME[name], width, fingers, twin(gate), tuple(twin(n) for n in nets))
+        if other is not None:
+            draw_switch(other, mirror(x + size), True)
+    edge = x
 
 # --- tracks ----------------------------------------------------------------------------
 for net, xs, via in taps_on_tracks:
     square(via, xs, track_y(net), 0.19)
-
 
 for (net, xd), y_top in drops.items():
     if net in LEVEL:
@@ -295,22 +339,32 @@ for net in LEVEL:
     spans[net] = (min(xs) - TRACK_END, max(xs) + TRACK_END)
     box("Metal3", spans[net][0], track_y(net) - 0.15, spans[net][1], track_y(net) + 0.15)
     # inner nets carry text only: their names reach the extracted netlist for the bench's probes
-    label("Metal3", net, min(xs), track_y(net), pin=net in ("in", "vss"))
+    x_label = max(xs) if twin(net) != net and net.endswith("n") else min(xs)
+    label("Metal3", net, x_label, track_y(net), pin=net in ("in", "vss"))
 for net, (x1, x2) in spans.items():
     for other, (x3, x4) in spans.items():
         if net < other and LEVEL[net] == LEVEL[other] and x3 < x2 + 0.21 and x1 < x4 + 0.21:
             raise SystemExit(f"csf.py: the {net} and {other} tracks overlap on level {LEVEL[net]}: "
                              f"{x1:.2f}..{x2:.2f}, {x3:.2f}..{x4:.2f}")
 
+# gate lines: shared ones across the row, lo and ra on P's side, lob and rb on N's
 left = min(xg for _, xg in gate_contacts) - 1.0
-for gate in GATES:
+right = mirror(left)
+for gate in GATE_LEVEL:
     xs = [xg for g, xg in gate_contacts if g == gate]
     y = gate_y(gate)
-    box("Metal2", left, y - 0.15, max(xs) + 0.3, y + 0.15)
-    label("Metal2", gate, left + 0.2, y)
+    if twin(gate) == gate:
+        box("Metal2", left, y - 0.15, right, y + 0.15)
+        label("Metal2", gate, left + 0.2, y)
+    elif gate in ("lo", "ra"):
+        box("Metal2", left, y - 0.15, max(xs) + 0.3, y + 0.15)
+        label("Metal2", gate, left + 0.2, y)
+    else:
+        box("Metal2", min(xs) - 0.3, y - 0.15, right, y + 0.15)
+        label("Metal2", gate, right - 0.2, y)
 
 # vdd: a port of the architecture that no device here uses
-y_vdd = gate_y(GATES[-1]) - GATE_STEP
+y_vdd = gate_y("pd") - GATE_STEP
 box("Metal2", left, y_vdd - 0.15, left + 2.0, y_vdd + 0.15)
 label("Metal2", "vdd", left + 0.2, y_vdd)
 
