@@ -72,29 +72,32 @@ CH1_LINE_WIDTH = 1.0
 
 
 def line_width(net):
-    return CH1_LINE_WIDTH if net.startswith("ch1") else LINE_WIDTH
+    return CH1_LINE_WIDTH if net.startswith(("ch1", "v2")) else LINE_WIDTH
 
 
 def mirror(x):
     return 2 * AXIS - x
 
 
-# P's half, point-symmetric about its centre for CH1 (rows 0 and 3, and two opposite
-# corners of the middle rows). CR a and b sit in the middle column, CH2 next to the axis so
-# that v2p and v2n face each other; the dummy (top plate on its own vss bottom plate) at
-# the outer edge.
-P_HALF = {(0, 0): "ch1p", (1, 0): "ch1p", (2, 0): "ch1p",
-          (0, 1): "ch1p", (1, 1): "crap", (2, 1): "v2p",
-          (0, 2): "dummy", (1, 2): "crbp", (2, 2): "ch1p",
+# P's half. CH2 in the bottom corner at the axis, so that its only near neighbours are
+# v2n and the dummy (top plate on its own vss bottom plate): a CH1 or CR unit beside it
+# coupled their swing onto v2 before the dump. CR in the rows below CH1's average, which
+# keeps its wiring near CH2's.
+P_HALF = {(0, 0): "crap", (1, 0): "dummy", (2, 0): "v2p",
+          (0, 1): "ch1p", (1, 1): "ch1p", (2, 1): "crbp",
+          (0, 2): "ch1p", (1, 2): "ch1p", (2, 2): "ch1p",
           (0, 3): "ch1p", (1, 3): "ch1p", (2, 3): "ch1p"}
 BOTTOM_PLATE = {"v2p": "sump", "v2n": "sumn"}
 
-# Every unit has its own Metal4 drop line, at an offset set by its row, so that each unit
-# carries about the same wiring (0.16 fF/um under a plate) and CH1, CR and CH2 keep their
-# ratios with it: CH1's units average the same row as the two rotating units. N's offsets
-# are P's mirrored.
-ROW_LINE = [1.2, 2.6, 4.0, 5.4]
-BOTTOM_LINE = 7.9     # CH2's bottom plate, beyond its column's top-plate lines
+# Every unit has its own Metal4 drop line, so that each unit carries about the same wiring
+# (0.16 fF/um under a plate) and CH1, CR and CH2 keep their ratios with it. The lines of CR
+# and CH2 keep 1.4 um or more from CH1's: at 0.75 um, CH1's fill coupled 6.6 fF
+# differentially onto v2 before the dump and left a2 4 % low. Offsets from P's unit edge
+# {column: by row}, mirrored on N's side.
+LINE = {0: [7.4, 1.2, 2.6, 4.0],
+        1: [1.2, 2.6, 4.0, 5.4],
+        2: [7.4, 4.6, 1.2, 2.6]}
+BOTTOM_LINE = 6.4     # CH2's bottom plate, its top plate's line nearer the axis
 
 
 def unit_net(column, row):
@@ -129,7 +132,7 @@ for row in range(ROWS):
         place("cmim", {"w": "8.11u", "l": "8.11u"}, x0, y0)
 
         # top plate: TopMetal1 out of the unit's bottom edge to a Metal5 island in the channel
-        x = in_unit(column, ROW_LINE[row])
+        x = in_unit(column, LINE[min(column, COLUMNS - 1 - column)][row])
         box("TopMetal1", x - 0.82, y0 - 2.84, x + 0.82, y0 + 0.8)
         box("Metal5", x - 0.82, y0 - 2.84, x + 0.82, y0 - 1.2)
         square("TopVia1", x, y0 - 2.02, 0.42)
@@ -163,8 +166,8 @@ for column in (0, COLUMNS - 2):
 # stays empty.
 AXIS_SWITCH = ("fr2", "1u", 2, "frst", ("v2p", "v2n"))
 ROW = [
-    (("fr1", "2u", 2, "frst", ("ch1p", "ch1n")), None),
     (("ra", "2u", 2, "ra", ("crap", "cran")), ("rb", "2u", 2, "rb", ("crbn", "crbp"))),
+    (("fr1", "2u", 2, "frst", ("ch1p", "ch1n")), None),
     (("lop", "3u", 2, "lo", ("ch1p", "in")), ("lon", "3u", 2, "lob", ("ch1n", "in"))),
     (("pd1", "0.5u", 1, "pd", ("vss", "ch1p")), "twin"),
     (("tap",), "twin"),
@@ -185,11 +188,11 @@ TWIN_NAME = {"lop": "lon", "pd1": "pd2", "pd7": "pd8", "dap": "dan", "iap": "ian
 P_TO_N = {"ra", "rb", "fr1", "fr2"}
 GATE_LEVEL = {"lo": 0, "lob": 0, "ia": 1, "ib": 2, "da": 3, "db": 4, "ra": 5, "rb": 5,
               "frst": 6, "pd": 7}
-# Track levels above the row: P's nets end where N's begin. The rotating and CH2 nodes take
-# the low levels (short risers), CH1 and vss the high ones, since CH1's wiring is shared by
-# eight units.
-LEVEL = {"in": 0, "v2p": 1, "v2n": 1, "crap": 2, "cran": 2, "crbp": 3, "crbn": 3,
-         "vss": 4, "ch1p": 5, "ch1n": 5}
+# Track levels above the row: P's nets end where N's begin. The CH2 and rotating nodes take
+# the low levels (short risers), CH1 the top one, since its wiring is shared by eight units.
+# vss runs between v2 and CR: CR's swing in the share otherwise reached v2 before the dump.
+LEVEL = {"in": 0, "v2p": 1, "v2n": 1, "vss": 2, "crap": 3, "cran": 3, "crbp": 4, "crbn": 4,
+         "ch1p": 5, "ch1n": 5}
 GATE_Y0, GATE_STEP, TRACK_Y0, TRACK_STEP = -1.6, 0.6, 3.0, 0.9
 TRACK_END = 0.145     # a track's end beyond its last via
 SPACE = 0.78          # between two devices' diffusions
