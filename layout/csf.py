@@ -69,10 +69,15 @@ LINE_WIDTH = 0.3
 # CH1's lines 1 um wide: the extra wiring on CH1 stands against the rotating node's four
 # switches, which left a1 0.9 % low with 0.3 um lines.
 CH1_LINE_WIDTH = 1.0
+# CH2's line 1.4 um wide: from the bottom row it is the shortest, and with 0.3 um it left a2
+# 1 % low against CR's longer track.
+V2_LINE_WIDTH = 1.4
 
 
 def line_width(net):
-    return CH1_LINE_WIDTH if net.startswith(("ch1", "v2")) else LINE_WIDTH
+    if net.startswith("v2"):
+        return V2_LINE_WIDTH
+    return CH1_LINE_WIDTH if net.startswith("ch1") else LINE_WIDTH
 
 
 def mirror(x):
@@ -94,10 +99,10 @@ BOTTOM_PLATE = {"v2p": "sump", "v2n": "sumn"}
 # and CH2 keep 1.4 um or more from CH1's: at 0.75 um, CH1's fill coupled 6.6 fF
 # differentially onto v2 before the dump and left a2 4 % low. Offsets from P's unit edge
 # {column: by row}, mirrored on N's side.
-LINE = {0: [7.4, 1.2, 2.6, 4.0],
+LINE = {0: [7.0, 1.2, 2.6, 4.0],
         1: [1.2, 2.6, 4.0, 5.4],
-        2: [7.4, 4.6, 1.2, 2.6]}
-BOTTOM_LINE = 6.4     # CH2's bottom plate, its top plate's line nearer the axis
+        2: [7.0, 4.6, 1.2, 2.6]}
+BOTTOM_LINE = 5.8     # CH2's bottom plate, its top plate's line nearer the axis
 
 
 def unit_net(column, row):
