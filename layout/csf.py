@@ -70,7 +70,7 @@ LINE_WIDTH = 0.3
 # switches, which left a1 0.9 % low with 0.3 um lines.
 CH1_LINE_WIDTH = 1.0
 # CH2's line 1.4 um wide: from the bottom row it is the shortest, and with 0.3 um it left a2
-# 1 % low against CR's longer track.
+# about 1 % low against CR's longer track.
 V2_LINE_WIDTH = 1.4
 
 
@@ -96,7 +96,7 @@ BOTTOM_PLATE = {"v2p": "sump", "v2n": "sumn"}
 
 # Every unit has its own Metal4 drop line, so that each unit carries about the same wiring
 # (0.16 fF/um under a plate) and CH1, CR and CH2 keep their ratios with it. The lines of CR
-# and CH2 keep 1.4 um or more from CH1's: at 0.75 um, CH1's fill coupled 6.6 fF
+# and CH2 keep 1.3 um or more from CH1's: at 0.75 um, CH1's fill coupled 6.6 fF
 # differentially onto v2 before the dump and left a2 4 % low. Offsets from P's unit edge
 # {column: by row}, mirrored on N's side.
 LINE = {0: [7.0, 1.2, 2.6, 4.0],
