@@ -29,8 +29,7 @@ ten LO periods, and sets its bench current sources to those values before `op` a
 | lnta_ac | i_lnta_ua | 52.8 | 31.4 | 69.0 |
 | lnta_ac | gm_ms at 900 MHz | 1.094 | 0.836 | 1.006 |
 | csf_leak | gain_v2_db, port incident voltage to V2 at 5 MHz, schematic csf | 33.65 | 31.75 | 32.61 |
-| csf_leak | gain_v2_db, extracted csf, lnta on a fixed 10 uA | 31.84 | 31.98 | |
-| csf_leak | cp_ff, commutated node, extracted csf | 25.3 | | |
+| csf_leak | gain_v2_db, the first (interleaved) drawing's extraction, lnta on a fixed 10 uA | 31.84 | 31.98 | |
 
 ## Amplifier
 
@@ -61,10 +60,12 @@ lo_gap_ps 28.8 (ss) and 3.6 (ff), no overlap, phase gaps 85.9 to 115.2 ps (ss) a
 
 ## Drawn filter core
 
-`signoff run signoff/csf.toml` gives DRC 0 errors and an LVS match. The core is 51.9 x 79.1 um
-(csf.area_um2 4106) with 279 fF of wiring (csf.wiring_fF). The pole ratios of the extraction,
-worst of 10 mismatch samples, are within 0.42 % at tt (a1 0.8852 to 0.8854, a2 0.4994 to
-0.5001), 0.42 % at ss and 0.43 % at ff; signoff's run judges the row at tt, and ss and ff were
-run with `signoff sim signoff/csf.toml csf_poles --corner ss --samples 10` (and ff).
+`signoff run signoff/csf.toml` gives DRC 0 errors and an LVS match. The core is 59.3 x 65.5 um
+(csf.area_um2 3882), P in the left half of a 6 x 4 MIM array and N as its mirror image. The
+pole ratios of the extraction, worst of 10 mismatch samples, are within 0.866 % at tt (a1
+0.8831 to 0.8833, a2 0.4957 to 0.4962), 0.875 % at ss and 0.998 % at ff. signoff's run judges
+the row at tt, and ss and ff were run with `signoff sim signoff/csf.toml csf_poles --corner ss
+--samples 10` (and ff). csf_quiet, the filter's P/N step with no carrier, gives -0.025 mV on
+v2 at tt on the extraction.
 
 ![the drawn filter core](csf_layout.png)

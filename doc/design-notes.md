@@ -105,9 +105,34 @@ what was changed. Open ones say so.
    outputs, summing nodes and first-stage drains parked at vdd leave about 100 um of long NMOS
    with 1.26 V across it, and the input and CMFB pairs on. Parking those nodes low needs start-up
    and offset rechecked.
-9. **Open: the constant-gm reference on rhigh moves 0.46x (ss) to 2.2x (ff)** of its tt current
+9. **The constant-gm reference on rhigh moved 0.46x (ss) to 2.2x (ff)** of its tt current
    (rhigh's corners and temperature coefficient): bbamp draws 230 uA at ff against its 150 uA
-   budget, and lnta's current follows.
+   budget, and lnta's current follows. Replaced by gmref (item 10).
+
+10. **The constant-gm reference replaced by gmref** (RV-1): a beta multiplier (MN2 = 4 MN1) whose
+    resistor is a switched capacitor, two 69 fF units in antiphase on lo/lob (R = 1/(2 fLO Csc),
+    about 8 kohm), a 384 fF smoothing capacitor on rs and the PMOS mirror gate as the dominant
+    pole (RB-1). Its currents move 0.78x (ss) to 1.17x (ff) of tt against 0.46x to 2.2x before,
+    and it settles within 1 % in 14 to 20 ns.
+11. **Slow reference start** (ref_loop): a 300 fF pole capacitor on pb, charged by 2 uA of
+    start-up current, took 80 ns to 1 %. Fix: dropped (the mirror's own gates keep that pole
+    dominant), a stronger start-up, and 100 fF from enb that pulls pb near its working value.
+12. **bbamp not biased when arst fell** (startup): the mirror-gate node (about 450 fF) took 40 ns on
+    10 uA, and vcm (about 400 fF, mostly the pseudo-resistor replica) was pulled below ground by
+    the CMFB pairs' Cgs as the outputs fell; the summing nodes froze a 40 mV common-mode error.
+    Fix: 200 fF on the mirror gates and 400 fF on vcm driven from en.
+13. **Operating points failed at ss** in the decks that copy gmref: its powered-down outputs
+    floated on leakage and the transient fallback starved the amplifier (a 30 kHz high-pass).
+    Fix: the copy starts powered down with its capacitors discharged, 1 Gohm on the bench loads.
+14. **csf_leak biased lnta with 0 A**: its `.save` list dropped the reference's ammeter and the
+    measure failed. Fix: the vector saved, and a deck stops when the reference gives under 1 uA.
+15. **Open: amp_stb's rotating-capacitor copy at ss has a loop gain of about 1 dB at 10 kHz**
+    (seen in a fault run; pm_cr_deg still reads about 143 deg), so its operating point is
+    suspect there; the worst of the three copies sets pm_deg.
+16. **The Miller zero resistors do not set the differential margin**: with them left out amp_stb
+    still gave 69.5 deg at ff (74.6 with them), so that slip could not serve as a planted fault.
+    The planted fault is the Miller capacitors drawn at a quarter of their area, which drops the
+    common-mode margin to 25 to 37 deg at every corner.
 
 ## cmp (comparator)
 
@@ -173,7 +198,25 @@ what was changed. Open ones say so.
    clkgen and csf); not tried. The drawn core adds its own share: its P and N halves are not
    mirror images in coupling (for example ch1p to sumn 6.0 fF against ch1n to sump 0.35 fF, lo to
    crap 0.16 fF against lob to cran 0.002 fF), and csf_quiet gives -1.41 mV on the extraction
-   against +1.00 mV on the schematic at tt.
+   against +1.00 mV on the schematic at tt. Attempt 2: the core redrawn with P and N as mirror
+   images (csf layout, item 7) gives -0.025 mV at tt on the extraction, whose own couplings
+   happen to cancel the switches' share there; ss and ff and the whole circuit are in the
+   results of the CI run.
+
+
+3. **Open: conversion gain 47.46 dB at ss** (rx_carrier, schematic csf, helper run): lnta's gain
+   to V2 at ss stops rising above about 8.4 uA of reference current (31.75 dB at 8.4 and 10 uA),
+   because its header PMOS runs out of headroom at 1.14 V; a wider header and diode gave 31.08 dB.
+   The whole circuit at ss also reads about 2.7 dB below csf_leak plus bbamp_ac, while tt agrees
+   within 0.1 dB, and the 5 MHz amplitude still moves by about 1 dB from one IF period to the
+   next at ss. The cause of that loss is not found.
+4. **Open: lnta start-up at ss and ff** (startup: not settled in 200 ns at ss, 105.6 ns at ff;
+   32 ns at tt). With the clocks running, lnta's output carries the filter's common-mode
+   capacitance (about 2 pF), and its bias loop (Rf Cc of 300 to 435 ns, the output pole at 30 to
+   110 ns, loop gain 35 to 45) is underdamped, decaying over 50 to 180 ns. At ss the frst bypass
+   NMOS is nearly off (source near 0.52 V, threshold with body effect about 0.55 V). Tried and
+   not kept: a 20 um PMOS bypass with its n-well on the gate, a slow frst edge, a 20 um NMOS dummy
+   to cancel the release kick.
 
 ## Run time (DR-15)
 
@@ -197,11 +240,11 @@ what was changed. Open ones say so.
 ## csf layout (the drawn filter core)
 
 The core is drawn by layout/csf.py and judged by `signoff run signoff/csf.toml` (DRC, LVS and the
-pole ratios a1 and a2 on the extraction, bench csf_poles).
+pole ratios a1 and a2 on the extraction, bench csf_poles). Every deck of signoff/wurx.toml
+simulates its extraction.
 
 1. **a1 1.7 % low with one drop line a column** (csf_poles, extracted, tt): CR carried 15 % of
-   wiring against CH1's 9 %. Fix: one Metal4 line a unit, offset by row, so CH1 units and the
-   centre units see the same line length on average.
+   wiring against CH1's 9 %. Fix: one Metal4 line a unit, its offset chosen per row or column.
 2. **5.8 fF between v2p and v2n** from a switch's source and drain risers on Metal2 side by side
    (0.22 um apart); 1 fF there moves a2 by about 1 %. Fix: the middle diffusion rises on Metal4.
 3. **P and N tracks on one level collide** at the P-to-N switches (ra, rb, frst). Fix: their outer
@@ -210,13 +253,31 @@ pole ratios a1 and a2 on the extraction, bench csf_poles).
    through P/N differences of the parasitics. Fix: the bench presets the common mode.
 5. **a2 read 3.4 % high in a single run** from the gates' injected charge. Fix: the bench runs the
    sequence twice with the differential reversed and takes differences.
-6. **a2 about 1 % high**: the v2 tracks ran beside the floating CRb tracks. Fix: the track order
-   in, v2, CRa, CRb, vss, CH1p, CH1n.
-7. **a1 0.9 % low** from the switch junctions on the rotating nodes. Fix: CH1's lines widened to
-   1 um, which adds the same kind of capacitance to CH1.
-8. **Via3 spacing (DRC)** where a riser landed beside a line of its own net. Fix: one via.
-9. **Open: the drawing costs about 1.0 dB of gain to V2 at tt and 0.4 dB at ss** (csf_leak, 31.8
-   against 32.9 dB for the schematic without wire loads): wiring on the rotating nodes raises GR,
-   and on the commutated node raises Gp. Most of it is Metal4 under the vss plates (0.16 fF/um
-   against 0.06 in the open); lines routed clear of the plates might win back 0.2 to 0.3 dB (not
-   tried).
+6. **Via3 spacing (DRC)** where a riser landed beside a line of its own net. Fix: one via.
+7. **The interleaved array put a P/N step on the filter** (csf_quiet, extracted, tt: -1.41 mV on
+   v2 against +1.00 mV on the schematic). The plan's 5 x 5 array with P and N interleaved and the
+   rotating units at the centre was drawn first and met the pole row (0.42 % at every corner),
+   but its P and N halves were not mirror images in coupling: ch1p to sumn 6.0 fF against ch1n
+   to sump 0.35 fF, ch1p to v2n 3.3 against ch1n to v2p 0.06, lo to crap 0.16 against lob to
+   cran 0.002. A 5-wide array cannot hold a P/N mirror, because its centre column maps onto
+   itself. Fix, a change of the plan's floorplan: a 6 x 4 array with P in the left three
+   columns and N as its mirror image in the right three, every line, track, switch and gate line
+   in mirrored pairs, lo's gate line only on P's side and lob's only on N's. csf_quiet then
+   gives -0.025 mV at tt. The asymmetries left, over 0.1 fF, come from the four P-to-N switches,
+   whose tracks cross the axis (for example cran to crbp 0.51 fF against crap to crbn 0.01).
+8. **a2 4.3 % low on the first mirrored drawing**: CH1 lines ran 0.75 um from v2's line and CH1
+   units sat beside CH2, so CH1's fill put 6.6 fF differentially onto v2 before the dump. Fix:
+   CH2 in the bottom corner beside the axis, CR and CH2 lines at least 1.3 um from CH1's, vss
+   between the v2 and CR tracks, and v2 lines 1.4 um wide.
+9. **TopMetal1 width (DRC)** at a drop-line offset of 7.4 um left a sliver past the plate's edge.
+   Fix: offsets of 7.0 um at most.
+10. **Open: the pole row's margin at ff is thin**: 0.998 % against 1 % (10 samples; 0.866 % at tt,
+    0.875 % at ss), a2 0.8 to 1 % low. CH1's fill and CR's swing still reach v2 before the dump.
+11. **Open: the commutated node carries 3.9 fF of wiring** (1.95 fF on the interleaved drawing),
+    because its track now runs from the lo switch to the lob switch across the axis: that raises
+    Gp and costs gain. The interleaved drawing cost 1.0 dB to V2 at tt and 0.4 dB at ss against
+    the schematic without wire loads (csf_leak); the mirrored drawing's cost was not run on
+    csf_leak.
+12. **The planted layout fault is not a cross-side wiring**: any unit wired to the other side
+    overlaps that side's track on the same level, and the script's overlap guard stops the
+    drawing before LVS. The fault wires each side's CRa unit onto its own CH1 track instead.
