@@ -71,3 +71,12 @@ def test_saved_results_round_trip(tmp_path):
     (tmp_path / "bad.json").write_text('["cmp_time-x_sf", {"t_dec_ns": 1.2}')
     with pytest.raises(ValueError):
         crossings.saved_results(tmp_path)
+
+
+def test_vector_figures_read_as_ranges():
+    print("a vector figure prints as lowest..highest; three ends are garbled")
+    figures = crossings.parse_figures("clkgen_phases x_sf: tlf=6.5e-08..8.6e-08, pd_ua=0.2\n", "clkgen_phases", "x_sf")
+    assert figures == {"tlf": (6.5e-08, 8.6e-08), "pd_ua": 0.2}
+    assert crossings.number((1.0, 2.5)) == "1 to 2.5"
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures("clkgen_phases x_sf: tlf=1..2..3\n", "clkgen_phases", "x_sf")

@@ -46,9 +46,13 @@ def parse_figures(text, bench, corner):
             for item in match[1].split(", "):
                 name, _, value = item.partition("=")
                 try:
-                    figures[name.strip()] = float(value)
+                    # a vector figure prints as its range, lowest..highest
+                    ends = [float(end) for end in value.split("..")]
                 except ValueError:
                     raise CrossingError(f"{bench} {corner}: unreadable figure {item!r}") from None
+                if len(ends) > 2:
+                    raise CrossingError(f"{bench} {corner}: unreadable figure {item!r}")
+                figures[name.strip()] = ends[0] if len(ends) == 1 else tuple(ends)
             return figures
     raise CrossingError(f"{bench} {corner}: no figures printed")
 
@@ -65,20 +69,25 @@ def jobs(benches):
                 yield "rx_carrier", corner, [f"rf_phase={phase}", f"t_stop={stop:g}"]
 
 
-def run(job, out):
+def run(job, out, reread=False):
     bench, corner, at = job
     tag = "-".join([bench, corner, *(word.split("=")[1] for word in at[:1])])
     folder = out / tag
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
     for word in at:
         command += ["--at", word]
-    print(f"crossings: running {' '.join(command[2:])}", flush=True)
-    done = subprocess.run(command, capture_output=True, text=True)
-    (out / f"{tag}.log").write_text(done.stdout + done.stderr)
+    if reread:
+        print(f"crossings: reading the log of {tag}", flush=True)
+        text, code = (out / f"{tag}.log").read_text(), 0
+    else:
+        print(f"crossings: running {' '.join(command[2:])}", flush=True)
+        done = subprocess.run(command, capture_output=True, text=True)
+        text, code = done.stdout + done.stderr, done.returncode
+        (out / f"{tag}.log").write_text(text)
     try:
-        if done.returncode:
-            raise CrossingError(f"signoff sim exited {done.returncode}")
-        figures = parse_figures(done.stdout, bench, corner)
+        if code:
+            raise CrossingError(f"signoff sim exited {code}")
+        figures = parse_figures(text, bench, corner)
         if bench == "rx_carrier" and f"t_stop={LONG_STOP:g}" in at:
             figures |= short_gain(folder)
         result = tag, figures, None
@@ -112,6 +121,10 @@ def short_gain(folder):
     return {"gain_short_db": float(match[1])}
 
 
+def number(value):
+    return f"{value[0]:.4g} to {value[1]:.4g}" if isinstance(value, (list, tuple)) else f"{value:.4g}"
+
+
 def table(results, bench, figures, corners):
     lines = [f"| corner | {' | '.join(figures)} |", "|---|" + "---|" * len(figures)]
     for corner in corners:
@@ -120,7 +133,7 @@ def table(results, bench, figures, corners):
             lines.append(f"| {CROSSING_WORDS[corner]} | failed: {error} |" + " |" * (len(figures) - 1))
         else:
             lines.append(f"| {CROSSING_WORDS[corner]} | " + " | ".join(
-                f"{figures_here[name]:.4g}" if name in figures_here else "not printed" for name in figures) + " |")
+                number(figures_here[name]) if name in figures_here else "not printed" for name in figures) + " |")
     return lines
 
 
@@ -152,11 +165,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--benches", default=",".join([*BLOCK_BENCHES, "rx_carrier"]),
                         help="run these benches only; the document takes every run saved in --out")
+    parser.add_argument("--reread", action="store_true", help="read the saved logs again instead of running")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(args.workers) as pool:
-        list(pool.map(lambda job: run(job, out), jobs(args.benches.split(","))))
+        list(pool.map(lambda job: run(job, out, args.reread), jobs(args.benches.split(","))))
     results = saved_results(out)
     write_document(results, Path(args.doc))
     failed = [tag for tag, (_, error) in results.items() if error]
