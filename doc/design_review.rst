@@ -22,7 +22,8 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - Every leak in the gain equation, lo/lob break before make, Rf of 300 kohm for bias
        only, cascoded transconductor, Cp kept near 26 fF.
      - csf_leak (cp_ff, gp_us, gain_v2_db), lnta_ac (rout_kohm, cout_ff), clkgen_phases
-       (lo_overlap_ps); rx_carrier gain_db in CI. model_gain is not built yet.
+       (lo_overlap_ps); rx_carrier gain_db in CI on the extracted core. model_gain is not built
+       yet. Open: lnta's output resistance (about 30 kohm) stays below its 0.2 Mohm target.
    * - DR-2
      - A bare self-biased inverter's current moves about six-fold from ss -40 C to tt.
      - high
@@ -38,7 +39,9 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - A slow ramp at the amplifier input passes through the high-pass and never fires.
      - high
      - The amplifier input stays quiet and the DC-coupled threshold is ramped down.
-     - offset bench; tests/test_offset_measure.py with planted +5, -5 and -200 mV.
+     - offset bench; tests/test_offset_measure.py with planted +5, -5 and -200 mV, and a
+       comparator that fires before the ramp. The bench's threshold feed was found halving the
+       threshold and was mended (design notes, cmp item 5).
    * - DR-5
      - sump/sumn named both CH2's top plates and the summing nodes.
      - high
@@ -73,8 +76,9 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
    * - DR-11
      - Above about 55 dB the noise fires beyond a 1e-3 bit error ratio.
      - high
-     - Gain window 49 to 53 dB (RB-3).
-     - rx_carrier gain_db in CI; the ber bench and model are not built yet.
+     - Gain window 49 to 53 dB (RB-3), rows gain_window_low and gain_window_high.
+     - rx_carrier gain_db in CI against the window rows; the ber bench and model are not
+       built yet.
    * - DR-12
      - Floating TSPC nodes in power-down drift to mid-rail at ff 85 C.
      - high
@@ -93,7 +97,8 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
    * - DR-15
      - About 12 whole-circuit runs of 10 to 20 minutes each pass CI's time.
      - minor
-     - Saved nodes only, decks as short as their figures need.
+     - Saved nodes only, decks as short as their figures need (rx_carrier 425 ns, the power
+       deck 153 ns, the offset ramp 1 mV a decision).
      - The run table that .ci/run prints.
    * - R2-1
      - A one's decaying tail fires in the next zero, and a bit error bench whose bits all end
@@ -106,24 +111,32 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - The rhigh constant-gm reference moves 0.46x to 2.2x of its tt current: gain 44.8 dB at
        ss, start-up 150 ns (lnta) and 124 ns (bbamp) at ss.
      - high
-     - gm tracks a switched capacitor clocked by lo/lob.
-     - rx_carrier gain_db, startup t_lnta_ns and t_amp_ns in CI; block bench figures of the
-       reference.
+     - gmref, a beta multiplier on a switched capacitor clocked by lo/lob: its currents move
+       0.78x to 1.17x of tt. Open: the gain at ss (lnta's header runs out of headroom) and
+       lnta's start-up at ss and ff (its bias loop is underdamped with the clocks running).
+     - rx_carrier gain_db, startup t_lnta_ns and t_amp_ns in CI; ref_loop and bbamp_ac at tt,
+       ss and ff (doc/blocks.md).
    * - RV-2
      - The comparator's threshold pair weighs 0.74 of the signal pair, so 40 mV acts as 30 mV.
      - high
-     - Weight within 2 %.
-     - tests/test_offset_measure.py at tt in CI, recorded at ss and ff.
+     - A double-tail comparator, each pair on its own current-source tail: weight within
+       1.6 % at tt, ss and ff.
+     - tests/test_offset_measure.py at tt in CI (+5.08 / -5.08 mV for +5 / -5 mV), recorded
+       at ss and ff (doc/blocks.md).
    * - RV-3
      - With no carrier outp - outn steps to +7 mV (tt) and +12 mV (ff) after frst's release.
      - high
-     - Within 2 mV of zero from valid on, its cause removed.
-     - rx_quiet drift_mv in CI.
+     - Cause found: the lo/lob switches' own charge on CH1 and the slot edge falling while lo
+       is on; the interleaved drawing added its own P/N couplings. The core is redrawn as
+       mirrored halves. Open where drift_mv misses (signoff/pending).
+     - rx_quiet drift_mv in CI (row quiet_drift); csf_quiet on the schematic and the
+       extraction.
    * - RV-4
      - CI spent about 245 core-minutes, over what a 2-core machine can run in 120 minutes.
      - high
-     - At most 200 core-minutes, no run above 25.
-     - The run table and CPU time that .ci/run prints.
+     - At most 200 core-minutes, no run above 25: rx_carrier 425 ns, the power deck 153 ns
+       with its latch started decided, the offset ramp 1 mV a decision.
+     - The run table and CPU time that .ci/run prints; the crossings compare 425 and 605 ns.
    * - RV-5
      - The review table was not where the specification names it, the stability probe sat
        inside bbamp, and a bench named the cell library by an absolute path.
@@ -135,20 +148,20 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - A beta multiplier with a switched-capacitor resistor and a smoothing capacitor is
        unstable unless its mirror pole is dominant.
      - high
-     - See the reference's design in spice/bbamp.spice.
-     - The reference's loop bench at ss and ff; startup in CI.
+     - The mirror gate's pole is dominant; no overshoot of a 0.5 uA step at tt, ss, ff.
+     - ref_loop at tt, ss and ff (doc/blocks.md); startup in CI.
    * - RB-2
      - A switched capacitor has no DC path, so decks with an operating point see no bias.
      - high
      - The reference is its own subcircuit; .op and .ac decks take bench currents from a
        short transient of it in the same deck.
-     - amp_stb in CI; lnta_ac, bbamp_ac, csf_leak.
+     - amp_stb in CI; lnta_ac, bbamp_ac, csf_leak (benches/gmref_bias.inc).
    * - RB-3
      - Looser tolerances on the threshold weight and the quiet step leave a 53 dB corner at a
        bit error ratio of 3e-3 to 9e-3.
      - high
      - Weight within 2 %, step within 2 mV, gain 49 to 53 dB.
-     - The gain window goal, drift_mv and the weight test.
+     - Rows gain_window_low, gain_window_high and quiet_drift in CI; the weight test.
    * - RB-4
      - An rhigh reference with a replica diode still spreads the gain by 6.9 dB.
      - medium
@@ -160,3 +173,11 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - rx_carrier shortened to about 420 ns, faults on block benches, every run's time
        tabulated.
      - The run table that .ci/run prints.
+   * - RL-1
+     - The plan's interleaved 5 x 5 array, drawn first, is not a P/N mirror: its extraction
+       puts -1.41 mV on v2 with no carrier against +1.00 mV on the schematic.
+     - high
+     - The core redrawn as a 6 x 4 array with P and N as mirror images (csf_quiet -0.025 mV
+       at tt). The pole row's margin at ff is then thin (0.998 % against 1 %).
+     - csf_quiet; core_pole_ratio in CI (signoff/csf.toml); the coupling figures in the design
+       notes.
