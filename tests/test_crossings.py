@@ -80,3 +80,10 @@ def test_vector_figures_read_as_ranges():
     assert crossings.number((1.0, 2.5)) == "1 to 2.5"
     with pytest.raises(crossings.CrossingError):
         crossings.parse_figures("clkgen_phases x_sf: tlf=1..2..3\n", "clkgen_phases", "x_sf")
+
+
+def test_line_with_swept_parameters():
+    text = "rx_carrier ss rf_phase=180.0 t_stop=4.25e-07: t_detect_ns=150.93, gain_db=47.718\n"
+    assert crossings.parse_figures(text, "rx_carrier", "ss") == {"t_detect_ns": 150.93, "gain_db": 47.718}
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures(text, "rx_carrier", "s")

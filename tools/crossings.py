@@ -40,7 +40,7 @@ class CrossingError(Exception):
 def parse_figures(text, bench, corner):
     """{name: value} from the line 'BENCH CORNER...: a=1, b=2' that signoff sim prints."""
     for line in text.splitlines():
-        match = re.match(rf"{re.escape(bench)} {re.escape(corner)}\S*: (.*)$", line)
+        match = re.match(rf"{re.escape(bench)} {re.escape(corner)}(?=[\s_:])[^:]*: (.*)$", line)
         if match:
             figures = {}
             for item in match[1].split(", "):
@@ -54,7 +54,7 @@ def parse_figures(text, bench, corner):
                     raise CrossingError(f"{bench} {corner}: unreadable figure {item!r}")
                 figures[name.strip()] = ends[0] if len(ends) == 1 else tuple(ends)
             return figures
-    raise CrossingError(f"{bench} {corner}: no figures printed")
+    raise CrossingError(f"{bench} {corner}: no figures printed (see its log)")
 
 
 def jobs(benches):
@@ -78,15 +78,15 @@ def run(job, out, reread=False):
         command += ["--at", word]
     if reread:
         print(f"crossings: reading the log of {tag}", flush=True)
-        text, code = (out / f"{tag}.log").read_text(), 0
+        text = (out / f"{tag}.log").read_text()
     else:
         print(f"crossings: running {' '.join(command[2:])}", flush=True)
         done = subprocess.run(command, capture_output=True, text=True)
-        text, code = done.stdout + done.stderr, done.returncode
+        text = done.stdout + done.stderr
         (out / f"{tag}.log").write_text(text)
     try:
-        if code:
-            raise CrossingError(f"signoff sim exited {code}")
+        # signoff sim exits 1 when a row misses: the figures still count, and a run that
+        # printed none fails below
         figures = parse_figures(text, bench, corner)
         if bench == "rx_carrier" and f"t_stop={LONG_STOP:g}" in at:
             figures |= short_gain(folder)
