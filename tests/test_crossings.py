@@ -87,3 +87,23 @@ def test_line_with_swept_parameters():
     assert crossings.parse_figures(text, "rx_carrier", "ss") == {"t_detect_ns": 150.93, "gain_db": 47.718}
     with pytest.raises(crossings.CrossingError):
         crossings.parse_figures(text, "rx_carrier", "s")
+
+
+def test_long_vectors_are_left_out():
+    text = "clkgen_phases x_sf: tf=7.3352e-08 and 25 more, lo_duty_pct=49.9\n"
+    assert crossings.parse_figures(text, "clkgen_phases", "x_sf") == {"lo_duty_pct": 49.9}
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures("clkgen_phases x_sf: tf=7.3e-08 and some more\n", "clkgen_phases", "x_sf")
+
+
+def test_log_figures_known_answer_and_failures(tmp_path):
+    print("figures from a run's own log, and a missing or garbled log fails")
+    run = tmp_path / "spec" / "clkgen_phases" / "x_sf"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("lo_duty_pct = 5.0511739303e+01\nNote: done\npd_ua = -2.5e-01\n")
+    assert crossings.log_figures(tmp_path) == {"lo_duty_pct": 50.511739303, "pd_ua": -0.25}
+    (run / "run.log").write_text("lo_duty_pct = fifty\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.log_figures(tmp_path)
+    with pytest.raises(crossings.CrossingError):
+        crossings.log_figures(tmp_path / "absent")

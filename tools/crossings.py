@@ -45,6 +45,8 @@ def parse_figures(text, bench, corner):
             figures = {}
             for item in match[1].split(", "):
                 name, _, value = item.partition("=")
+                if re.fullmatch(r"\S+ and \d+ more", value):
+                    continue  # a long vector, which no table shows
                 try:
                     # a vector figure prints as its range, lowest..highest
                     ends = [float(end) for end in value.split("..")]
@@ -55,6 +57,20 @@ def parse_figures(text, bench, corner):
                 figures[name.strip()] = ends[0] if len(ends) == 1 else tuple(ends)
             return figures
     raise CrossingError(f"{bench} {corner}: no figures printed (see its log)")
+
+
+def log_figures(folder):
+    """{name: value} from the 'name = number' lines of the run's own ngspice log."""
+    logs = list(Path(folder).rglob("run.log"))
+    if len(logs) != 1:
+        raise CrossingError(f"{folder}: {len(logs)} ngspice logs, not one")
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text()):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise CrossingError(f"{logs[0]}: unreadable figure {name} = {value}") from None
+    return figures
 
 
 def jobs(benches):
@@ -88,6 +104,8 @@ def run(job, out, reread=False):
         # signoff sim exits 1 when a row misses: the figures still count, and a run that
         # printed none fails below
         figures = parse_figures(text, bench, corner)
+        # signoff's line is cut short after many figures: the log has them all
+        figures = log_figures(folder) | figures
         if bench == "rx_carrier" and f"t_stop={LONG_STOP:g}" in at:
             figures |= short_gain(folder)
         result = tag, figures, None
