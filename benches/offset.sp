@@ -1,7 +1,7 @@
 offset: amplifier and comparator offset at the comparator input (DR-4)
 * bbamp + cmp as in the chip: each summing node on CH2 = 100 fF whose top plate is held quiet at
-* the filter's common mode (0.4 V through 1 kohm); gmref biases both on bench lo/lob, its ibl on
-* a stand-in for lnta's PMOS diode; en rises at 1 ns; arst high from the start, released at 35 ns (slot 8), as
+* the filter's common mode (0.4 V through 1 kohm); iba and ibc from bench sources at gmref's tt
+* outputs (ref_loop); en rises at 1 ns; arst high from the start, released at 35 ns (slot 8), as
 * seq does; ckc from a bench pulse at 225 MHz (50 ps edges, 50 ohm). The threshold
 * vthp - vthn = vcm +- r/2 through 10 kohm each, r held at rstart until t0, then ramped down at
 * 'rate' to rstop. vos_mv is r at the start of the first decision that fires.
@@ -13,7 +13,6 @@ offset: amplifier and comparator offset at the comparator input (DR-4)
 * threshold left some seeds' trip point up to 6 mV away for the rest of the run
 
 Vdd vdd 0 {vdd}
-Vdl vdl 0 {vdd}
 Vddd vddd 0 {vddd}
 Vens ens 0 PWL(0 0 1n 0 1.05n {vddd})
 Ren ens en 50
@@ -29,17 +28,12 @@ Rsn vq4 tn 1k
 XCp tp sump cap_cmim w=8.11u l=8.11u
 XCn tn sumn cap_cmim w=8.11u l=8.11u
 Xd sump sumn outp outn vcm iba arst en vdd 0 bbamp
-Cwp_iba iba 0 3f
 
-* reference on lo and lob as clkgen gives them, through 50 ohm
-Vlo los 0 pulse(0 {vddd} 1.3n 50p 50p {0.5/900meg-60p} {1/900meg})
-Vlob lobs 0 pulse(0 {vddd} {1.3n+0.5/900meg} 50p 50p {0.5/900meg-60p} {1/900meg})
-Rlo los lo 50
-Rlob lobs lob 50
-Clo lo 0 15f
-Clob lob 0 15f
-Xref lo lob en ibl iba ibc vdd 0 gmref
-XPl ibl ibl vdl vdl sg13_lv_pmos w=4u l=0.5u ng=2
+* bias at gmref's tt outputs: gmref on 900 MHz clocks costs two and a half times the run time,
+* and its mismatch moves the bias currents, not the offset
+Vbias vbias 0 {vdd}
+Iba vbias iba 10.13u
+Ibc vbias ibc 10.12u
 Cwp outp 0 10f
 Cwn outn 0 10f
 

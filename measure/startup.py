@@ -5,8 +5,9 @@
 The clocks run from en, so every node carries LO ripple: each waveform is first averaged over
 whole LO periods from en. t_lnta_ns: from en rising (through vddd / 2) until the transconductor's
 output bias stays within 1 % of its last period's average. t_amp_ns: the same for the later of
-the amplifier's output common mode and its vcm reference. Exits 1 with a message, printing no
-figure, where a figure cannot be measured.
+the amplifier's output common mode and its vcm reference. A figure that cannot be measured is
+left out with a message, so its row fails; a missing or garbled input, or no figure at all,
+exits 1.
 """
 
 import sys
@@ -60,12 +61,30 @@ def settled_after(t, values, t_en):
     return (last_out - t_en) * 1e9
 
 
-def figures(waves):
+def figures(waves, only=None):
+    """Both figures, or the one named by only."""
     t = column(waves, "time")
     t_en, _ = enable_time(waves)
+    if only == "t_lnta_ns":
+        return settled_after(t, column(waves, "gmo"), t_en)
     cm = [(p + n) / 2 for p, n in zip(column(waves, "outp"), column(waves, "outn"))]
-    return {"t_lnta_ns": settled_after(t, column(waves, "gmo"), t_en),
-            "t_amp_ns": max(settled_after(t, cm, t_en), settled_after(t, column(waves, "vcm"), t_en))}
+    amp = max(settled_after(t, cm, t_en), settled_after(t, column(waves, "vcm"), t_en))
+    if only == "t_amp_ns":
+        return amp
+    return {"t_lnta_ns": settled_after(t, column(waves, "gmo"), t_en), "t_amp_ns": amp}
+
+
+def each_figure(waves):
+    """({name: value}, {name: reason}): a figure that cannot settle leaves the other one standing."""
+    for name in ("time", "gmo", "outp", "outn", "vcm"):
+        column(waves, name)
+    found, missed = {}, {}
+    for name in ("t_lnta_ns", "t_amp_ns"):
+        try:
+            found[name] = figures(waves, only=name)
+        except MeasureError as error:
+            missed[name] = str(error)
+    return found, missed
 
 
 def main(argv):
@@ -73,13 +92,15 @@ def main(argv):
         print("usage: startup.py WAVEFILE", file=sys.stderr)
         return 2
     try:
-        found = figures(read_wrdata(argv[1]))
+        found, missed = each_figure(read_wrdata(argv[1]))
     except MeasureError as error:
         print(f"startup.py: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for name, reason in missed.items():
+        print(f"startup.py: no {name}: {reason}", file=sys.stderr)
+    return 0 if found else 1
 
 
 if __name__ == "__main__":

@@ -68,3 +68,12 @@ def test_unsettled_missing_and_garbled_fail(tmp_path):
     garbled.write_text(" ".join(NAMES) + "\n" + "".join(f"{k}e-10 0 1.2 0.4 0.7 0.7 0.7\n" for k in range(5))
                        + "6e-10 0 1.2 0.4 0.7 0.7 x\n")
     assert startup.main(["startup.py", str(garbled)]) == 1
+
+
+def test_an_unsettled_transconductor_leaves_the_amplifier_figure(tmp_path, capsys):
+    print("lnta still moving at the end, the amplifier settled: only t_amp_ns is printed")
+    path = run(tmp_path / "lnta_slow.dat", 60e-9, 5e-9, 5e-9)
+    assert startup.main(["startup.py", str(path)]) == 0
+    out = capsys.readouterr()
+    assert "t_amp_ns = " in out.out and "t_lnta_ns" not in out.out
+    assert "no t_lnta_ns" in out.err
