@@ -217,6 +217,15 @@ what was changed. Open ones say so.
    NMOS is nearly off (source near 0.52 V, threshold with body effect about 0.55 V). Tried and
    not kept: a 20 um PMOS bypass with its n-well on the gate, a slow frst edge, a 20 um NMOS dummy
    to cancel the release kick.
+5. **Mismatch in the whole circuit: a 34 mV step with no carrier** (rx_quiet at tt with mismatch,
+   seed 10, run by hand on the deck that signoff wrote, with the kit's mismatch libraries and
+   `.option seed=10`). Seed 10 gave the largest positive offset of the offset row's 30 samples
+   (+17.2 mV). The whole-circuit deck draws its mismatch in the order of its own instances, so it
+   does not reproduce the offset deck's draws for the amplifier and comparator: this run is one
+   more mismatch sample of the whole circuit. It made no false fire, but outp - outn reached
+   34.4 mV (drift_mv) against the 40 mV threshold and settled only at 281.7 ns (t_valid_ns,
+   against 200). Open: the amplifier's reset release under mismatch steps the output, and only
+   the high-pass removes it (see also cmp item 10).
 
 ## Run time (DR-15)
 
