@@ -48,6 +48,10 @@ meas tran gr_ibl avg i(vgr_l) from=48.889n to=60n
 meas tran gr_iba avg i(vgr_a) from=48.889n to=60n
 meas tran gr_ibc avg i(vgr_c) from=48.889n to=60n
 meas tran gr_idd avg i(vgr_dd) from=48.889n to=60n
+* power the reference's copy off: with no DC path of its own it has no operating point,
+* and bbamp_ac's failed on it at ss with bcs passives
+alter @vgr_dd[dc] = 0
+alter @vgr_dl[dc] = 0
 if gr_iba < 1u
   echo "gmref gave no bias current: no figures"
   quit 1

@@ -52,6 +52,10 @@ IoC 0 outC dc 0 ac 1
 let gr_ibl = 0
 tran 20p 60n
 meas tran gr_ibl avg i(vgr_l) from=48.889n to=60n
+* power the reference's copy off: with no DC path of its own it has no operating point,
+* and bbamp_ac's failed on it at ss with bcs passives
+alter @vgr_dd[dc] = 0
+alter @vgr_dl[dc] = 0
 if gr_ibl < 1u
   echo "gmref gave no bias current: no figures"
   quit 1
