@@ -52,7 +52,7 @@ A run that failed says so in its row.
 | ff, 1.14 V, 85 C, bcs passives | 17.44 | 251.1 | 25.36 | 0.5965 |
 | sf, 1.2 V, 27 C | 17.45 | 167 | 25.14 | 0.7563 |
 | fs, 1.2 V, 27 C | 17.51 | 225.4 | 24.74 | 0.6694 |
-| ss, 1.14 V, -40 C, bcs passives | failed: bbamp_ac x_ss_bcs: unreadable figure 'ngspice: Error: Transient op failed' | | | |
+| ss, 1.14 V, -40 C, bcs passives | 17.5 | 232.7 | 22.42 | 0.7959 |
 | ff, 1.26 V, 85 C, wcs passives | 17.61 | 285.5 | 24.64 | 0.65 |
 
 ## cmp_time

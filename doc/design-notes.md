@@ -126,9 +126,13 @@ what was changed. Open ones say so.
     Fix: the copy starts powered down with its capacitors discharged, 1 Gohm on the bench loads.
 14. **csf_leak biased lnta with 0 A**: its `.save` list dropped the reference's ammeter and the
     measure failed. Fix: the vector saved, and a deck stops when the reference gives under 1 uA.
-15. **Open: amp_stb's rotating-capacitor copy at ss has a loop gain of about 1 dB at 10 kHz**
-    (seen in a fault run; pm_cr_deg still reads about 143 deg), so its operating point is
-    suspect there; the worst of the three copies sets pm_deg.
+15. **Open: amp_stb has no operating point at ss** (CI, ss): gmin stepping, source stepping and
+    the transient fallback all fail before its ac analysis ("timestep too small", first on the
+    reference's bench copy), so the two margin rows get no figure at ss. In a run with the
+    planted fault the fallback succeeded, but the rotating-capacitor copy then showed a loop gain
+    of about 1 dB at 10 kHz, so its operating point was wrong there too. Powering the reference's
+    bench copy off before the ac analysis mended bbamp_ac at ss with bcs passives, but amp_stb's
+    fallback at ss was still running after 6 CPU-minutes, so that change was not kept in amp_stb.
 16. **The Miller zero resistors do not set the differential margin**: with them left out amp_stb
     still gave 69.5 deg at ff (74.6 with them), so that slip could not serve as a planted fault.
     The planted fault is the Miller capacitors drawn at a quarter of their area, which drops the
