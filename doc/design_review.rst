@@ -51,7 +51,8 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - The loop margin is lowest with CH2's top plate floating (feedback factor about 0.3).
      - medium
      - Compensated for the floating case.
-     - amp_stb pm_deg, worst of floating, on CR and grounded, in CI.
+     - amp_stb pm_deg, worst of floating, on CR and grounded, in CI: 78.4 deg at tt, 74.6 at
+       ff; open at ss, where the deck finds no operating point.
    * - DR-7
      - enable_to_valid could not fail, as valid is a count of slots.
      - high
@@ -134,16 +135,18 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
    * - RV-4
      - CI spent about 245 core-minutes, over what a 2-core machine can run in 120 minutes.
      - high
-     - At most 200 core-minutes, no run above 25: rx_carrier 425 ns, the power deck 153 ns
-       with its latch started decided, the offset ramp 1 mV a decision.
+     - rx_carrier 425 ns, the power deck 153 ns with its latch started decided, the offset
+       ramp 1 mV a decision with bench bias. CI took 39.6 minutes on 8 cores, no run above 21
+       minutes, but 220.6 CPU-minutes against 200: open.
      - The run table and CPU time that .ci/run prints; the crossings compare 425 and 605 ns.
    * - RV-5
      - The review table was not where the specification names it, the stability probe sat
        inside bbamp, and a bench named the cell library by an absolute path.
      - minor
-     - One documents folder doc/ with this table; probes in the amp_stb bench; cells through
-       the kit's root.
-     - Files.
+     - One documents folder doc/ with this table; the amplifier split into bbcore and its
+       output connection, so amp_stb opens the loop with its own probe sources; kit cells put
+       in by signoff, with no absolute path in any bench.
+     - Files; amp_stb in CI.
    * - RB-1
      - A beta multiplier with a switched-capacitor resistor and a smoothing capacitor is
        unstable unless its mirror pole is dominant.

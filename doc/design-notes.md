@@ -249,6 +249,23 @@ what was changed. Open ones say so.
    part alone: 0.18 uA at tt, 1.81 uA at ff (1.13 on vdd, 0.69 on vddd). The whole deck at a
    50 ps cap still took over 35 minutes of CPU for 202 ns: about 100 ms a time point while en
    is low, so Newton's iterations there are the cost; the cause is not found yet.
+3. **The power deck's power-down part** (power, ff, run by hand on the deck that signoff wrote):
+   it costs about 33 ms a time point, with 60 points a nanosecond set by the running bench
+   clock's 50 ps edges and 3.7 Newton iterations a point at 8.9 ms of device evaluation each.
+   That is no more than the active part's cost a point, so the five-fold figure of the first
+   cut was not reproduced. Its operating point left the comparator's output latch metastable
+   (dout at 0.73 V, about 100 uA from vdd) until it resolved. Fix: the latch starts decided
+   (.ic), and the deck is 153 ns long (en at 20 ns, power-down averaged over 5 to 20 ns, active
+   power over five slots after cen), 14.5 CPU-minutes at tt.
+4. **CI over its CPU budget**: the clean-clone run took 220.6 CPU-minutes against 200 (the six
+   whole-circuit runs 19 to 21 minutes each, power 14.5 and 16, startup 7 to 8.4 each, the 30
+   offset seeds about a minute each, amp_stb at ss 11.9 on its failing operating point). The
+   offset bench went from about 2.5 to 1 CPU-minute a seed by taking its bias from bench
+   sources at gmref's tt outputs in place of gmref on 900 MHz clocks. **Open.**
+5. **rx_carrier's length**: at tt the gain over the last IF period before 425 ns (51.96 dB) agrees
+   with the one before 605 ns (51.77) within 0.2 dB, but at ss it does not (47.94 against 47.02
+   dB, crossings, phase 0): the chain has not settled at ss, whose 5 MHz amplitude moves by about
+   1 dB from one IF period to the next. CI keeps 425 ns, and the row's pending line quotes both.
 
 ## csf layout (the drawn filter core)
 
