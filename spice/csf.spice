@@ -1,23 +1,10 @@
-* csf: commutated passive charge-sharing mixer-filter of the wake-up receiver (IHP SG13G2)
-*
-* in         the commutated node (lnta's out): lo high connects it to CH1p, lob to CH1n
-* lo lob     900 MHz, break before make (clkgen)
-* ia ib      rotating capacitor a (b) integrates with CH1 for a whole slot
-* da db      rotating capacitor a (b) dumps onto CH2's top plate v2p/v2n (first half slot)
-* ra rb      rotating capacitor a (b) of P shorted to that of N (second half slot): removes
-*            the differential charge, keeps the common mode
-* frst       high: CH1p shorted to CH1n, v2p to v2n (filter held at its common mode)
-* pd         high: every internal node grounded (history discharged in power-down)
-* sump sumn  CH2's bottom plates: bbamp's summing nodes (virtual ground near 0.7 V)
-*
-* Per side: CH1 = 800 fF (eight 100 fF units), CRa = CRb = 100 fF, CH2 = 100 fF, so
-* a1 = CH1/(CH1+CR) = 0.889 and a2 = CH2/(CH2+CR) = 0.5 (IIR poles at 4.2 and 25 MHz).
-* Every switch is an NMOS driven 0..vddd from clkgen (no vddd pin: the gates are its outputs);
-* the filter common mode is lnta's output bias, 0.3 to 0.5 V, so the overdrive is vddd - 0.5 V
-* - Vtn even at ss -40 C. Capacitor bottom plates (MINUS) on vss except CH2's (on sump/sumn).
-* A 100 fF unit: 8.11 um square (1.5 fF/um2 x 65.8 um2 + 0.04 fF/um x 32.4 um = 100 fF).
-* vdd is not used by any device here (passive filter); it stays as the architecture's port.
+* csf: commutated charge-sharing mixer-filter
+
+* Per side CH1 = 8 x 100 fF, CRa = CRb = CH2 = 100 fF: a1 = 0.889, a2 = 0.5. The switches are
+* NMOS driven 0..vddd by clkgen; the filter's common mode is lnta's output bias (0.3 to 0.5 V),
+* which leaves them overdrive at ss -40 C. vdd is unused here and kept as the block's port.
 .subckt csf in lo lob ia ib da db ra rb frst pd sump sumn vdd vss
+* a 100 fF unit is 8.11 um square: 1.5 fF/um2 x 65.8 um2 + 0.04 fF/um x 32.4 um
 
 * --- commutation: the lo/lob switches are the only devices on the commutated node ---
 * 3 um, 2 fingers with the shared drain on `in` (AD = 0.57 um2): about 2 fF each on the

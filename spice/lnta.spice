@@ -1,20 +1,9 @@
-* lnta: cascoded current-reuse inverter transconductor of the wake-up receiver (IHP SG13G2)
-*
-* in   rfin, behind the off-macro L-match (series L resonates with Cc in series with the gate)
-* out  the commutated node: drives csf's lo/lob switches; its DC is the filter common mode
-* ibl  bias: bbamp's constant-gm reference sinks 10 uA (tt) from here through Mdio
-* en   high = on; low = header, mirrors and cascode biases off (ibl pulled to vdd)
-* frst high = Rf bypassed (Cc charged fast from the inverter at start-up)
-*
-* The inverter's current is forced by the header Mh (3 x ibl = 30 uA), not by its self-bias:
-* Rf only makes out = gate = the input NMOS's Vgs at that current (0.3 to 0.5 V over corners).
-* gm = gmn + gmp (both in weak-to-moderate inversion, gm/Id about 17 each) about 1 mS at
-* 900 MHz: gate to V2 at 5 MHz is about (2/pi) gm / (GR + Gp + 1/(2 Rout)) less 1 to 2 dB of IIR
-* roll-off, and with Cp about 26 fF (Gp 46 uS), GR = 22.5 uS and Rout about 60 kohm that is
-* +17 dB, the lnta + csf share of the gain plan (the chain's ceiling is 55 dB: no more gm).
-* Supply current: 10 uA (Mdio) + 30 uA (inverter) + 2 x 2.5 uA (cascode biases) = 45 uA.
-* Cdec holds the PMOS source at RF so that the PMOS adds its gm (without it the PMOS would be a
-* source follower on the header and only gmn would count).
+* lnta: cascoded current-reuse inverter transconductor
+
+* The inverter's current is forced by the header Mh (3 x ibl, which gmref sinks), not by its
+* self-bias: Rf only makes out = gate = the input NMOS's Vgs at that current (0.3 to 0.5 V).
+* gm = gmn + gmp, about 1 mS at 900 MHz. Cdec holds the PMOS source at RF so that the PMOS adds
+* its gm.
 .subckt lnta in out ibl en frst vdd vss
 
 * --- coupling and bias feedback ---
