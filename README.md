@@ -72,7 +72,9 @@ list and block benches that no row uses. Bold figures miss their limit and stand
 
 The drawn core (signoff/csf.toml, SIGNOFF PASS in CI) is 59.3 x 65.5 um, 3882 um2. The CI run
 took 39.6 minutes of wall time on 8 cores and 220.6 CPU-minutes, over the 200 that a 2-core CI
-machine allows (listed in `signoff/pending`). Block figures (reference currents, gm, gain to
+machine allows (listed in `signoff/pending`). A second clean-clone run, on commit c2ce250
+(documents, the pending list and unused block benches changed), ended SIGNOFF PASS for csf
+and SIGNOFF OPEN for wurx with every failure pending, in 38.7 minutes and 227.4 CPU-minutes. Block figures (reference currents, gm, gain to
 V2, high-pass corner, decision time, clock phases) are in doc/blocks.md, the crossings in
 doc/crossings.md, failures met and their fixes in doc/design-notes.md, and the review findings
 with what covers each in doc/design_review.rst.
