@@ -61,17 +61,24 @@ def settled_after(t, values, t_en):
     return (last_out - t_en) * 1e9
 
 
-def figures(waves, only=None):
-    """Both figures, or the one named by only."""
+def lnta_time(waves):
     t = column(waves, "time")
     t_en, _ = enable_time(waves)
-    if only == "t_lnta_ns":
-        return settled_after(t, column(waves, "gmo"), t_en)
+    return settled_after(t, column(waves, "gmo"), t_en)
+
+
+def amp_time(waves):
+    t = column(waves, "time")
+    t_en, _ = enable_time(waves)
     cm = [(p + n) / 2 for p, n in zip(column(waves, "outp"), column(waves, "outn"))]
-    amp = max(settled_after(t, cm, t_en), settled_after(t, column(waves, "vcm"), t_en))
-    if only == "t_amp_ns":
-        return amp
-    return {"t_lnta_ns": settled_after(t, column(waves, "gmo"), t_en), "t_amp_ns": amp}
+    return max(settled_after(t, cm, t_en), settled_after(t, column(waves, "vcm"), t_en))
+
+
+MEASURES = {"t_lnta_ns": lnta_time, "t_amp_ns": amp_time}
+
+
+def figures(waves):
+    return {name: measure(waves) for name, measure in MEASURES.items()}
 
 
 def each_figure(waves):
@@ -79,9 +86,9 @@ def each_figure(waves):
     for name in ("time", "gmo", "outp", "outn", "vcm"):
         column(waves, name)
     found, missed = {}, {}
-    for name in ("t_lnta_ns", "t_amp_ns"):
+    for name, measure in MEASURES.items():
         try:
-            found[name] = figures(waves, only=name)
+            found[name] = measure(waves)
         except MeasureError as error:
             missed[name] = str(error)
     return found, missed
