@@ -1,11 +1,4 @@
-# wurx: build everything from source, run the main job, and run the project's checks.
-#
-#   make          build, then the main job: rx_carrier at tt (figures and a PNG of the
-#                 comparator input with the decisions, in build/main/)
-#   make check    the tests of the project's own measurement code and generators, then
-#                 `signoff run` on each configuration in signoff/ (CI's command)
-#
-# signoff is the machine's sign-off command; only its last line SIGNOFF PASS is signed off.
+# wurx
 
 SHELL := bash
 .SHELLFLAGS := -e -o pipefail -c

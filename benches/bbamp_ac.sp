@@ -1,9 +1,4 @@
 bbamp_ac: closed-loop gain, high-pass corner and bandwidth of bbamp on CH2, its bias current
-* bbamp with CH2 = 100 fF (cap_cmim, csf's unit) in series into each summing node, CH2's top
-* plates driven differentially (ac 1 V diff) at the filter's common mode 0.4 V through 1 kohm
-* (csf's switch). Load: the comparator (precharging) plus 10 fF of wire a side; the
-* threshold from vcm +- 20 mV through 10 kohm. iba is a bench source set to gmref's output at
-* this corner, from a short transient of gmref in this deck; its current is reported with bbamp's.
 .include gmref_bias.inc
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

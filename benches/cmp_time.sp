@@ -1,11 +1,4 @@
 cmp_time: comparator decision time with 1 mV overdrive, and its power at 225 MHz
-* Decision speed (DR-9): signal pair at vcm +- 0.5 mV (1 mV of overdrive) through 1 kohm (the
-* amplifier's output impedance), threshold pair at vcm through 10 kohm, zero threshold (the
-* threshold's weight is the offset bench's business). ibc 10 uA from a bench source on its own
-* supply, so p_cmp_uw is the comparator's vdd alone; the reference's 10 uA (12 uW at tt) is not
-* in it. The overdrive alternates sign every slot, so dout toggles on every decision and any
-* hysteresis shows. ckc: 225 MHz, 50 ps edges, 50 ohm. Load: a kit sg13g2_buf_1 on dout (on
-* vddd). The comparator runs from vdd here (vdd = vddd at every corner).
 .param vcmb=0.7 tslot=4.4444n
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

@@ -1,16 +1,9 @@
 offset: amplifier and comparator offset at the comparator input (DR-4)
-* bbamp + cmp as in the chip: each summing node on CH2 = 100 fF whose top plate is held quiet at
-* the filter's common mode (0.4 V through 1 kohm); iba and ibc from bench sources at gmref's tt
-* outputs (ref_loop); en rises at 1 ns; arst high from the start, released at 35 ns (slot 8), as
-* seq does; ckc from a bench pulse at 225 MHz (50 ps edges, 50 ohm). The threshold
-* vthp - vthn = vcm +- r/2 through 10 kohm each, r held at rstart until t0, then ramped down at
-* 'rate' to rstop. vos_mv is r at the start of the first decision that fires.
 .param tslot=4.4444n t0=100n rstart=40m rstop=-40m rate=225e3
 .param tr={(rstart-rstop)/rate}
 
-* ramp of 1 mV a decision (225 mV/us) from +40 to -40 mV: the resolution is a seventh of the
-* 7 mV sigma bound and the range +-5.7 of it. Start no higher than +40 mV: held at +80 mV, the
-* threshold left some seeds' trip point up to 6 mV away for the rest of the run
+* ramp of 1 mV a decision from +40 mV; held at +80 mV, the threshold left some samples' trip
+* points up to 6 mV away for the rest of the run
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -53,6 +46,9 @@ Xl dl dout vddd 0 sg13g2_buf_1
 .save v(dout) v(r) v(outp) v(outn) v(ckc)
 .tran 0.1n {t0+tr}
 .control
+* the run ends at the first decision that fires (after the reset's 60 ns), where vos_mv is read;
+* at 0.9 V dout is past mid-rail at every corner's vddd
+stop when time > 60n when v(dout) > 0.9
 run
 let half = 0.5*vecmax(v(ckc))
 meas tran tfire when v(dout)=$&half rise=1 td=60n

@@ -1,10 +1,4 @@
 power: power-down current and active power, whole circuit with the sequencer as kit cells
-* The sequencer is its Yosys netlist of kit cells (build/seq/seq_cells.spice, made by make), at
-* transistor level from the kit's SPICE, so its power and leakage are the kit library's.
-* pd_ua: both supplies averaged over 5 to 20 ns with en low and the bench clock running, from
-* this transient. active_mw: both supplies averaged over five slots from the slot after cen
-* (slot 24, 106.2 ns after en) with a -60 dBm carrier at the port, while the macro receives and
-* decides every slot.
 .param rf_amp={2*316.2u} t_en=20n rf_phase=0
 .include ../spice/wurx.spice
 .include ../build/seq/seq_cells.spice

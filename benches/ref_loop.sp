@@ -1,11 +1,4 @@
 ref_loop: gmref from power-down on bench lo/lob: output currents, settling and the loop's step response
-* lo and lob come from bench sources through 50 ohm with clkgen's timing; en rises at 5 ns.
-* Loads: ibl on lnta's PMOS diode, iba on bbamp's NMOS diode, ibc on an NMOS diode standing for
-* cmp's, each through an ammeter; lo and lob carry csf's switch gates.
-* At 150 ns a 0.5 uA step into the mirror's gate node disturbs the settled loop; the response of
-* ibl, averaged over each LO period, gives the overshoot and the phase margin of a second-order
-* loop with that overshoot (76 deg where there is none). The switched capacitor has no small-
-* signal model, so the margin is read from the step, not from an .ac probe.
 .param tedge=50p t_en=5n t_step=150n tlo={1/900meg}
 
 Vdd vdd 0 {vdd}

@@ -1,8 +1,4 @@
-* The bench around the macro, shared by the whole-circuit decks (rx_carrier, rx_quiet, power).
-* Not a block: the 50 ohm port and the off-macro L-match, the bench clock through 50 ohm with
-* 50 ps edges, enable with a real edge, the threshold from the vcm pin +- 20 mV through 10 kohm,
-* and loads on the macro's digital outputs. The deck sets .param rf_amp (the source's EMF,
-* twice the incident voltage, or 0) and t_en.
+* rx_front: the bench around the macro
 .include lmatch.inc
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}

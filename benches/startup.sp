@@ -1,12 +1,4 @@
 startup: transconductor, amplifier and reference out of power-down, on clkgen's clocks
-* lnta (through the port and L-match, no carrier) into csf, csf's CH2 bottom plates on bbamp's
-* summing nodes, bbamp loaded by cmp, all biased by gmref; the threshold and the vcm pin's load
-* as in the rx decks. clkgen runs from the 1.8 GHz bench
-* clock (50 ohm, 50 ps edges) and en, so lo and lob reach gmref and csf as in the chip; cen stays
-* low. arst falls at slot 8 and frst at slot 12 after en (4.444 ns slots), as seq releases
-* them; pd = not en. Figures (measure/startup.py, on averages over each LO period): t_lnta_ns,
-* lnta's output bias within 1 % of final from en; t_amp_ns, the later of the amplifier's output
-* common mode and its vcm within 1 % of final from en.
 .param t_en=5n slot={8/1.8g} tper={1/1.8g} tedge=50p
 .include lmatch.inc
 Vdd vdd 0 {vdd}

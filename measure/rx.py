@@ -1,14 +1,4 @@
-"""Figures of the whole-circuit benches rx_carrier and rx_quiet, from the waveforms they write.
-
-Run by signoff as the benches' post script, in the run's folder:
-
-    python3 measure/rx.py carrier rx.dat      t_detect_ns, gain_db
-    python3 measure/rx.py quiet rx.dat        false_fires, t_valid_ns, drift_mv
-
-The deck saves en and vddd beside the measured nodes: the enable time is where en crosses
-vddd / 2, so that the script and the deck cannot disagree on it.
-Exits 1 with a message, printing no figure, where a figure cannot be measured.
-"""
+"""Figures of the whole-circuit benches rx_carrier and rx_quiet."""
 
 import math
 import sys

@@ -1,14 +1,4 @@
-"""Figures of the startup bench, from the waveforms it writes.
-
-    python3 measure/startup.py startup.dat     t_lnta_ns, t_amp_ns
-
-The clocks run from en, so every node carries LO ripple: each waveform is first averaged over
-whole LO periods from en. t_lnta_ns: from en rising (through vddd / 2) until the transconductor's
-output bias stays within 1 % of its last period's average. t_amp_ns: the same for the later of
-the amplifier's output common mode and its vcm reference. A figure that cannot be measured is
-left out with a message, so its row fails; a missing or garbled input, or no figure at all,
-exits 1.
-"""
+"""Figures of the startup bench."""
 
 import sys
 from pathlib import Path

@@ -1,11 +1,4 @@
-"""Measurements on the transient waveforms that the whole-circuit decks write.
-
-Every deck writes its saved vectors with ngspice's `wrdata` (wr_singlescale, wr_vecnames):
-one header line of names, then one row a time point, time first. These functions read that
-file and compute the figures that the benches print. They raise MeasureError for anything
-that cannot be measured (a missing file or column, a garbled line, a window outside the run,
-no edge where one is needed), so that a bench never prints a figure it did not measure.
-"""
+"""Measurements on the waveforms that the decks write with wrdata."""
 
 import math
 from pathlib import Path

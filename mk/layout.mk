@@ -1,5 +1,4 @@
-# layout: the drawn filter core from its script (klayout.db with the kit's PCells), and its plot.
-# Included by the top Makefile; paths are relative to the project's root. The GDS stays in build/.
+# layout: the drawn filter core and its plot
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH

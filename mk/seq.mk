@@ -1,5 +1,4 @@
-# seq: the compiled RTL for ngspice's d_cosim and the kit-cell netlist for the power bench.
-# Included by the top Makefile; paths are relative to the project's root.
+# seq: compiled RTL for d_cosim and the kit-cell netlist
 SEQ_RTL   := rtl/seq.sv
 SEQ_LIB   ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQ_CELLS ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

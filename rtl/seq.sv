@@ -1,14 +1,6 @@
 `timescale 1ns/1ps
-// seq: power-up sequencer of wurx, clocked at clk8 (fs/8, rising at each slot start).
-// Counts are in slots (clk8 rising edges) from en rising; set from the slow corner.
-//   - en low resets asynchronously: frst = arst = 1, cen = valid = det = 0.
-//   - en is released through a two-flop synchroniser (N_SYNC = 2 slots).
-//   - arst falls at slot N_ARST while frst still holds the filter at P = N (DR-3),
-//     frst falls at slot N_FRST, cen rises at slot N_CEN.
-//   - dec is the comparator's held decision, sampled at clk8 rising. The decision sampled
-//     at an edge was made in the slot before it, so it is valid when cen was already high
-//     then: valid rises one slot after cen, with the first valid decision.
-//   - det is set by the first valid decision that fires and holds until en falls.
+// seq: power-up sequencer of wurx
+
 module seq #(
     parameter int N_SYNC = 2,
     parameter int N_ARST = 8,

@@ -1,8 +1,5 @@
 * wurx: 900 MHz wake-up receiver front end, top level
 
-* The sequencer comes from the deck: spice/seq_cosim.spice (RTL in d_cosim) in the function
-* decks, build/seq/seq_cells.spice (kit cells) in the power deck. The blocks are the
-* configuration's cells, put in front of every deck by signoff (csf as its extraction).
 .subckt wurx rfin clk en vthp vthn vcm dout valid det clk8 vdd vddd vss
 * signal chain
 Xlnta rfin gmo ibl en frst vdd vss lnta
@@ -13,6 +10,7 @@ Xcmp outp outn vthp vthn ckc ibc dout vdd vss cmp
 Xref lo lob en ibl iba ibc vdd vss gmref
 * clocks and control
 Xclk clk en cen lo lob ia ib da db ra rb clk8 ckc vddd vss clkgen
+* seq is the deck's: RTL in d_cosim (function decks) or kit cells (power deck)
 Xseq clk8 en dout frst arst cen valid det vddd vss seq
 * pd = not en for the filter's discharge switches: a kit inverter on the digital supply
 Xpd pd en vddd vss sg13g2_inv_1

@@ -1,15 +1,4 @@
-"""The offset bench's threshold search against a known answer (DR-4, RV-2).
-
-A source of +5 mV or -5 mV is planted in series with the amplifier's positive output, in front
-of the comparator, in copies of benches/offset.sp. Without mismatch the bench's vos_mv must move
-by that amount, in that direction, to within 2 %: a swapped sign, a factor of 2, a threshold pair
-that weighs less than the signal pair or a search that stops at the wrong decision fails.
-The copies ramp at 0.04 mV a decision over an 8 mV window around the answer, so that the
-bench's 1 mV step does not hide a 2 % weight error; the window is no help to a wrong answer,
-which then finds no threshold or fires before the ramp, and gives no figure.
-Each run is one ngspice transient of bbamp and cmp (about 2 CPU-minutes), two at a time.
-The corner is tt, or WURX_CORNER (ss, ff) for the recorded runs.
-"""
+"""The offset bench against planted offsets of +5 and -5 mV."""
 
 import os
 import re
@@ -23,7 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/offset_plant.toml"
 CORNER = os.environ.get("WURX_CORNER", "tt")
-FINE_RATE = 9e3  # 0.04 mV a decision at 225 MHz
+# 0.04 mV a decision, so that the bench's 1 mV step cannot hide a 2 % weight error. The narrow
+# window helps only a right answer: a wrong one fires before the ramp or never, with no figure.
+FINE_RATE = 9e3
 
 # planted volts, and the ramp's window (start, stop) in volts around the expected threshold
 PLANTS = {

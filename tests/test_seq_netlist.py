@@ -1,4 +1,4 @@
-"""Tests of tools/seq_netlist.py: a known small netlist in, known SPICE out; bad inputs fail."""
+"""Tests of tools/seq_netlist.py."""
 import json
 import os
 import subprocess

@@ -1,8 +1,4 @@
-"""Plot of a whole-circuit run: the comparator input outp - outn with the 40 mV threshold and
-each valid decision (fired or not), from the wrdata file of rx_carrier or rx_quiet.
-
-    python3 tools/plot_rx.py RX.DAT OUT.PNG
-"""
+"""Plot of a whole-circuit run: the comparator input and its decisions."""
 
 import sys
 from pathlib import Path

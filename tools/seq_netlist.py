@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Write seq's synthesised netlist as a SPICE subcircuit of kit standard cells.
-
-Input: the JSON that Yosys writes (write_json) after mapping rtl/seq.sv onto the kit's
-Liberty, and the kit's standard-cell SPICE file (for each cell's pin order). Output: a
-`.subckt seq clk8 en dec frst arst cen valid det vddd vss` of cell instances, whose
-supplies VDD/VSS go to vddd/vss, for the power bench (leakage and power from the kit).
-
-    python3 tools/seq_netlist.py --json build/seq/seq_synth.json \
-        --cells $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-        --out build/seq/seq_cells.spice
-
-Any missing or garbled input stops the run with a message naming the problem.
-"""
+"""The sequencer's Yosys netlist as a SPICE subcircuit of kit cells."""
 import argparse
 import json
 import re

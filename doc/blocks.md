@@ -69,3 +69,21 @@ the row at tt, and ss and ff were run with `signoff sim signoff/csf.toml csf_pol
 v2 at tt on the extraction.
 
 ![the drawn filter core](csf_layout.png)
+
+## Sequencer
+
+seq (rtl/seq.sv) runs on clk8, which rises at the start of every slot (fs/8). Its counts are in
+slots from en rising and were set from the slow corner.
+
+| event | slot | state |
+|---|---|---|
+| en low | any | asynchronous reset: frst = arst = 1, cen = valid = det = 0 |
+| en released | 2 | through a two-flop synchroniser |
+| arst falls | 8 | frst still holds the filter at P = N (DR-3) |
+| frst falls | 12 | the filter starts integrating |
+| cen rises | 24 | the comparator's clock is enabled |
+| valid rises | 25 | with the first decision made while cen was high |
+
+The comparator's held decision dec is sampled at clk8 rising, so the decision sampled at an
+edge was made in the slot before it. det is set by the first valid decision that fires and
+holds until en falls.

@@ -1,0 +1,54 @@
+# Benches
+
+Every bench is a plain ngspice deck in benches/, run by `signoff sim signoff/wurx.toml BENCH
+--corner C` (or by `signoff run` for the rows). signoff puts the kit's models, the corner's
+supplies and temperature and the cells' netlists in front of each deck. This page says what
+each deck drives, what loads it, and what it prints. The figures themselves are in the README
+and in doc/blocks.md.
+
+## Whole circuit
+
+rx_carrier, rx_quiet and power share benches/rx_front.inc, the bench around the macro. It is
+not a block. It holds the 50 ohm port, the off-macro L-match, the 1.8 GHz bench clock through
+50 ohm with 50 ps edges, and enable with a 50 ps edge through 50 ohm. The threshold is the vcm
+pin plus and minus 20 mV through 10 kohm each, from a bench reference that follows vcm and
+draws nothing from it. Each digital output carries 5 fF and vcm carries 20 fF. The deck sets
+rf_amp (the source's EMF, twice the incident voltage) and t_en.
+
+| bench | stimulus | figures |
+|---|---|---|
+| rx_carrier | -60 dBm at 905 MHz from enable, start phase rf_phase, 425 ns; sequencer as RTL in d_cosim | t_detect_ns (enable to det rising); gain_db (5 MHz amplitude of outp - outn over the last whole IF period, over the port's 316.2 uV) |
+| rx_quiet | no carrier, 410 ns; sequencer as RTL | false_fires (valid decisions that fire from enable through 400 ns); t_valid_ns (the later of valid rising and outp - outn settled within 4 mV, its common mode within 1 %, sampled at mid-slot); drift_mv (largest abs(outp - outn) of those samples from valid rising through 400 ns) |
+| power | -60 dBm carrier, en at 20 ns, 153 ns; sequencer as its Yosys netlist of kit cells at transistor level | pd_ua (both supplies, 5 to 20 ns, en low, bench clock running); active_mw (both supplies over five slots from the slot after cen) |
+| startup | lnta through the port and L-match with no carrier, into csf and bbamp loaded by cmp, all biased by gmref; clkgen from the bench clock; arst and frst released at slots 8 and 12 by bench sources; cen low | t_lnta_ns (lnta's output bias within 1 % of final from en); t_amp_ns (the later of the amplifier's output common mode and its vcm within 1 % of final) |
+
+rx_carrier's start phase, 270 degrees, detected latest of four phases at tt and ss in the
+crossings run. measure/rx.py and measure/startup.py read the waveforms that the decks write;
+startup's figures are taken on averages over each LO period.
+
+The L-match (benches/lmatch.inc) is ideal lumped parts: the inductor's loss is its series
+resistance, and nothing of it is on the macro. The receiver's input at rfin is about 74 fF with
+a 17 kohm parallel loss at 905 MHz (tt). The series L, the shunt C and those 74 fF make one
+series resonance with the source, at which V(rfin) / EMF = 1 / (w Ctot (Rs + RL)) less the
+receiver's loss. A gain of about 7 from the incident voltage needs w L / (Rs + RL) of about
+3.6, so L = 42 nH (w L = 239 ohm, loaded Q about 3.6, 250 MHz wide) and RL = 15.83 ohm for a Q
+of 15. C = 0.61 pF puts the peak of V(rfin) at 905 MHz with the loss included. The gain from
+the port's incident voltage to rfin is 17.1 dB at tt and 16.8 dB at ss.
+
+## Blocks
+
+| bench | block and stimulus | figures |
+|---|---|---|
+| bbamp_ac | bbamp with CH2 (100 fF) in series into each summing node, CH2's top plates driven differentially at 0.4 V through 1 kohm; the comparator and 10 fF a side as load; iba from a bench source set by gmref's transient in the deck | closed-loop gain, high-pass corner, bandwidth, bias current |
+| cmp_time | signal pair at vcm +- 0.5 mV through 1 kohm, alternating sign every slot so that any hysteresis shows; threshold pair at vcm through 10 kohm; ckc at 225 MHz; a kit buffer on dout; ibc from a bench source on its own supply | decision time, p_cmp_uw (the comparator's vdd alone, not the reference's 10 uA) |
+| offset | bbamp on CH2 with quiet top plates (0.4 V through 1 kohm), loaded by cmp; iba and ibc from bench sources at gmref's tt outputs; arst released at 35 ns; threshold vcm +- r/2 through 10 kohm, r held at +40 mV to 100 ns, then ramped down at 1 mV a decision | vos_mv (r at the start of the first decision that fires); the run stops there |
+| ref_loop | gmref from power-down on bench lo and lob through 50 ohm with clkgen's timing; ibl on lnta's PMOS diode, iba on bbamp's NMOS diode, ibc on an NMOS diode, each through an ammeter; a 0.5 uA step into the mirror's gate at 150 ns | output currents, settling, overshoot and the phase margin of a second-order loop with that overshoot |
+
+The offset bench takes its bias from bench sources, not from gmref on 900 MHz clocks, which
+cost two and a half times the run time; gmref's mismatch moves the bias currents, not the
+offset. The ramp of 1 mV a decision is a seventh of the 7 mV sigma bound, and its range of +-40
+mV is 5.7 sigma. A start higher than +40 mV left some samples' trip point up to 6 mV away for the
+rest of the run.
+
+ref_loop reads the margin from a step because the switched capacitor has no small-signal model
+for an .ac probe.
