@@ -9,6 +9,8 @@ power: power-down current and active power, whole circuit with the sequencer as 
 .ic v(xwurx.xcmp.q)=0 v(xwurx.xcmp.qb)={vddd}
 
 .save v(en) i(vdd) i(vddd) v(vdd) v(vddd)
+* figures are averages of supply current: a charge tolerance of 0.1 fC and reltol 3e-4 suffice
+.option reltol=3e-4 chgtol=1e-13
 .tran 50p 153n
 
 * power is the average supply current times the constant supply; the active window is

@@ -1,8 +1,4 @@
 rx_quiet: no carrier, whole circuit on transistors, seq as RTL
-* Figures (post script measure/rx.py): false_fires, the valid decisions that fire from enable
-* through 400 ns; t_valid_ns, the later of valid rising and outp - outn settled within 4 mV (its
-* common mode within 1 %) of its final value, sampled at mid-slot where the comparator decides;
-* drift_mv, the largest |outp - outn| of those samples from valid rising through 400 ns (RV-3).
 .param rf_amp=0 t_en=5n rf_phase=0
 .include ../spice/wurx.spice
 .include ../spice/seq_cosim.spice

@@ -51,7 +51,8 @@ Cw_iba iba 0 3f
 Cw_ibc ibc 0 4f
 
 .save v(en) v(vddd) v(gmo) v(outp) v(outn) v(vcm) v(ibl)
-.tran 20p 200n
+.option reltol=3e-4 chgtol=1e-13
+.tran 20p 200n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -126,17 +126,23 @@ what was changed. Open ones say so.
     Fix: the copy starts powered down with its capacitors discharged, 1 Gohm on the bench loads.
 14. **csf_leak biased lnta with 0 A**: its `.save` list dropped the reference's ammeter and the
     measure failed. Fix: the vector saved, and a deck stops when the reference gives under 1 uA.
-15. **Open: amp_stb has no operating point at ss** (CI, ss): gmin stepping, source stepping and
-    the transient fallback all fail before its ac analysis ("timestep too small", first on the
-    reference's bench copy), so the two margin rows get no figure at ss. In a run with the
-    planted fault the fallback succeeded, but the rotating-capacitor copy then showed a loop gain
-    of about 1 dB at 10 kHz, so its operating point was wrong there too. Powering the reference's
-    bench copy off before the ac analysis mended bbamp_ac at ss with bcs passives, but amp_stb's
-    fallback at ss was still running after 6 CPU-minutes, so that change was not kept in amp_stb.
+15. **amp_stb had no operating point at ss** (CI, ss): gmin stepping, source stepping and the
+    transient fallback all failed before its ac analysis, and the two margin rows got no figure
+    there. ngspice named a node of the reference's bench copy, but every node was NaN and the copy
+    was already powered down; one amplifier copy alone at ss failed the same way. Cause: a false,
+    nearly DC state of the amplifier at ss, which Newton and gmin stepping reach (summing nodes at
+    43 mV, outputs at 0.49 V, the input pair and the pseudo-resistors off, femtoamps of leftover
+    current); the transient fallback spent 11.9 CPU-minutes and stopped off DC. Hints for the
+    amplifier's nodes alone did not help until the comparator's bias node was hinted too. Fix: the
+    copies sit in reset during the reference's transient, the deck sweeps arst from vddd to 0 V to
+    carry that point out of reset, uses it as the hints for every copy, and refuses an operating
+    point whose summing node is more than 2 mV off its output. amp_stb now gives 84.2 deg
+    (differential) and 73.2 deg (CM) at ss in 2.6 to 3 CPU-minutes, and tt and ff are unchanged.
 16. **The Miller zero resistors do not set the differential margin**: with them left out amp_stb
     still gave 69.5 deg at ff (74.6 with them), so that slip could not serve as a planted fault.
     The planted fault is the Miller capacitors drawn at a quarter of their area, which drops the
-    common-mode margin to 25 to 37 deg at every corner.
+    common-mode margin to 37.4 deg at tt and 25.1 at ff, but only to 49.1 at ss, where the row
+    still passes (signoff sim runs on the mended amp_stb).
 
 ## cmp (comparator)
 
@@ -266,6 +272,31 @@ what was changed. Open ones say so.
    with the one before 605 ns (51.77) within 0.2 dB, but at ss it does not (47.94 against 47.02
    dB, crossings, phase 0): the chain has not settled at ss, whose 5 MHz amplitude moves by about
    1 dB from one IF period to the next. CI keeps 425 ns, and the row's pending line quotes both.
+6. **The whole-circuit decks' time points are set by charge accuracy** (rx_carrier, tt, 0 to 130 ns
+   of the deck that signoff wrote, rerun by hand with `rusage`): 16,900 time points (130 a
+   nanosecond), 3.8 Newton iterations a point and 6.8 ms an iteration. A 25 ps step cap alone gave
+   17,300 points with 3,700 rejected, and a charge tolerance of 0.1 fC alone 16,000: the
+   truncation error on the filter's charge sets the step. A 50 ps cap with reltol 3e-4 and chgtol
+   1e-13 together gave 5,800 points, 2.4 times faster, but over the whole deck at tt it moved
+   gain_db from 51.73 to 51.36 dB and drift_mv from 2.4 to 13.6 mV (t_valid_ns from 112.8 to
+   183.9): a charge-sharing filter needs its charge to about 0.01 fC. Not taken for the
+   whole-circuit decks. On 0 to 130 ns, outp - outn moved by up to 2.4 mV with the 50 ps cap and
+   chgtol 1e-13, 0.7 mV with the cap and reltol 3e-4 (1.5 times faster), and 0.2 mV or less with
+   any one of the three alone. The offset bench with reltol 3e-4 and chgtol 1e-13 ran twice as
+   fast, but two of three samples fired one decision earlier, both towards zero, which would
+   shrink the sigma: not taken either.
+7. **The power and startup decks take the looser tolerances** (reltol 3e-4, chgtol 1e-13; startup
+   also a 50 ps step cap in place of 20 ps): their figures are averages of supply current and
+   settling times of bias nodes, not charge on the filter. power: pd_ua at ff 1.781 against
+   1.775 uA, active_mw at tt 0.807 against 0.800, 6.8 and 7.1 CPU-minutes against 14.5 and 16.
+   startup: t_lnta_ns 32.2 (tt, unchanged), still not settled at ss, 112.2 against 107.8 ns at ff
+   (one slot of the figure's LO-period averaging, later), t_amp_ns unchanged at all three,
+   about 4 CPU-minutes each against 7.3 to 8.4. The power-down average at tt, which no row
+   holds, moved from 0.145 to 0.092 uA: at these tolerances a 15 ns average of a 0.1 uA current
+   is good to about 0.05 uA.
+8. **The offset deck stops at its first firing decision** (`stop when` in its control block):
+   the same vos_mv to the last digit on three samples, 0.55 in place of 0.95 CPU-minutes a
+   sample.
 
 ## csf layout (the drawn filter core)
 
