@@ -51,6 +51,7 @@ Cw_iba iba 0 3f
 Cw_ibc ibc 0 4f
 
 .save v(en) v(vddd) v(gmo) v(outp) v(outn) v(vcm) v(ibl)
+* bias settling only: the looser tolerances of the power deck
 .option reltol=3e-4 chgtol=1e-13
 .tran 20p 200n 0 50p
 .control
