@@ -140,6 +140,25 @@ XHp hpg enb vss vss sg13_lv_nmos w=0.3u l=0.13u       ; en low: hpg at 0 V, so a
 *                                                      conduct hard and the replica (not the 9 nA sink) sets hpg
 XHs hpg iba vss vss sg13_lv_nmos w=0.15u l=40u         ; Ihp = iba x (0.15/40)/(8/2), about 9 nA
 
+* ---- dead-state guard ----
+* With the summing nodes near 0 V the pair and its tail carry nothing, the CMFB holds the outputs
+* near 0.45 V (the loads need only the bleed) and the pseudo-resistors stay off. Transients held
+* that state for their whole length (100 us at ss, 2 us at tt and ff). When the tail sags, det falls
+* and two small PMOS sources lift both summing nodes until the tail is back. Nothing else in the
+* loop is touched, so the guard cannot hold itself on (pulling d1/d2 down did: the tail fell too).
+XG1 det vcm tail vss sg13_lv_nmos w=0.3u l=2u         ; sense: the pair's Vgs at 1/130 of its W/L, about 80 nA at work
+XG2 det pbl vdd vdd sg13_lv_pmos w=0.3u l=4u          ; 0.4 uA pull-up: trips at a tail sag of 60 mV (ss) to over 110 (ff)
+XG3 det en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; en low: guard off
+XG4 dead det vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XG5 dead det vss vss sg13_lv_nmos w=0.3u l=0.13u
+XG6 live dead vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; live sits on vdd at work: Vsg = 0 on the sources below
+XG7 live dead vss vss sg13_lv_nmos w=0.3u l=0.13u
+* PMOS sources rather than NMOS followers from vdd: followers stop near vdd - Vt, 70 mV short of
+* the working point at ss, and the pseudo-resistors close the rest at about 1 mV/us. The cost is
+* leakage into the summing nodes at ff: 14 pA at 0.15/4 (0.7 mV of common mode), 42 pA at 0.3/2.
+XG8 sump live vdd vdd sg13_lv_pmos w=0.15u l=4u       ; about 1.3 uA at ss: 10 mV/ns on CH2 and Cf
+XG9 sumn live vdd vdd sg13_lv_pmos w=0.15u l=4u
+
 * estimated wire loads
 Cw_sump sump vss 2f   ; estimated wire load
 Cw_sumn sumn vss 2f   ; estimated wire load
