@@ -146,8 +146,11 @@ XHs hpg iba vss vss sg13_lv_nmos w=0.15u l=40u         ; Ihp = iba x (0.15/40)/(
 * that state for their whole length (100 us at ss, 2 us at tt and ff). When the tail sags, det falls
 * and two small PMOS sources lift both summing nodes until the tail is back. Nothing else in the
 * loop is touched, so the guard cannot hold itself on (pulling d1/d2 down did: the tail fell too).
-XG1 det vcm tail vss sg13_lv_nmos w=0.3u l=2u         ; sense: the pair's Vgs at 1/130 of its W/L, about 80 nA at work
-XG2 det pbl vdd vdd sg13_lv_pmos w=0.3u l=4u          ; 0.4 uA pull-up: trips at a tail sag of 60 mV (ss) to over 110 (ff)
+XG1 det vcm tail vss sg13_lv_nmos w=0.3u l=4u         ; trip sense: the pair's Vgs at 1/270 of its W/L, about 95 nA at
+*                                                      work against a 0.3 to 0.45 uA pull-up; trips at a tail sag of 90 mV (ss) to 180 (ff)
+XG10 hold vcm tail vss sg13_lv_nmos w=0.3u l=2u       ; hold sense, 120 to 170 nA at work: while dead it adds to XG1, so
+XG11 det dead hold vss sg13_lv_nmos w=0.3u l=0.13u    ;   the guard lets go only near the working point, or just above it
+XG2 det pbl vdd vdd sg13_lv_pmos w=0.3u l=4u          ; pull-up from the vcm replica's bias
 XG3 det en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; en low: guard off
 XG4 dead det vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XG5 dead det vss vss sg13_lv_nmos w=0.3u l=0.13u
