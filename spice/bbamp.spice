@@ -144,10 +144,12 @@ XHs hpg iba vss vss sg13_lv_nmos w=0.15u l=40u         ; Ihp = iba x (0.15/40)/(
 * With the summing nodes near 0 V the pair and its tail carry nothing, the CMFB holds the outputs
 * near 0.45 V (the loads need only the bleed) and the pseudo-resistors stay off. Transients held
 * that state for their whole length (100 us at ss, 2 us at tt and ff). When the tail sags, det falls
-* and two small PMOS sources lift both summing nodes until the tail is back. Nothing else in the
-* loop is touched, so the guard cannot hold itself on (pulling d1/d2 down did: the tail fell too).
-XG1 det vcm tail vss sg13_lv_nmos w=0.3u l=4u         ; trip sense: the pair's Vgs at 1/270 of its W/L, about 95 nA at
-*                                                      work against a 0.3 to 0.45 uA pull-up; trips at a tail sag of 90 mV (ss) to 180 (ff)
+* and two small PMOS sources lift both summing nodes until the tail is back. Only the summing
+* nodes are pushed, so the guard's own action raises the tail and ends it (pulling d1/d2 down
+* instead held the tail low and latched the guard on).
+XG1 det vcm tail vss sg13_lv_nmos w=0.3u l=4u         ; trip sense: the pair's Vgs at 1/270 of its W/L, 95 nA at work
+*                                                      against a 0.3 to 0.45 uA pull-up; trips at a tail sag of 90 mV
+*                                                      (ss) to 180 mV (ff)
 XG10 hold vcm tail vss sg13_lv_nmos w=0.3u l=2u       ; hold sense, 120 to 170 nA at work: while dead it adds to XG1, so
 XG11 det dead hold vss sg13_lv_nmos w=0.3u l=0.13u    ;   the guard lets go only near the working point, or just above it
 XG2 det pbl vdd vdd sg13_lv_pmos w=0.3u l=4u          ; pull-up from the vcm replica's bias
