@@ -4,10 +4,6 @@ power: power-down current and active power, whole circuit with the sequencer as 
 .include ../build/seq/seq_cells.spice
 .include rx_front.inc
 
-* start the comparator's output latch decided: from its metastable operating point the latch
-* draws about 100 uA until it resolves, in the first nanoseconds of the power-down window
-.ic v(xwurx.xcmp.q)=0 v(xwurx.xcmp.qb)={vddd}
-
 .save v(en) i(vdd) i(vddd) v(vdd) v(vddd)
 * figures are averages of supply current: a charge tolerance of 0.1 fC and reltol 3e-4 suffice
 .option reltol=3e-4 chgtol=1e-13
