@@ -1,27 +1,4 @@
-* clkgen: clock generator of wurx (IHP SG13G2, sg13_lv devices, l = 0.13u unless stated)
-*
-* From the 1.8 GHz bench clock clk:
-*   - a latch-based clock gate: an SR latch (l / lb) set only while clk is low and en is
-*     high, cleared only while clk is low and en is low, so the gated clock gclk = clk AND L
-*     always starts and stops on whole clk pulses. With en low and L cleared, set, clear and
-*     the gating NAND are held statically: the bench clock then moves only gate charge.
-*   - a TSPC toggle flip-flop (k0) giving lo, and a twin TSPC flip-flop fed with !k0 giving
-*     lob (qlb), on the same gclk edge, with matched loads; identical six-stage drivers
-*     (two long-channel stages delay lo onto the slot phases' edges), the last stage
-*     PMOS-heavy to put the lo / lob crossing a little above mid-rail (break before make).
-*   - a self-correcting divide-by-8 from the same edges: k1 toggles every lo period (on
-*     qlb), and a two-bit binary counter H (half slot), P (slot parity) on gclk steps on the
-*     edge that ends every second lo period. Every state lies on the one cycle.
-*   - six rotation phases from two cross-coupled NAND3 pairs (non-overlap latches) on P and
-*     on H: a phase is released only once the phase it follows is off; gap about 1.5 gate
-*     delays (50 to 100 ps).
-*   - clk8 = !H (high in the first half slot, rising at slot start) and
-*     ckc = H AND cen latched in the first half slot (glitch-free gate).
-* Reset (en low, DR-12): every TSPC node is forced statically (flavours below), the counter
-* sits in state 0, and lo, lob, the six phases, clk8 and ckc are parked low.
-* Slot 0 after en starts when the gate opens (up to half a Ts before the first gclk edge,
-* with a partial lob pulse until that edge) and is one Ts short; every later slot holds
-* four lo and four lob pulses.
+* clkgen: clock generator
 
 * ---------------------------------------------------------------------------------------
 * Leaf gates (names prefixed cg_ so that they cannot clash with other blocks' cells)
@@ -197,19 +174,21 @@ XK0B k0 rst k0b vddd vss cg_nor2 wn=0.6u wp=1.2u
 XFLB k0b gclk qlb rst enx vddd vss cg_tspc_cs wn=0.45u wp=0.7u
 Cw_qlb qlb vss 1f     $ estimated wire load
 Cw_k0 k0 vss 1f     $ estimated wire load
-* drivers: six stages; XLX1/XLX2 (l = 0.2u) add about 100 ps so that lo falls where the
-* slot phases switch (same gclk edge, their path is longer); taper about 2.5 after them;
-* the last stage is sized for 15 fF of switch gates, PMOS-heavy (wp/wn 2.3) so that lo and
-* lob cross a little above mid-rail (both-off time at 0.75 V of a few ps at tt, no overlap)
+* drivers: six stages, taper about 2.5 after XLX1/XLX2; the last stage is sized for 15 fF
+* of switch gates, PMOS-heavy (wp/wn 2.3) so that lo and lob cross a little above mid-rail
+* (both-off time at 0.75 V of a few ps at tt, no overlap).
+* XLX1/XLX2 place lo's fall against ia and ib falling: ia within 21 ps of lo and ib 31 to
+* 44 ps after it at every corner, on csf's own gate loads. At l = 0.2u lo fell 37 ps later, CR
+* left CH1P while it was still connected, and V2 stepped by -0.5 mV at ss and ff.
 XLA k0 open lo0 vddd vss cg_nand2 wn=0.4u wp=0.45u
-XLX1 lo0 lox vddd vss cg_inv wn=0.3u wp=0.45u l=0.2u
-XLX2 lox lo1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.2u
+XLX1 lo0 lox vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u
+XLX2 lox lo1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u
 XLB lo1 lo2 vddd vss cg_inv wn=0.6u wp=1.0u
 XLC lo2 lo3 vddd vss cg_inv wn=1.0u wp=1.5u
 XLD lo3 lo vddd vss cg_inv wn=2.3u wp=4.3u
 XBA qlb open lb0 vddd vss cg_nand2 wn=0.4u wp=0.45u
-XBX1 lb0 lbx vddd vss cg_inv wn=0.3u wp=0.45u l=0.2u
-XBX2 lbx lb1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.2u
+XBX1 lb0 lbx vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u
+XBX2 lbx lb1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u
 XBB lb1 lb2 vddd vss cg_inv wn=0.6u wp=1.0u
 XBC lb2 lb3 vddd vss cg_inv wn=1.0u wp=1.5u
 XBD lb3 lob vddd vss cg_inv wn=2.3u wp=4.3u

@@ -52,11 +52,86 @@ ten LO periods, and sets its bench current sources to those values before `op` a
 
 ## Clock generator
 
-The clock generator has not changed since the first cut. Its figures at tt are lo_duty_pct 49.9,
-lo_gap_ps 14.3 (at most 10: open), lo_overlap_ps 0, phase gaps 64.4 to 85.7 ps, p_clkgen_uw 440
-with the estimated switch loads, and pd_ua 0.004. Its first cut was run at ss and ff as well:
-lo_gap_ps 28.8 (ss) and 3.6 (ff), no overlap, phase gaps 85.9 to 115.2 ps (ss) and 49.6 to
-67.9 ps (ff). The crossings are in doc/crossings.md.
+clkgen makes every clock of the macro from the 1.8 GHz bench clock clk, on sg13_lv devices at
+l = 0.13 um unless a device says otherwise. Its outputs are below.
+
+| output | what it is |
+|---|---|
+| lo, lob | 900 MHz commutation phases, break before make |
+| ia, ib | integrate phases, CRa in even slots and CRb in odd slots |
+| da, db, ra, rb | dump (first half slot) and reset (second half slot) of the capacitor not integrating |
+| clk8 | slot clock, high in the first half slot and rising at slot start |
+| ckc | comparator clock, high in the second half slot while cen is high |
+
+A latch-based gate passes only whole clk pulses. Its SR latch is set only while clk is low
+and en is high, and cleared only while clk is low and en is low, so the gated clock gclk = clk
+AND L starts and stops on whole pulses. With en low the latch and the gating NAND are held
+statically, and the running bench clock then moves only gate charge.
+
+A TSPC toggle flip-flop (k0) gives lo, and a twin TSPC flip-flop fed with !k0 gives lob on the
+same gclk edge, with matched loads. Each drives an identical six-stage chain. Two inverters
+early in each chain place lo's fall against the integrate phases' fall, and the last stage is
+PMOS-heavy so that lo and lob cross a little above mid-rail.
+
+A self-correcting divide-by-8 runs from the same edges. k1 toggles every lo period, clocked
+from lob's flip-flop, and a two-bit binary counter of H (half slot) and P (slot parity) on gclk
+steps on the edge that ends every second lo period. Every state lies on the one cycle, so the
+counter cannot lock up.
+
+Six rotation phases come from two cross-coupled NAND3 pairs, one on P and one on H. A NAND of
+a pair falls only after its twin has risen, so a phase is released only once the phase it
+follows is off, with a gap of about one and a half gate delays. clk8 is !H. ckc is H AND cen,
+with cen latched in the first half slot so that the gate cannot glitch.
+
+With en low (DR-12) every TSPC node is forced statically, the counter sits in state 0, and
+lo, lob, the six phases, clk8 and ckc are parked low. Slot 0 after en starts when the gate
+opens, up to half a Ts before the first gclk edge and with a partial lob pulse until that
+edge, so it is one Ts short. Every later slot holds four lo and four lob pulses.
+
+The figures below are clkgen_phases on the schematic, on its estimated switch loads (lo and lob
+15 fF, ia to db 12 fF, ra and rb 8 fF). The first column at each corner is the first cut, with
+XLX1 and XLX2 at l = 0.2 um; the second is the present netlist, with them at 0.13 um.
+
+| figure | target | tt, first cut | tt | ss, first cut | ss | ff, first cut | ff |
+|---|---|---|---|---|---|---|---|
+| lo_duty_pct | 47 to 53 | 49.9 | 49.5 | 49.3 | 49.0 | | FF_DUTY |
+| lo_gap_ps, both off at 0.75 V | <= 10 | 14.3 | 18.6 | 28.8 | 32.4 | 3.6 | FF_GAP |
+| lo_overlap_ps | 0 | 0 | 0 | 0 | 0 | 0 | FF_OVL |
+| phase_gap_min_ps to phase_gap_max_ps | 50 to 100 | 64.4 to 85.7 | 64.4 to 85.7 | 85.9 to 115.2 | 85.9 to 115.2 | 49.6 to 67.9 | FF_PH |
+| slot_lo_skew_ps | | -59.7 | -18.9 | -65.7 | -28.0 | | FF_SKEW |
+| p_clkgen_uw | 400 | 440 | 438 | 384 | 381 | | FF_P |
+| pd_ua | | 0.004 | 0.004 | 0.013 | 0.013 | | FF_PD |
+
+The gap and the power at tt stay open, as do the ss phase gaps and the ff low end. The crossings
+are in doc/crossings.md.
+
+### Where lo falls at the slot edge
+
+The rotating capacitor leaves CH1 when ia or ib falls, and lo's switch puts its own gate
+charge on whichever CH1 side it connects. The two CH1 sides then differ by a square wave at the
+LO rate, +0.8 and -3.3 mV at tt, so where the slot edge falls in the LO cycle sets a P/N step
+on V2. XLX1 and XLX2 set that point. csf_quiet (lnta, the extracted csf core, clkgen and seq,
+summing nodes held) gives the step on V2, averaged from 80 to 120 ns, for each timing tried.
+The first row is a `signoff sim` run. The others were run by hand on the same deck, lengthened
+to 130 ns, with the clock generator swapped.
+
+| clkgen | ia and ib falling against lo, ps at tt | v2_mv tt | v2_mv ss | v2_mv ff |
+|---|---|---|---|---|
+| first cut (XLX at 0.2 um) | -44, -4 | -0.025 | -0.507 | -0.519 |
+| XLX at 0.13 um (kept) | -7, +38 | +0.256 | -0.353 | -0.409 |
+| no XLX stages | +45, +87 | +0.332 | -0.474 | -1.002 |
+| twin P flip-flop, XLX at 0.2 um | -33, -27 | -0.068 | -0.832 | -0.534 |
+| twin P flip-flop, XLX at 0.13 um | | | -0.655 | -0.389 |
+
+The step moves by about 0.0075 mV a picosecond at tt, but at ss and ff it never rises above
+about -0.35 and -0.39 mV for any timing tried, so no position of lo's edge clears all three
+corners. The twin P flip-flop (p and its complement from two flip-flops on the same edge, so
+that ia and ib fall together) brought ia and ib within 6 ps of each other. V2 still alternated
+by about 0.45 mV between CRa's and CRb's slots, so that alternation does not come from their
+timing. It was not kept, since it made ss worse at either lo timing.
+
+The whole circuit at tt (rx_quiet, extracted core) gives drift_mv 0.65 mV with the kept timing,
+against 2.59 mV in CI. RXSS
 
 ## Drawn filter core
 
