@@ -2,8 +2,10 @@ clkgen_phases: clkgen from the 1.8 GHz bench clock, en, and seq (d_cosim) giving
 * The bench clock (0..vddd, 50 ps edges, 50 % at mid-swing) enters through 50 ohm. It starts
 * at 10 ns: 2-10 ns measure power-down with the clock stopped (low), 12-20 ns with it
 * running; en rises at 20.5 ns (through 1 kohm, 50 ps edge).
-* Loads stand in for csf's switch gates until csf exists: lo, lob 15 fF; ia ib da db 12 fF;
+* Loads are estimates of the switch gates and wiring: lo, lob 15 fF; ia ib da db 12 fF;
 * ra rb 8 fF; ckc 10 fF (the comparator's clock inputs); clk8 one sg13g2_buf_1 input.
+* On the drawn csf core's own loads (csf_quiet) ia and ib fall about 55 ps later against lo
+* than here, so slot_lo_skew_ps is not where the core sees the slot edge.
 * clkgen has its own vddd source (Vddd) so its current is measured alone; seq, the clk8
 * load cell and dec come from Vdds.
 .include ../spice/seq_cosim.spice

@@ -94,16 +94,17 @@ XLX1 and XLX2 at l = 0.2 um; the second is the present netlist, with them at 0.1
 
 | figure | target | tt, first cut | tt | ss, first cut | ss | ff, first cut | ff |
 |---|---|---|---|---|---|---|---|
-| lo_duty_pct | 47 to 53 | 49.9 | 49.5 | 49.3 | 49.0 | | FF_DUTY |
-| lo_gap_ps, both off at 0.75 V | <= 10 | 14.3 | 18.6 | 28.8 | 32.4 | 3.6 | FF_GAP |
-| lo_overlap_ps | 0 | 0 | 0 | 0 | 0 | 0 | FF_OVL |
-| phase_gap_min_ps to phase_gap_max_ps | 50 to 100 | 64.4 to 85.7 | 64.4 to 85.7 | 85.9 to 115.2 | 85.9 to 115.2 | 49.6 to 67.9 | FF_PH |
-| slot_lo_skew_ps | | -59.7 | -18.9 | -65.7 | -28.0 | | FF_SKEW |
-| p_clkgen_uw | 400 | 440 | 438 | 384 | 381 | | FF_P |
-| pd_ua | | 0.004 | 0.004 | 0.013 | 0.013 | | FF_PD |
+| lo_duty_pct | 47 to 53 | 49.9 | 49.5 | 49.3 | 49.0 | | 50.1 |
+| lo_gap_ps, both off at 0.75 V | <= 10 | 14.3 | 18.6 | 28.8 | 32.4 | 3.6 | 6.8 |
+| lo_overlap_ps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| phase_gap_min_ps to phase_gap_max_ps | 50 to 100 | 64.4 to 85.7 | 64.4 to 85.7 | 85.9 to 115.2 | 85.9 to 115.2 | 49.6 to 67.9 | 49.7 to 67.9 |
+| slot_lo_skew_ps | | -59.7 | -18.9 | -65.7 | -28.0 | | -16.2 |
+| p_clkgen_uw | 400 | 440 | 438 | 384 | 381 | | 505 |
+| pd_ua | | 0.004 | 0.004 | 0.013 | 0.013 | | 0.26 |
 
-The gap and the power at tt stay open, as do the ss phase gaps and the ff low end. The crossings
-are in doc/crossings.md.
+The lo/lob gap at tt and ss, the power at tt and ff, and the phase gaps at ss and ff stay
+outside their targets. The gap grew by about 4 ps at tt and ss with the shorter XLX stages. The
+crossings are in doc/crossings.md.
 
 ### Where lo falls at the slot edge
 
@@ -130,8 +131,20 @@ that ia and ib fall together) brought ia and ib within 6 ps of each other. V2 st
 by about 0.45 mV between CRa's and CRb's slots, so that alternation does not come from their
 timing. It was not kept, since it made ss worse at either lo timing.
 
-The whole circuit at tt (rx_quiet, extracted core) gives drift_mv 0.65 mV with the kept timing,
-against 2.59 mV in CI. RXSS
+The whole circuit (rx_quiet, schematic blocks and the extracted core, `signoff sim`) gives the
+figures below with the kept timing, against the CI run with the first cut.
+
+| rx_quiet | tt, CI | tt | ss, CI | ss | ff, CI | ff |
+|---|---|---|---|---|---|---|
+| drift_mv (at most 2) | 2.59 | 0.65 | 4.55 | 3.51 | 4.16 | 2.24 |
+| false_fires | 0 | 0 | 0 | 1 | 0 | 0 |
+| t_valid_ns (at most 200) | 112.8 | 112.8 | 110.9 | 110.9 | 112.1 | 112.1 |
+
+In the whole circuit at tt, outp - outn sits about 2.5 mV (0.3 mV referred to V2) below what
+csf_quiet predicts, and alternates by about 0.4 mV from slot to slot. The false fire at ss is not the
+step. The comparator's output latch has no reset, came out of the start-up undecided and
+settled high, and at ss the first decision after cen reached dout about 1 ns after the clk8
+edge at which seq reads it, so seq took the stale high as the first valid decision.
 
 ## Drawn filter core
 
