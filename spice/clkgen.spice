@@ -178,8 +178,8 @@ Cw_k0 k0 vss 1f     $ estimated wire load
 * of switch gates, PMOS-heavy (wp/wn 2.3) so that lo and lob cross a little above mid-rail
 * (both-off time at 0.75 V of a few ps at tt, no overlap).
 * XLX1/XLX2 place lo's fall against ia and ib falling: ia within 21 ps of lo and ib 31 to
-* 44 ps after it at every corner, on csf's own gate loads. At l = 0.2u lo fell 37 ps later, CR
-* left CH1P while it was still connected, and V2 stepped by -0.5 mV at ss and ff.
+* 44 ps after it at every corner, on csf's own gate loads. At l = 0.2u lo fell 37 ps later
+* (tt), CR left CH1P while it was still connected, and V2 stepped by -0.5 mV at ss and ff.
 XLA k0 open lo0 vddd vss cg_nand2 wn=0.4u wp=0.45u
 XLX1 lo0 lox vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u
 XLX2 lox lo1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u

@@ -113,8 +113,9 @@ charge on whichever CH1 side it connects. The two CH1 sides then differ by a squ
 LO rate, +0.8 and -3.3 mV at tt, so where the slot edge falls in the LO cycle sets a P/N step
 on V2. XLX1 and XLX2 set that point. csf_quiet (lnta, the extracted csf core, clkgen and seq,
 summing nodes held) gives the step on V2, averaged from 80 to 120 ns, for each timing tried.
-The first row is a `signoff sim` run. The others were run by hand on the same deck, lengthened
-to 130 ns, with the clock generator swapped.
+The first two rows are `signoff sim` runs. The others were run by hand on the same deck,
+lengthened to 130 ns, with the clock generator swapped; the kept timing gave the same figures
+both ways.
 
 | clkgen | ia and ib falling against lo, ps at tt | v2_mv tt | v2_mv ss | v2_mv ff |
 |---|---|---|---|---|
