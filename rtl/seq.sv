@@ -57,6 +57,8 @@ module seq #(
             if (slot == W'(N_FRST)) frst <= 1'b0;
             if (slot == W'(N_CEN))  cen  <= 1'b1;
             valid <= cen;
-            if (cen && dec) det <= 1'b1;
+            // at ss the first decision after cen reaches dec just after the edge at which
+            // valid rises, which then still reads the last active period's decision
+            if (valid && dec) det <= 1'b1;
         end
 endmodule
