@@ -71,6 +71,14 @@ what was changed. Open ones say so.
    yet) must drive en itself and not lean on this pulse.
 2. **One slot early**: clkgen starts clk8 with the first rising edge after en, so the k-th edge
    opens slot k - 1. Fix: the slot counter starts at N_SYNC; arst falls at 35.05 ns (slot 8).
+3. **A stale decision could set det** (rx_quiet, ss, with clkgen's new lo timing): the comparator's
+   output latch has no reset, and at ss the first decision after cen reached dout about 1 ns
+   after the clk8 edge at which valid rises and seq first reads it. That read returned the
+   latch's start-up state, which had settled high, and det was set with no carrier. In the chip
+   the latch would hold the last decision of the previous active period. Fix: seq counts
+   decisions from the edge after valid rises (`valid && dec`), which costs one slot of detection
+   time; and the whole-circuit decks start the latch decided, as the power deck did, since
+   from its metastable operating point it resolves at a random late time.
 
 ## Benches
 
@@ -79,6 +87,9 @@ what was changed. Open ones say so.
    (csf_leak).
 3. A scratch deck with rfin floating converged to a false operating point; the benches have a DC
    path through the L-match's inductor.
+4. **The comparator's output latch starts metastable** in every deck with an operating point
+   (dout at 0.59 V at tt), resolves at a time and to a side that the smallest change moves, and
+   draws about 100 uA meanwhile. The whole-circuit decks put `.ic` on its two nodes (dout low).
 
 ## bbamp (amplifier and reference)
 
@@ -143,6 +154,20 @@ what was changed. Open ones say so.
     The planted fault is the Miller capacitors drawn at a quarter of their area, which drops the
     common-mode margin to 37.4 deg at tt and 25.1 at ff, but only to 49.1 at ss, where the row
     still passes (signoff sim runs on the mended amp_stb).
+17. **A dead state of the amplifier** (a transient bench of bbcore as in the chip, run by hand at
+    tt, ss and ff): with the input pair off the loads need only the 1 uA bleed, the CMFB holds the
+    outputs near 0.45 V, and the pseudo-resistors get too little Vsg to lift the summing nodes
+    (43 mV at ss). Started there, the amplifier stayed for 100 us at ss and 2 us at tt and ff; a
+    -0.3 V common-mode kick on CH2's top plates left it not within 1 % after 40 us at ss, and
+    -0.7 V put it into the dead state. Fix: a guard of 11 devices (XG1 to XG11) that senses the
+    tail sagging against vcm (88 mV at ss, 179 mV at ff), then sources about 1.3 uA into both
+    summing nodes until a hold sense lets go near the working point; off with en low, 95 nA at
+    the working point. Recovery is now 56 to 97 ns from the dead state and 25 to 40 ns after the
+    -0.3 V kick. Tried and not kept: pulling the pair's drains down (the guard latched on),
+    pushing the outputs up (the CMFB balanced it into a new stuck state), NMOS followers (70 mV
+    short at ss), a 0.3/2 PMOS source (42 pA of leak at ff, 2.1 mV on the summing nodes), and a
+    single trip and release threshold. The guard's devices come before cmp's in the netlist, so
+    every mismatch sample of the offset row is drawn anew.
 
 ## cmp (comparator)
 
@@ -210,8 +235,18 @@ what was changed. Open ones say so.
    crap 0.16 fF against lob to cran 0.002 fF), and csf_quiet gives -1.41 mV on the extraction
    against +1.00 mV on the schematic at tt. Attempt 2: the core redrawn with P and N as mirror
    images (csf layout, item 7) gives -0.025 mV at tt on the extraction, whose own couplings
-   happen to cancel the switches' share there; ss and ff and the whole circuit are in the
-   results of the CI run.
+   happen to cancel the switches' share there. Attempt 3, in clkgen: on the drawn core's
+   loads ia fell 44 ps before lo, so CR left CH1P while lo still connected it (CH1P - CH1N a
+   square wave at the LO rate, +0.8 and -3.3 mV at tt). The two delay stages of lo's and lob's
+   drivers at 0.13 um in place of 0.2 um put lo's fall within 21 ps of ia's, with ib 31 to
+   44 ps after it at every corner. rx_quiet's drift_mv went from 2.59 to 0.65 mV at tt, 4.55 to
+   3.51 at ss and 4.16 to 2.24 at ff (csf_quiet +0.256, -0.353 and -0.409 mV); lo/lob
+   non-overlap and duty hold (gap 18.6, 32.4 and 6.8 ps). No slot-edge position from 40 ps
+   before to 115 ps after lo's fall took csf_quiet above about -0.35 mV at ss and -0.39 at ff, so
+   what is left there does not depend on timing; the drawn core's remaining P/N coupling
+   differences (cran to crbp 0.51 fF against crap to crbn 0.01) are the likely cause, not run.
+   A twin flip-flop that made ia and ib fall within 6 ps of each other made ss worse (-0.66 mV)
+   and was not kept. A 0.45 mV alternation on V2 between CRa's and CRb's slots remains.
 
 
 3. **Open: conversion gain 47.46 dB at ss** (rx_carrier, schematic csf, helper run): lnta's gain
