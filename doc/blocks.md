@@ -154,8 +154,9 @@ edge at which seq reads it, so seq took the stale high as the first valid decisi
 pole ratios of the extraction, worst of 10 mismatch samples, are within 0.866 % at tt (a1
 0.8831 to 0.8833, a2 0.4957 to 0.4962), 0.875 % at ss and 0.998 % at ff. signoff's run judges
 the row at tt, and ss and ff were run with `signoff sim signoff/csf.toml csf_poles --corner ss
---samples 10` (and ff). csf_quiet, the filter's P/N step with no carrier, gives -0.025 mV on
-v2 at tt on the extraction.
+--samples 10` (and ff). csf_quiet, the filter's P/N step with no carrier, gives +0.256 mV on
+v2 at tt, -0.353 at ss and -0.409 at ff on the extraction, with clkgen's lo timing of attempt 3
+(-0.025 mV at tt before it).
 
 ![the drawn filter core](csf_layout.png)
 
