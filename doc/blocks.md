@@ -33,13 +33,19 @@ ten LO periods, and sets its bench current sources to those values before `op` a
 
 ## Amplifier
 
+The bbamp_ac rows come from the schematic, run with signoff sim on 2026-12-21. The deck holds
+the amplifier in reset while the reference's copy runs, sweeps arst down to 0 V to carry that
+point out of reset, starts Newton from it, and refuses a point whose summing node sits more than
+2 mV off its output.
+
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| bbamp_ac | gain_db at 5 MHz (CH2/Cf) | 17.48 | 17.38 | 17.54 |
-| bbamp_ac | hp_khz (window 50 to 500) | 193 | 114 | 269 |
-| bbamp_ac | bw_mhz, closed loop | 24.8 | 22.6 | 26.8 |
-| bbamp_ac | i_bbamp_ua, iba not included | 88.6 | 68.1 | 104.3 |
+| bbamp_ac | gain_db at 5 MHz (CH2/Cf) | 17.47 | 17.38 | 17.53 |
+| bbamp_ac | hp_khz (window 50 to 500) | 185 | 106 | 261 |
+| bbamp_ac | bw_mhz, closed loop | 24.9 | 22.7 | 26.9 |
+| bbamp_ac | i_bbamp_ua, iba not included | 88.5 | 68.1 | 104.3 |
 | bbamp_ac | vcm_v | 0.712 | 0.816 | 0.614 |
+| bbamp_ac | sum_err_mv, summing node to output | 0.07 | 0.05 | 0.68 |
 | amp_stb | pm_deg / pm_cm_deg | 78.6 / 63.5 | 84.3 / 73.0 | 74.6 / 52.5 |
 
 ## Comparator
