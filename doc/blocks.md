@@ -9,7 +9,10 @@ build/layout/csf.gds wherever a bench contains it. Corners are tt (1.2 V, 27 C),
 Decks with an operating point (lnta_ac, csf_leak, bbamp_ac, amp_stb) cannot bias themselves
 from gmref, whose switched capacitor has no DC path. Each of them first runs a 60 ns transient
 of a copy of gmref on bench clocks (benches/gmref_bias.inc), measures its output currents over
-ten LO periods, and sets its bench current sources to those values before `op` and `ac`.
+ten LO periods, and sets its bench current sources to those values before `op` and `ac`. bbamp_ac and
+amp_stb also hold the amplifier in reset during that transient, sweep arst down to carry the
+working point out of reset, and give no figures if a summing node ends more than 2 mV off its
+output.
 
 ## Reference (gmref)
 

@@ -168,6 +168,12 @@ what was changed. Open ones say so.
     short at ss), a 0.3/2 PMOS source (42 pA of leak at ff, 2.1 mV on the summing nodes), and a
     single trip and release threshold. The guard's devices come before cmp's in the netlist, so
     every mismatch sample of the offset row is drawn anew.
+18. **bbamp_ac's operating point was off DC at ss and ff**: its hints named xd.pbl, xd.tail and
+    others, which lie inside the core instance (xd.xcore.*), so ngspice ignored them, Newton
+    failed, and the transient fallback left the summing nodes 7.6 mV (ss) and 13 mV (ff) off the
+    outputs. Fix: amp_stb's method (reset during the reference's transient, an arst sweep out of
+    reset, hints from that point, and no figures when a summing node is over 2 mV off its
+    output). The high-pass corner moved from 106.9 to 105.8 kHz at ss and 255.9 to 260.9 at ff.
 
 ## cmp (comparator)
 
