@@ -26,8 +26,9 @@ XMdio ibl ibl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 * en low: ibl pulled to vdd, so Mdio, Mh and the bias mirrors carry nothing
 XMpu ibl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * Mh: 3 x Mdio (same 2 um fingers and L) = 30 uA. At ss -40 C 1.14 V only vdd - Vgs,n -
-* Vsg,p, about 0.08 V, is left for it: it leaves saturation there and the inverter's current
-* falls to about 24 uA with the bench's fixed 10 uA (gm/Id rises at -40 C, so gm holds).
+* Vsg,p, about 0.11 V, is left for it: it leaves saturation there, and with gmref's 8.4 uA it
+* gives about 20 uA, not 25. More reference current raises gm but not the gain there: the
+* filter's common mode rises with it and the lo switches' Ron with that.
 XMh vs ibl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6
 * Cdec 2 pF (36.5 um square): 90 ohm at 900 MHz, << 1/gmp = 2.5 kohm, so vs is AC ground
 XCdec vs vss cap_cmim w=36.5u l=36.5u
@@ -37,13 +38,17 @@ XCdec vs vss cap_cmim w=36.5u l=36.5u
 XMpv vs en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * --- the inverter ---
-* Mp, Mn: 24 um at 30 uA, weak-to-moderate inversion: gm/Id near its top for the current
-* and a low Vgs (headroom); minimum L for the best gm at 900 MHz (and longer L lowers Vtn
-* here, which takes headroom from the NMOS stack). Gate capacitance about 75 fF in all,
-* resonated by the L-match.
-* Mp's n-well is its source (no body effect: headroom at ss).
+* Mp: 24 um at 30 uA, weak-to-moderate inversion: gm/Id near its top for the current and a
+* low Vsg (headroom); minimum L for the best gm at 900 MHz. Its n-well is its source (no body
+* effect: headroom at ss).
+* Mn: L = 0.18 um at the gate area of 24/0.13 (about the same input capacitance, so the
+* L-match holds). Its Vgs is the filter's common mode, and the longer channel lowers it by
+* about 30 mV at ss -40 C, where the lo switches had only about 0.07 V of overdrive at 0.52 V
+* (Ron 6.9 kohm, Ron x Cp a third of the half period); the header gets the same 30 mV.
+* L = 0.25 um gained as much at ss but lost 1.4 dB of gm at ff (csf_leak, V2).
+* Gate capacitance about 75 fF in all, resonated by the L-match.
 XMp yp g vs vs sg13_lv_pmos w=24u l=0.13u ng=12
-XMn xn g vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+XMn xn g vss vss sg13_lv_nmos w=17.3u l=0.18u ng=12
 * Cascodes: 8 um in 4 fingers (drain strips shared, AD = 0.19 um x W) keep their junctions
 * and overlaps on out small (out is the commutated node, Cp); L = 0.3 um for 3x the ro of
 * a minimum-length device at the 0.2 V of Vds that each stack device gets (each stack, NMOS
@@ -52,11 +57,11 @@ XMpc out vbp yp yp sg13_lv_pmos w=8u l=0.3u ng=4
 XMnc out vbn xn vss sg13_lv_nmos w=8u l=0.3u ng=4
 
 * --- cascode biases from the mirrored current (off when en is low: no current) ---
-* NMOS cascode gate: a replica of Mn at Mn's current density (2 um at 2.5 uA = 24 um at
-* 30 uA) gives Vgs,n; 2.5 uA x 80 kohm adds 0.2 V, so Mn keeps about 0.2 V of Vds (tt).
+* NMOS cascode gate: a replica of Mn at Mn's current density (1.44 um at 2.5 uA = 17.3 um at
+* 30 uA, same L) gives Vgs,n; 2.5 uA x 80 kohm adds 0.2 V, so Mn keeps about 0.2 V of Vds (tt).
 XMbn vbn ibl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 XRbn vbn vbnd vss rhigh w=0.5u l=27u
-XMbnd vbnd vbnd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMbnd vbnd vbnd vss vss sg13_lv_nmos w=1.44u l=0.18u ng=1
 * PMOS cascode gate: 2.5 uA x 45 kohm = 0.13 V above vss, which splits the PMOS stack's
 * Vsg,p between Mp and Mpc (window about Vg + 0.1 V - Vsg,c ... Vg - 0.12 V).
 XMbp vbp ibl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
