@@ -255,19 +255,33 @@ what was changed. Open ones say so.
    and was not kept. A 0.45 mV alternation on V2 between CRa's and CRb's slots remains.
 
 
-3. **Open: conversion gain 47.46 dB at ss** (rx_carrier, schematic csf, helper run): lnta's gain
-   to V2 at ss stops rising above about 8.4 uA of reference current (31.75 dB at 8.4 and 10 uA),
-   because its header PMOS runs out of headroom at 1.14 V; a wider header and diode gave 31.08 dB.
-   The whole circuit at ss also reads about 2.7 dB below csf_leak plus bbamp_ac, while tt agrees
-   within 0.1 dB, and the 5 MHz amplitude still moves by about 1 dB from one IF period to the
-   next at ss. The cause of that loss is not found.
+3. **Conversion gain 47.9 dB at ss** (rx_carrier, CI; 49 to 53 dB wanted). Attempt 1, gmref in
+   place of the rhigh reference, took it from 44.8 to 47.9 dB. A probe of the whole circuit at
+   ss (rx_carrier run to 605 ns with ammeters on lnta's supply and ibl) found the cause: lnta's
+   current and ibl match its block bench, but the lo and lob switches have about 0.07 V of
+   overdrive at ss (gate at 1.14 V, source at the filter's common mode of about 0.52 V), so their
+   Ron is 6.9 kohm and Ron Cp about a third of the half period. The gain falls about 0.05 dB for
+   every mV of common mode, so more reference current, which raises lnta's gm and its output
+   bias together, buys nothing (csf_leak V2 31.34 dB at 8.4 uA, 31.24 at 12 uA): the header's
+   headroom is not the limit. The whole circuit read lower than csf_leak because lnta's bias is
+   still ringing (about 300 ns period) through the measurement: gmo is 0.604 V at 60 to 80 ns,
+   0.500 V at 270 ns and 0.523 V at 420 ns, against csf_leak's 0.498 V. Attempt 2: lnta's input
+   NMOS at 12.5/0.25 um, which lowers its Vgs and so the filter's common mode (0.473 V at ss):
+   49.73 dB at ss, but csf_leak V2 fell 1.39 dB at ff, which would put ff near 48.8 dB; not
+   kept. Attempt 3: the input NMOS at 17.3/0.18 um (same gate area): 51.80 dB at tt, 49.36 at ss
+   and 49.51 at ff (rx_carrier, signoff sim, before clkgen's new timing and bbamp's guard), so
+   every gain row is met; lnta's gm 1.056, 0.875 and 0.893 mS. Kept, at a cost in start-up at tt
+   (item 4).
 4. **Open: lnta start-up at ss and ff** (startup: not settled in 200 ns at ss, 105.6 ns at ff;
    32 ns at tt). With the clocks running, lnta's output carries the filter's common-mode
    capacitance (about 2 pF), and its bias loop (Rf Cc of 300 to 435 ns, the output pole at 30 to
    110 ns, loop gain 35 to 45) is underdamped, decaying over 50 to 180 ns. At ss the frst bypass
    NMOS is nearly off (source near 0.52 V, threshold with body effect about 0.55 V). Tried and
    not kept: a 20 um PMOS bypass with its n-well on the gate, a slow frst edge, a 20 um NMOS dummy
-   to cancel the release kick.
+   to cancel the release kick. With attempt 3 at
+   the gain (item 3), the loop rings by about 4 mV around 0.412 V at tt with a period of about
+   250 ns, within 1 % only from about 190 ns (not settled in the 200 ns deck), while ff settles in
+   42.2 ns and ss is still not settled. The loop needs damping; that is a fourth attempt, not run.
 5. **Mismatch in the whole circuit: a 34 mV step with no carrier** (rx_quiet at tt with mismatch,
    seed 10, run by hand on the deck that signoff wrote, with the kit's mismatch libraries and
    `.option seed=10`). Seed 10 gave the largest positive offset of the offset row's 30 samples
