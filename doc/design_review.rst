@@ -113,8 +113,10 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
        ss, start-up 150 ns (lnta) and 124 ns (bbamp) at ss.
      - high
      - gmref, a beta multiplier on a switched capacitor clocked by lo/lob: its currents move
-       0.78x to 1.17x of tt. Open: the gain at ss (lnta's header runs out of headroom) and
-       lnta's start-up at ss and ff (its bias loop is underdamped with the clocks running).
+       0.78x to 1.17x of tt. The gain at ss was then limited by the lo switches' overdrive
+       at the filter's common mode, so lnta's input NMOS went to L = 0.18 um, which lowers
+       that common mode. Open: lnta's start-up (its bias loop is underdamped with the clocks
+       running), in signoff/pending.
      - rx_carrier gain_db, startup t_lnta_ns and t_amp_ns in CI; ref_loop and bbamp_ac at tt,
        ss and ff (doc/blocks.md).
    * - RV-2
@@ -129,7 +131,8 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - high
      - Cause found: the lo/lob switches' own charge on CH1 and the slot edge falling while lo
        is on; the interleaved drawing added its own P/N couplings. The core is redrawn as
-       mirrored halves. Open where drift_mv misses (signoff/pending).
+       mirrored halves, and clkgen puts lo's fall within 21 ps of the slot edge. Open where
+       drift_mv misses (signoff/pending).
      - rx_quiet drift_mv in CI (row quiet_drift); csf_quiet on the schematic and the
        extraction.
    * - RV-4
@@ -176,6 +179,29 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - rx_carrier shortened to about 420 ns, faults on block benches, every run's time
        tabulated.
      - The run table that .ci/run prints.
+   * - RC-1
+     - The amplifier has a dead state (input pair and pseudo-resistors off, summing nodes near
+       ground) that it stays in for 100 us at ss; a -0.7 V common-mode kick puts it there.
+     - high
+     - A guard in bbcore senses the tail sagging against vcm and lifts both summing nodes
+       until a hold sense lets go near the working point.
+     - A transient bench of bbcore from the dead state and after kicks of +-0.3 V at tt, ss
+       and ff (run by hand, design notes); amp_stb and offset in CI with the guard.
+   * - RC-2
+     - At ss the first decision after cen reaches dout just after the edge at which valid
+       rises, so seq could read the comparator latch's stale state as a fire.
+     - high
+     - seq counts decisions from the edge after valid rises; the decks start the latch
+       decided.
+     - rx_quiet false_fires at tt, ss and ff in CI. The sequencer's own bench is not built
+       yet.
+   * - RC-3
+     - bbamp_ac and amp_stb found no true operating point at ss (and bbamp_ac at ff): hints on
+       nodes that do not exist, and a transient fallback that stops off DC.
+     - medium
+     - Both track the working point out of reset with an arst sweep and refuse a point whose
+       summing node is over 2 mV off its output.
+     - amp_stb in CI at tt, ss and ff; bbamp_ac at tt, ss and ff (doc/blocks.md).
    * - RL-1
      - The plan's interleaved 5 x 5 array, drawn first, is not a P/N mirror: its extraction
        puts -1.41 mV on v2 with no carrier against +1.00 mV on the schematic.
