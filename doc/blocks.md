@@ -29,9 +29,12 @@ output.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| lnta_ac | i_lnta_ua | 52.8 | 31.4 | 69.0 |
-| lnta_ac | gm_ms at 900 MHz | 1.094 | 0.836 | 1.006 |
-| csf_leak | gain_v2_db, port incident voltage to V2 at 5 MHz, schematic csf | 33.65 | 31.75 | 32.61 |
+| lnta_ac | i_lnta_ua | 53.1 | 33.1 | 69.1 |
+| lnta_ac | gm_ms at 900 MHz | 1.056 | 0.875 | 0.893 |
+| lnta_ac | rout_kohm | 37.9 | 59.9 | 19.1 |
+| lnta_ac | vout_dc (the filter's common mode) | 0.412 | 0.491 | 0.333 |
+| csf_leak | gain_v2_db, schematic csf, input NMOS at L = 0.13 um | 33.65 | 31.75 | 32.61 |
+| csf_leak | gain_v2_db, the mirrored drawing's extraction, input NMOS at L = 0.18 um | 33.21 | 32.25 | 31.69 |
 | csf_leak | gain_v2_db, the first (interleaved) drawing's extraction, lnta on a fixed 10 uA | 31.84 | 31.98 | |
 
 ## Amplifier
