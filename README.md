@@ -41,49 +41,50 @@ the filter core is drawn by a klayout.db script and simulated from its extractio
 
 ## Results
 
-Every figure below names its run and its source. "CI" is `bash .ci/run` (`make check`) in a
-clean clone of commit a4a221b with an empty HOME on 2026-12-21, whose `signoff run` ran every
-row at tt (1.2 V, 27 C), ss (1.14 V, -40 C, wcs passives) and ff (1.26 V, 85 C, bcs passives),
-and the offset row over 30 fixed seeds. In every whole-circuit figure the blocks are
-schematics and the filter core csf is its extraction from the drawn layout ("schematic +
-extracted core"). No model exists yet. The commits after a4a221b change documents, the pending
-list and block benches that no row uses. Bold figures miss their limit and stand in
-`signoff/pending` with their causes.
+Every figure below names its run and its source. The runs are `signoff sim signoff/wurx.toml
+BENCH --corner C` on commit 3423795 on 2026-12-21, one bench at one corner each, at tt (1.2 V,
+27 C), ss (1.14 V, -40 C, wcs passives) and ff (1.26 V, 85 C, bcs passives), and the offset row
+over its 30 fixed seeds; the commits after 3423795 change documents and the pending list only.
+In every whole-circuit figure the blocks are schematics and the filter core csf is its
+extraction from the drawn layout ("schematic + extracted core"). No model exists yet. Bold
+figures miss their limit and stand in `signoff/pending` with their causes and attempts.
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| detect_carrier, -60 dBm from enable, carrier phase 270 deg | <= 400 ns | 115.2 | 262.0 | 167.9 | schematic + extracted core, CI rx_carrier |
-| quiet_no_detect, fires from enable through 0.4 us | 0 | 0 | 0 | 0 | schematic + extracted core, CI rx_quiet |
-| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 51.73 | **47.90** | 50.14 | schematic + extracted core, CI rx_carrier |
-| gain window (project's rows, RB-3) | 49 to 53 dB | 51.73 | **47.90** | 50.14 | schematic + extracted core, CI rx_carrier |
-| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 112.8 | 110.9 | 112.1 | schematic + extracted core, CI rx_quiet |
-| quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | **2.59** | **4.55** | **4.16** | schematic + extracted core, CI rx_quiet |
-| offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 6.87 | | | schematic, CI offset, 30 seeds (-12.8 to +17.2 mV) |
-| active_power | <= 1.3 mW | 0.800 | | | schematic + extracted core, CI power (0.27 analog, 0.53 digital) |
-| powerdown_current | <= 5 uA | 0.145 | | 1.78 | schematic + extracted core, CI power, bench clock running |
-| amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.4 | **no figure** | 74.6 | schematic, CI amp_stb (at ss its operating point fails) |
-| amp_cm_phase_margin | >= 45 deg | 63.6 | **no figure** | 52.6 | schematic, CI amp_stb |
-| lnta_startup, within 1 % from enable | <= 100 ns | 32.2 | **not settled in 200 ns** | **107.8** | schematic + extracted core, CI startup |
-| amp_startup, within 1 % from enable | <= 100 ns | 44.4 | 45.6 | 47.8 | schematic + extracted core, CI startup |
-| core_pole_ratio, a1 and a2 of the drawn core, 10 samples | <= 1 % | 0.87 | 0.88 | 0.998 | extracted core, CI (tt) and `signoff sim signoff/csf.toml csf_poles` (ss, ff) |
-| DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, CI |
+| detect_carrier, -60 dBm from enable, carrier phase 270 deg | <= 400 ns | 115.2 | 115.4 | 172.3 | schematic + extracted core, rx_carrier |
+| quiet_no_detect, fires from enable through 0.4 us | 0 | 0 | 0 | 0 | schematic + extracted core, rx_quiet |
+| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 51.85 | 49.33 | 49.59 | schematic + extracted core, rx_carrier |
+| gain window (project's rows, RB-3) | 49 to 53 dB | 51.85 | 49.33 | 49.59 | schematic + extracted core, rx_carrier |
+| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 112.8 | 110.9 | 112.2 | schematic + extracted core, rx_quiet |
+| quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | 1.19 | **2.72** | **2.88** | schematic + extracted core, rx_quiet |
+| offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 6.02 | | | schematic, offset, 30 seeds (-15.8 to +9.2 mV) |
+| active_power | <= 1.3 mW | 0.803 | | | schematic + extracted core, power (0.27 analog, 0.53 digital) |
+| powerdown_current | <= 5 uA | | | 1.77 | schematic + extracted core, power, bench clock running |
+| amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.4 | 84.1 | 74.6 | schematic, amp_stb |
+| amp_cm_phase_margin | >= 45 deg | 63.5 | 73.0 | 52.5 | schematic, amp_stb |
+| lnta_startup, within 1 % from enable | <= 100 ns | **141.1** | **not settled in 200 ns** | 42.2 | schematic + extracted core, startup |
+| amp_startup, within 1 % from enable | <= 100 ns | 51.1 | 57.8 | 47.8 | schematic + extracted core, startup |
+| core_pole_ratio, a1 and a2 of the drawn core, 10 samples | <= 1 % | 0.87 | 0.88 | 0.998 | extracted core, CI of commit a4a221b (tt) and `signoff sim signoff/csf.toml csf_poles` (ss, ff); the core is unchanged since |
+| DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, CI of commit a4a221b; unchanged since |
 | bit_error_ratio, model_gain_agreement (model) | | not built | | | |
 | sequencer bench, reset test, flow | | not built | | | |
 
-The drawn core (signoff/csf.toml, SIGNOFF PASS in CI) is 59.3 x 65.5 um, 3882 um2. The CI run
-took 39.6 minutes of wall time on 8 cores and 220.6 CPU-minutes, over the 200 that a 2-core CI
-machine allows (listed in `signoff/pending`). A second clean-clone run, on commit c2ce250
-(documents, the pending list and unused block benches changed), ended SIGNOFF PASS for csf
-and SIGNOFF OPEN for wurx with every failure pending, in 38.7 minutes and 227.4 CPU-minutes. Block figures (reference currents, gm, gain to
-V2, high-pass corner, decision time, clock phases) are in doc/blocks.md, the crossings in
+The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2. Its last clean-clone CI runs
+(commits a4a221b and c2ce250) ended SIGNOFF PASS for csf and SIGNOFF OPEN for wurx, in 38.7 to
+39.6 minutes on 8 cores and 220.6 to 227.4 CPU-minutes, over the 200 that a 2-core CI machine
+allows; the run time has been cut since (signoff/pending, ci_cpu_budget). Block figures
+(reference currents, gm, gain to V2, high-pass corner, decision time, clock phases) are in
+doc/blocks.md, what each bench drives and prints in doc/benches.md, the crossings in
 doc/crossings.md, failures met and their fixes in doc/design-notes.md, and the review findings
 with what covers each in doc/design_review.rst.
 
 ![comparator input and decisions, rx_carrier at tt](doc/rx_carrier_tt.png)
 
-The comparator input outp - outn in rx_carrier at tt (schematic + extracted core, CI
-rx_carrier tt), with the 40 mV threshold and each valid decision, made by `tools/plot_rx.py`
-from the run's waveforms.
+The comparator input outp - outn in rx_carrier at tt (schematic + extracted core,
+signoff sim on commit 3423795), with the 40 mV threshold and each valid decision, made by
+`tools/plot_rx.py` from the run's waveforms. The same with no carrier, rx_quiet at tt:
+
+![comparator input and decisions, rx_quiet at tt](doc/rx_quiet_tt.png)
 
 ## Set-up and use
 
