@@ -139,8 +139,9 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - CI spent about 245 core-minutes, over what a 2-core machine can run in 120 minutes.
      - high
      - rx_carrier 425 ns, the power deck 153 ns with its latch started decided, the offset
-       ramp 1 mV a decision with bench bias. CI took 39.6 minutes on 8 cores, no run above 21
-       minutes, but 220.6 CPU-minutes against 200: open.
+       ramp 1 mV a decision with bench bias that stops at the first firing decision, amp_stb's
+       operating point at ss mended, the power and startup decks at looser tolerances. CI
+       took 32.5 minutes on 8 cores and 193.6 CPU-minutes, no run above 21.7 minutes.
      - The run table and CPU time that .ci/run prints; the crossings compare 425 and 605 ns.
    * - RV-5
      - The review table was not where the specification names it, the stability probe sat

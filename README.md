@@ -45,6 +45,9 @@ Every figure below names its run and its source. The runs are `signoff sim signo
 BENCH --corner C` on commit 3423795 on 2026-12-21, one bench at one corner each, at tt (1.2 V,
 27 C), ss (1.14 V, -40 C, wcs passives) and ff (1.26 V, 85 C, bcs passives), and the offset row
 over its 30 fixed seeds; the commits after 3423795 change documents and the pending list only.
+CI (`bash .ci/run`, which runs `make check`) in a clean clone of commit f9d61ba with an empty
+HOME gave the same figure for every row, ended SIGNOFF PASS for csf and SIGNOFF OPEN for wurx
+(every failure pending), and passed its 54 tests.
 In every whole-circuit figure the blocks are schematics and the filter core csf is its
 extraction from the drawn layout ("schematic + extracted core"). No model exists yet. Bold
 figures miss their limit and stand in `signoff/pending` with their causes and attempts.
@@ -64,15 +67,14 @@ figures miss their limit and stand in `signoff/pending` with their causes and at
 | amp_cm_phase_margin | >= 45 deg | 63.5 | 73.0 | 52.5 | schematic, amp_stb |
 | lnta_startup, within 1 % from enable | <= 100 ns | **141.1** | **not settled in 200 ns** | 42.2 | schematic + extracted core, startup |
 | amp_startup, within 1 % from enable | <= 100 ns | 51.1 | 57.8 | 47.8 | schematic + extracted core, startup |
-| core_pole_ratio, a1 and a2 of the drawn core, 10 samples | <= 1 % | 0.87 | 0.88 | 0.998 | extracted core, CI of commit a4a221b (tt) and `signoff sim signoff/csf.toml csf_poles` (ss, ff); the core is unchanged since |
-| DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, CI of commit a4a221b; unchanged since |
+| core_pole_ratio, a1 and a2 of the drawn core, 10 samples | <= 1 % | 0.87 | 0.88 | 0.998 | extracted core, CI of commit f9d61ba (tt) and `signoff sim signoff/csf.toml csf_poles` (ss, ff) on the same drawing |
+| DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, CI of commit f9d61ba |
 | bit_error_ratio, model_gain_agreement (model) | | not built | | | |
 | sequencer bench, reset test, flow | | not built | | | |
 
-The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2. Its last clean-clone CI runs
-(commits a4a221b and c2ce250) ended SIGNOFF PASS for csf and SIGNOFF OPEN for wurx, in 38.7 to
-39.6 minutes on 8 cores and 220.6 to 227.4 CPU-minutes, over the 200 that a 2-core CI machine
-allows; the run time has been cut since (signoff/pending, ci_cpu_budget). Block figures
+The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2. The CI run of commit f9d61ba
+took 32.5 minutes of wall time on 8 cores and 193.6 CPU-minutes (user and system), within the
+200 that a 2-core CI machine allows; its longest run, rx_carrier at ff, took 21.7 minutes. Block figures
 (reference currents, gm, gain to V2, high-pass corner, decision time, clock phases) are in
 doc/blocks.md, what each bench drives and prints in doc/benches.md, the crossings in
 doc/crossings.md, failures met and their fixes in doc/design-notes.md, and the review findings

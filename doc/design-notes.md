@@ -322,7 +322,9 @@ what was changed. Open ones say so.
    whole-circuit runs 19 to 21 minutes each, power 14.5 and 16, startup 7 to 8.4 each, the 30
    offset seeds about a minute each, amp_stb at ss 11.9 on its failing operating point). The
    offset bench went from about 2.5 to 1 CPU-minute a seed by taking its bias from bench
-   sources at gmref's tt outputs in place of gmref on 900 MHz clocks. **Open.**
+   sources at gmref's tt outputs in place of gmref on 900 MHz clocks. With items 6 to 8 below
+   and amp_stb's mended operating point at ss, the clean-clone CI run of commit f9d61ba took
+   193.6 CPU-minutes and 32.5 minutes on 8 cores; the six whole-circuit runs are 124 of them.
 5. **rx_carrier's length**: at tt the gain over the last IF period before 425 ns (51.96 dB) agrees
    with the one before 605 ns (51.77) within 0.2 dB, but at ss it does not (47.94 against 47.02
    dB, crossings, phase 0): the chain has not settled at ss, whose 5 MHz amplitude moves by about
