@@ -22,7 +22,7 @@ rf_amp (the source's EMF, twice the incident voltage) and t_en.
 | power | -60 dBm carrier, en at 20 ns, 153 ns; sequencer as its Yosys netlist of kit cells at transistor level | pd_ua (both supplies, 5 to 20 ns, en low, bench clock running); active_mw (both supplies over five slots from the slot after cen) |
 | startup | lnta through the port and L-match with no carrier, into csf and bbamp loaded by cmp, all biased by gmref; clkgen from the bench clock; arst and frst released at slots 8 and 12 by bench sources; cen low | t_lnta_ns (lnta's output bias within 1 % of final from en); t_amp_ns (the later of the amplifier's output common mode and its vcm within 1 % of final) |
 
-rx_carrier's start phase, 270 degrees, detected latest of four phases at tt and ss in the
+rx_carrier's start phase, 0 degrees, detected latest of four phases at tt and ss in the
 crossings run. measure/rx.py and measure/startup.py read the waveforms that the decks write;
 startup's figures are taken on averages over each LO period.
 

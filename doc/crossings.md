@@ -11,49 +11,49 @@ A run that failed says so in its row.
 
 | corner | i_lnta_ua | gm_ms | rout_kohm | vout_dc |
 |---|---|---|---|---|
-| ss, 1.14 V, 85 C, wcs passives | 54.8 | 1.02 | 32.06 | 0.4587 |
-| ff, 1.26 V, -40 C, bcs passives | 46.87 | 1.145 | 30.84 | 0.4256 |
-| ff, 1.14 V, 85 C, bcs passives | 61.56 | 0.9536 | 20.1 | 0.3544 |
-| sf, 1.2 V, 27 C | 52.87 | 1.118 | 30 | 0.4702 |
-| fs, 1.2 V, 27 C | 52.6 | 1.085 | 31.72 | 0.4111 |
-| ss, 1.14 V, -40 C, bcs passives | 26.82 | 0.7415 | 33.93 | 0.5196 |
-| ff, 1.26 V, 85 C, wcs passives | 81.13 | 0.9387 | 8.108 | 0.3581 |
+| ss, 1.14 V, 85 C, wcs passives | 55.62 | 0.967 | 38.21 | 0.4308 |
+| ff, 1.26 V, -40 C, bcs passives | 47.05 | 1.133 | 36.04 | 0.3975 |
+| ff, 1.14 V, 85 C, bcs passives | 61.69 | 0.8537 | 21.99 | 0.328 |
+| sf, 1.2 V, 27 C | 53.12 | 1.073 | 36.1 | 0.4421 |
+| fs, 1.2 V, 27 C | 52.85 | 1.047 | 37.02 | 0.3836 |
+| ss, 1.14 V, -40 C, bcs passives | 28.02 | 0.7668 | 43.33 | 0.4929 |
+| ff, 1.26 V, 85 C, wcs passives | 81.19 | 0.8527 | 9.595 | 0.3332 |
 
 ## csf_leak
 
 | corner | gain_v2_db | ron_lo_ohm | ron_rot_ohm | cp_ff |
 |---|---|---|---|---|
-| ss, 1.14 V, 85 C, wcs passives | 31.75 | 1803 | 1269 | 28.41 |
-| ff, 1.26 V, -40 C, bcs passives | 34.12 | 500 | 361.1 | 27.8 |
-| ff, 1.14 V, 85 C, bcs passives | 32.12 | 568.7 | 412.8 | 29.14 |
-| sf, 1.2 V, 27 C | 33.2 | 1185 | 840 | 28.43 |
-| fs, 1.2 V, 27 C | 33.03 | 633 | 456 | 28 |
-| ss, 1.14 V, -40 C, bcs passives | 27.95 | 7203 | 4836 | 27.76 |
-| ff, 1.26 V, 85 C, wcs passives | 27.55 | 417.7 | 304.6 | 54.57 |
+| ss, 1.14 V, 85 C, wcs passives | 31.73 | 1434 | 1015 | 27.41 |
+| ff, 1.26 V, -40 C, bcs passives | 34.53 | 447.5 | 323.8 | 26.93 |
+| ff, 1.14 V, 85 C, bcs passives | 31.58 | 519 | 377.3 | 27.84 |
+| sf, 1.2 V, 27 C | 33.3 | 975.3 | 694.2 | 27.3 |
+| fs, 1.2 V, 27 C | 33.12 | 560.9 | 404.9 | 27.18 |
+| ss, 1.14 V, -40 C, bcs passives | 29.69 | 4397 | 3000 | 26.44 |
+| ff, 1.26 V, 85 C, wcs passives | 27.43 | 393 | 286.9 | 50.11 |
 
 ## clkgen_phases
 
 | corner | lo_duty_pct | lo_gap_ps | lo_overlap_ps | phase_gap_min_ps | phase_gap_max_ps | pd_ua |
 |---|---|---|---|---|---|---|
-| ss, 1.14 V, 85 C, wcs passives | 49.71 | 26.09 | 0 | 87.95 | 117.1 | -0.0106 |
-| ff, 1.26 V, -40 C, bcs passives | 50.1 | 6.67 | 0 | 49.4 | 65.05 | 0.001098 |
-| ff, 1.14 V, 85 C, bcs passives | 50.52 | 9.69 | 0 | 61.87 | 81.2 | 0.2283 |
-| sf, 1.2 V, 27 C | 50.51 | 7.24 | 0 | 57.15 | 80.15 | -0.003757 |
-| fs, 1.2 V, 27 C | 49.35 | 20.77 | 0 | 71.71 | 91.92 | 0.002231 |
-| ss, 1.14 V, -40 C, bcs passives | 49.31 | 28.79 | 0 | 85.94 | 115.2 | -0.01262 |
-| ff, 1.26 V, 85 C, wcs passives | 50.43 | 3.59 | 0 | 49.64 | 67.93 | 0.2564 |
+| ss, 1.14 V, 85 C, wcs passives | 49.29 | 30.55 | 0 | 87.95 | 117.1 | -0.01064 |
+| ff, 1.26 V, -40 C, bcs passives | 49.76 | 10.43 | 0 | 49.44 | 65.1 | 0.001007 |
+| ff, 1.14 V, 85 C, bcs passives | 50.14 | 13.93 | 0 | 61.87 | 81.2 | 0.2287 |
+| sf, 1.2 V, 27 C | 50.11 | 11.71 | 0 | 57.14 | 80.15 | -0.003669 |
+| fs, 1.2 V, 27 C | 49.01 | 24.59 | 0 | 71.71 | 91.92 | 0.002102 |
+| ss, 1.14 V, -40 C, bcs passives | 48.98 | 32.38 | 0 | 85.92 | 115.2 | -0.01263 |
+| ff, 1.26 V, 85 C, wcs passives | 50.15 | 6.84 | 0 | 49.65 | 67.94 | 0.2569 |
 
 ## bbamp_ac
 
 | corner | gain_db | hp_khz | bw_mhz | vcm_v |
 |---|---|---|---|---|
-| ss, 1.14 V, 85 C, wcs passives | 16.87 | 119.7 | 19.55 | 0.7685 |
-| ff, 1.26 V, -40 C, bcs passives | 17.76 | 358.2 | 27.85 | 0.6614 |
-| ff, 1.14 V, 85 C, bcs passives | 17.44 | 251.1 | 25.36 | 0.5965 |
-| sf, 1.2 V, 27 C | 17.45 | 167 | 25.14 | 0.7563 |
-| fs, 1.2 V, 27 C | 17.51 | 225.4 | 24.74 | 0.6694 |
-| ss, 1.14 V, -40 C, bcs passives | 17.5 | 232.7 | 22.42 | 0.7959 |
-| ff, 1.26 V, 85 C, wcs passives | 17.61 | 285.5 | 24.64 | 0.65 |
+| ss, 1.14 V, 85 C, wcs passives | 16.89 | 114.3 | 19.66 | 0.7685 |
+| ff, 1.26 V, -40 C, bcs passives | 17.74 | 340.3 | 27.89 | 0.6614 |
+| ff, 1.14 V, 85 C, bcs passives | 17.43 | 242.9 | 25.34 | 0.5965 |
+| sf, 1.2 V, 27 C | 17.45 | 160 | 25.13 | 0.7563 |
+| fs, 1.2 V, 27 C | 17.5 | 214.8 | 24.74 | 0.6694 |
+| ss, 1.14 V, -40 C, bcs passives | 17.35 | 113.6 | 24.63 | 0.7959 |
+| ff, 1.26 V, 85 C, wcs passives | 17.6 | 273.3 | 24.66 | 0.65 |
 
 ## cmp_time
 
@@ -83,11 +83,11 @@ A run that failed says so in its row.
 
 | corner | phase, deg | t_detect_ns | gain_db | gain_short_db |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0 | 208.6 | 51.77 | 51.96 |
-| tt, 1.2 V, 27 C | 90 | 155.2 | 51.74 | not printed |
-| tt, 1.2 V, 27 C | 180 | 115.2 | 51.99 | not printed |
-| tt, 1.2 V, 27 C | 270 | 115.2 | 51.73 | not printed |
-| ss, 1.14 V, -40 C, wcs passives | 0 | 217.6 | 47.02 | 47.94 |
-| ss, 1.14 V, -40 C, wcs passives | 90 | 173.2 | 47.72 | not printed |
-| ss, 1.14 V, -40 C, wcs passives | 180 | 150.9 | 47.72 | not printed |
-| ss, 1.14 V, -40 C, wcs passives | 270 | 262 | 47.9 | not printed |
+| tt, 1.2 V, 27 C | 0 | 213 | 51.86 | 52.05 |
+| tt, 1.2 V, 27 C | 90 | 159.7 | 51.85 | not printed |
+| tt, 1.2 V, 27 C | 180 | 115.2 | 52.07 | not printed |
+| tt, 1.2 V, 27 C | 270 | 115.2 | 51.85 | not printed |
+| ss, 1.14 V, -40 C, wcs passives | 0 | 208.7 | 48.83 | 49.36 |
+| ss, 1.14 V, -40 C, wcs passives | 90 | 164.3 | 49.19 | not printed |
+| ss, 1.14 V, -40 C, wcs passives | 180 | 119.8 | 49.27 | not printed |
+| ss, 1.14 V, -40 C, wcs passives | 270 | 115.4 | 49.33 | not printed |
