@@ -328,7 +328,11 @@ what was changed. Open ones say so.
 5. **rx_carrier's length**: at tt the gain over the last IF period before 425 ns (51.96 dB) agrees
    with the one before 605 ns (51.77) within 0.2 dB, but at ss it does not (47.94 against 47.02
    dB, crossings, phase 0): the chain has not settled at ss, whose 5 MHz amplitude moves by about
-   1 dB from one IF period to the next. CI keeps 425 ns, and the row's pending line quotes both.
+   1 dB from one IF period to the next. CI keeps 425 ns. On the present design (crossings run
+   of commit 3423795's design, phase 0) the two windows give 52.05 and 51.86 dB at tt and 49.36
+   and 48.83 dB at ss: ss still moves 0.5 dB between them, as lnta's bias is still ringing
+   (whole-circuit item 3). The same run found phase 0 the latest to detect (213 ns at tt, 208.7
+   at ss, against 115.2 and 115.4 at phase 270), so the CI deck now starts at phase 0.
 6. **The whole-circuit decks' time points are set by charge accuracy** (rx_carrier, tt, 0 to 130 ns
    of the deck that signoff wrote, rerun by hand with `rusage`): 16,900 time points (130 a
    nanosecond), 3.8 Newton iterations a point and 6.8 ms an iteration. A 25 ps step cap alone gave
