@@ -47,17 +47,21 @@ BENCH --corner C` on commit 3423795 on 2026-12-21, one bench at one corner each,
 over its 30 fixed seeds; the commits after 3423795 change documents and the pending list only.
 CI (`bash .ci/run`, which runs `make check`) in a clean clone of commit f9d61ba with an empty
 HOME gave the same figure for every row, ended SIGNOFF PASS for csf and SIGNOFF OPEN for wurx
-(every failure pending), and passed its 54 tests.
+(every failure pending), and passed its 54 tests. The crossings run that followed found carrier
+phase 0 the latest to detect, so commit 8289061 moved rx_carrier to it; the rx_carrier rows
+below come from the clean-clone CI of 8289061, which ended SIGNOFF PASS for csf and SIGNOFF OPEN
+for wurx (every failure pending), passed its 54 tests, and took 32.1 minutes and 195.2
+CPU-minutes.
 In every whole-circuit figure the blocks are schematics and the filter core csf is its
 extraction from the drawn layout ("schematic + extracted core"). No model exists yet. Bold
 figures miss their limit and stand in `signoff/pending` with their causes and attempts.
 
 | row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| detect_carrier, -60 dBm from enable, carrier phase 270 deg | <= 400 ns | 115.2 | 115.4 | 172.3 | schematic + extracted core, rx_carrier |
+| detect_carrier, -60 dBm from enable, carrier phase 0 deg | <= 400 ns | 213.0 | 208.7 | 127.9 | schematic + extracted core, rx_carrier, CI of commit 8289061 |
 | quiet_no_detect, fires from enable through 0.4 us | 0 | 0 | 0 | 0 | schematic + extracted core, rx_quiet |
-| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 51.85 | 49.33 | 49.59 | schematic + extracted core, rx_carrier |
-| gain window (project's rows, RB-3) | 49 to 53 dB | 51.85 | 49.33 | 49.59 | schematic + extracted core, rx_carrier |
+| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 52.05 | 49.36 | 49.71 | schematic + extracted core, rx_carrier, CI of commit 8289061 (ss over the last IF period before 605 ns: 48.83) |
+| gain window (project's rows, RB-3) | 49 to 53 dB | 52.05 | 49.36 | 49.71 | schematic + extracted core, rx_carrier, CI of commit 8289061 |
 | enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 112.8 | 110.9 | 112.2 | schematic + extracted core, rx_quiet |
 | quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | 1.19 | **2.72** | **2.88** | schematic + extracted core, rx_quiet |
 | offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 6.02 | | | schematic, offset, 30 seeds (-15.8 to +9.2 mV) |
@@ -82,9 +86,9 @@ with what covers each in doc/design_review.rst.
 
 ![comparator input and decisions, rx_carrier at tt](doc/rx_carrier_tt.png)
 
-The comparator input outp - outn in rx_carrier at tt (schematic + extracted core,
-signoff sim on commit 3423795), with the 40 mV threshold and each valid decision, made by
-`tools/plot_rx.py` from the run's waveforms. The same with no carrier, rx_quiet at tt:
+The comparator input outp - outn in rx_carrier at tt, carrier phase 0 (schematic + extracted
+core, CI of commit 8289061), with the 40 mV threshold and each valid decision, made by
+`tools/plot_rx.py` from the run's waveforms. The same with no carrier, rx_quiet at tt (signoff sim on commit 3423795):
 
 ![comparator input and decisions, rx_quiet at tt](doc/rx_quiet_tt.png)
 
