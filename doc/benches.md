@@ -40,6 +40,7 @@ the port's incident voltage to rfin is 17.1 dB at tt and 16.8 dB at ss.
 | bench | block and stimulus | figures |
 |---|---|---|
 | bbamp_ac | bbamp with CH2 (100 fF) in series into each summing node, CH2's top plates driven differentially at 0.4 V through 1 kohm; the comparator and 10 fF a side as load; iba from a bench source set by gmref's transient in the deck | closed-loop gain, high-pass corner, bandwidth, bias current |
+| amp_stb | bbcore with Tian's probe at its outputs (a 0 V source and a 0 A source a side), CH2 (100 fF) into each summing node with its top plate floating (3 fF, 10 Gohm), on a 100 fF rotating capacitor through 1 kohm, or at 0.4 V through 1 kohm, set by alter between the ac runs; the comparator and 10 fF a side as load; iba and ibc from bench sources set by gmref's transient in the deck, the working point tracked out of reset by an arst sweep | pm_deg (the worst of the three CH2 states, differential), pm_cm_deg (the worst, common mode), each state's margin and crossover |
 | cmp_time | signal pair at vcm +- 0.5 mV through 1 kohm, alternating sign every slot so that any hysteresis shows; threshold pair at vcm through 10 kohm; ckc at 225 MHz; a kit buffer on dout; ibc from a bench source on its own supply | decision time, p_cmp_uw (the comparator's vdd alone, not the reference's 10 uA) |
 | offset | bbamp on CH2 with quiet top plates (0.4 V through 1 kohm), loaded by cmp; iba and ibc from bench sources at gmref's tt outputs; arst released at 35 ns; threshold vcm +- r/2 through 10 kohm, r held at +40 mV to 100 ns, then ramped down at 1 mV a decision | vos_mv (r at the start of the first decision that fires); the run stops there |
 | ref_loop | gmref from power-down on bench lo and lob through 50 ohm with clkgen's timing; ibl on lnta's PMOS diode, iba on bbamp's NMOS diode, ibc on an NMOS diode, each through an ammeter; a 0.5 uA step into the mirror's gate at 150 ns | output currents, settling, overshoot and the phase margin of a second-order loop with that overshoot |

@@ -358,6 +358,15 @@ what was changed. Open ones say so.
 8. **The offset deck stops at its first firing decision** (`stop when` in its control block):
    the same vos_mv to the last digit on three samples, 0.55 in place of 0.95 CPU-minutes a
    sample.
+9. **amp_stb simulated six copies of the amplifier** (one for each CH2 state and loop), so
+   the reference's 60 ns transient evaluated six idle amplifiers and comparators at every
+   time point: 142 of its 235 seconds at tt. Fix: one amplifier, with CH2's top-plate state set by
+   alter of two resistor pairs (1 kohm or 1e15 ohm) between the ac runs, the excitations as
+   before, and the ac sweeps on the same dec-40 grid cut to 1 MHz to 10 GHz, where every crossing
+   lies. Every state's margin is the same to the last printed digit at tt, ss and ff
+   (pm_deg 78.418 / 84.130 / 74.585, pm_cm_deg 63.467 / 73.031 / 52.520), and a run takes 0.5 to
+   1.1 CPU-minutes in place of 2.6 to 4. The planted Miller-capacitor fault gives pm_cm_deg 37.2,
+   48.9 and 25.0 deg at tt, ss and ff on the one-copy deck.
 
 ## csf layout (the drawn filter core)
 
