@@ -10,6 +10,7 @@ all: main
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/model.mk
 
 # Python packages the project imports (tests and plots), from PyPI by name.
 deps: build/.deps
