@@ -1,5 +1,5 @@
 # model: the real-number receiver model and its runs
-MODEL_SRC := model/wurx_model_pkg.sv model/wurx_model.sv model/wurx_sim.sv
+MODEL_SRC := model/wurx_model.sv model/wurx_sim.sv
 MODEL_PARAMS ?= tests/cases/model_params_tt.txt
 MODEL_SIM := build/model/wurx_sim
 

@@ -24,9 +24,9 @@ def main():
     parser.add_argument("--fallback", required=True, help="case file used when no corner file exists")
     parser.add_argument("--png", required=True)
     parser.add_argument("--bits", type=int, default=10000, help="bits for each sign at each power")
-    parser.add_argument("--low-dbm", type=float, default=-74)
-    parser.add_argument("--high-dbm", type=float, default=-56)
-    parser.add_argument("--step-db", type=float, default=2)
+    parser.add_argument("--low-dbm", type=float, default=-69)
+    parser.add_argument("--high-dbm", type=float, default=-65)
+    parser.add_argument("--step-db", type=float, default=0.25)
     parser.add_argument("params", nargs="*")
     args = parser.parse_args()
 
@@ -49,7 +49,7 @@ def main():
         for dbm in powers:
             result = run_ber(args.sim, params, dbm, args.bits)
             stopped = "yes" if result["stopped_early_neg"] or result.get("stopped_early_pos") else "no"
-            print(f"| {Path(params).name} | {dbm:.0f} | {result['ber_pos']:.2e} | {result['ber_neg']:.2e} "
+            print(f"| {Path(params).name} | {dbm:.2f} | {result['ber_pos']:.2e} | {result['ber_neg']:.2e} "
                   f"| {args.bits} | {stopped} |", flush=True)
             # a ratio of zero is drawn at one error in the bits run, as a bound
             floor = 1.0 / min(result["bits_pos"], result["bits_neg"])

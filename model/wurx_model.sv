@@ -1,6 +1,70 @@
 // wurx real-number model
 `timescale 1ns/1ps
 
+// random numbers and parameter-file text, shared with the model's runs
+package wurx_model_pkg;
+
+  localparam longint unsigned GOLDEN = 64'h9E3779B97F4A7C15;
+
+  // SplitMix64 output function
+  function automatic longint unsigned mix64(input longint unsigned z);
+    z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+    z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+    return z ^ (z >> 31);
+  endfunction
+
+  // uniform in (0, 1], from the top 53 bits
+  function automatic real uniform(input longint unsigned z);
+    return (real'(z >> 11) + 1.0) * 1.1102230246251565e-16;
+  endfunction
+
+  // first state of a stream, distinct for each seed and stream
+  function automatic longint unsigned first_state(input longint unsigned seed, input longint unsigned stream);
+    return mix64(seed * GOLDEN + stream * 64'hD1B54A32D192ED03 + 64'h632BE59BD9B4E019);
+  endfunction
+
+  function automatic bit is_space(input byte c);
+    return c == 8'd32 || c == 8'd9 || c == 8'd13 || c == 8'd10;
+  endfunction
+
+  function automatic bit is_digit(input byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  function automatic string trim(input string text);
+    int first, last;
+    first = 0;
+    last = text.len() - 1;
+    while (first <= last && is_space(text[first])) first++;
+    while (last >= first && is_space(text[last])) last--;
+    if (last < first) return "";
+    return text.substr(first, last);
+  endfunction
+
+  // a plain decimal number with an optional exponent, nothing else
+  function automatic bit is_number(input string text);
+    int i, digits, exponent_digits;
+    i = 0;
+    digits = 0;
+    exponent_digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < text.len() && is_digit(text[i])) begin i++; exponent_digits++; end
+      if (exponent_digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+endpackage
+
 module wurx_model (input logic clk8, en, frst, arst, cen,
                    input real rf_amp_v, rf_if_hz, rf_phase_rad, vos_v,
                    output logic dout, output real vdiff_v);
@@ -21,7 +85,7 @@ module wurx_model (input logic clk8, en, frst, arst, cen,
   // derived constants
   real ts, t_slot, f_lo, c_node, a1, a2, g_leak, d_packet, d_slot;
   real a_hp, a_bw_half, a_bw_slot, a_noise;
-  real sigma_v1, sigma_v2, sigma_amp, sigma_cmp, leave_var, amp_noise_step;
+  real sigma_v1, sigma_v2, sigma_leave, leave_share, sigma_amp, sigma_cmp, amp_noise_step;
   real kernel_re, kernel_im, input_re, input_im, weight_sq_sum;
 
   // filter state (differential volts)
@@ -215,12 +279,11 @@ module wurx_model (input logic clk8, en, frst, arst, cen,
     w2 = (2.0 / PI) ** 2 * in_noise_a2hz * ts * weight_sq_sum / (c_node * c_node);
 
     // kT/C: CR's reset to its twin (CR/2 across), its leaving CH1 (the charge it takes is
-    // missing from CH1, and it reaches CH2 at the next dump), and its leaving CH2. The two
-    // sides of the leaving charge are drawn apart: their correlation moves V2 by under 1 %.
-    leave_var = 2.0 * kt * ch1_f / (cr_f * (ch1_f + cr_f));
-    sigma_v1 = $sqrt(w2 + (1.0 - a1) ** 2 * (2.0 * kt / cr_f) * d_slot * d_slot
-                     + (cr_f / ch1_f) ** 2 * leave_var);
-    sigma_v2 = $sqrt(2.0 * kt * cr_f / (ch2_f * (cr_f + ch2_f)) + (1.0 - a2) ** 2 * leave_var);
+    // missing from CH1), and its leaving CH2
+    sigma_v1 = $sqrt(w2 + (1.0 - a1) ** 2 * (2.0 * kt / cr_f) * d_slot * d_slot);
+    sigma_leave = $sqrt(2.0 * kt * ch1_f / (cr_f * (ch1_f + cr_f)));
+    leave_share = cr_f / ch1_f;
+    sigma_v2 = $sqrt(2.0 * kt * cr_f / (ch2_f * (cr_f + ch2_f)));
 
     // bbamp's output noise through its closed-loop pole, sampled once a slot
     sigma_amp = $sqrt(amp_noise_v2hz * PI / 2.0 * amp_bw_hz);
@@ -318,6 +381,11 @@ module wurx_model (input logic clk8, en, frst, arst, cen,
 
       // rotating capacitor leaves CH1
       v_cr = v1;
+      if (sigma_leave > 0.0) begin
+        normal(z);
+        v_cr += sigma_leave * z;
+        v1 -= sigma_leave * z * leave_share;
+      end
 
       // filter reset holds P = N
       if (frst) begin

@@ -30,7 +30,7 @@ module wurx_sim;
 
   string mode;
   longint unsigned seed, top_state;
-  longint slots_run = 0;
+  longint slots_run;
   real slot_s, slots_per_bit;
 
 `ifdef VERILATOR
@@ -41,8 +41,12 @@ module wurx_sim;
   endfunction
 `endif
 
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
   function automatic real incident_volts(input real dbm);
-    return $sqrt(2.0 * 50.0 * 10.0 ** ((dbm - 30.0) / 10.0));
+    return $sqrt(2.0 * dut.src_ohm * 10.0 ** ((dbm - 30.0) / 10.0));
   endfunction
 
   function automatic real plusarg_real(input string name, input real fallback);
@@ -60,10 +64,10 @@ module wurx_sim;
   endtask
 
   task automatic wait_slots(input longint count);
-    repeat (count) next_slot();
+    for (longint k = 0; k < count; k++) next_slot();
   endtask
 
-  // Power down, then release the resets and the comparator at seq's slots (2, 8, 12, 24).
+  // en at slot 4, then arst, frst and cen released 8, 12 and 24 slots after it, as seq does
   task automatic sequence_at(input longint slot);
     en = slot >= 4;
     arst = slot < 12;
@@ -125,7 +129,7 @@ module wurx_sim;
   // Settled amplitude at outp - outn and on CH2, for a carrier of incident amplitude amp_v
   task automatic measure_tone(input real amp_v, input real if_hz, input real settle_s,
                               output real out_amplitude, output real v2_amplitude);
-    real f_alias, phase;
+    real f_alias;
     longint count;
     rf_amp_v = amp_v;
     rf_if_hz = if_hz;
@@ -175,20 +179,56 @@ module wurx_sim;
   endtask
 
   // PRBS OOK at 100 kbps with one sign of the comparator offset; a bit reads one when any
-  // decision after the guard fires
+  // decision after the guard fires. The bits run in a clocked block, not in the initial
+  // block's loop: each wake-up of a waiting procedure costs as much as the model's slot.
+  bit bits_running, bits_finished, bit_sent, bit_read_one, bits_stopped;
+  logic [14:0] prbs;
+  longint bits_wanted, bits_done_count, bit_errors, error_limit, guard_count, bit_slots, slot_in_bit;
+  real bit_amp_v;
+
+  task automatic start_bit();
+    real u;
+    prbs = {prbs[13:0], prbs[14] ^ prbs[13]};
+    bit_sent = prbs[0];
+    next_uniform(u);
+    rf_phase_rad = 2.0 * PI * u;
+    rf_amp_v = bit_sent ? bit_amp_v : 0.0;
+    bit_read_one = 0;
+    slot_in_bit = 0;
+  endtask
+
+  always @(posedge clk8) begin
+    if (bits_running) begin
+      if (slot_in_bit > guard_count && dout) bit_read_one = 1;
+      slot_in_bit++;
+      if (slot_in_bit == bit_slots) begin
+        slots_run += bit_slots;
+        bits_done_count++;
+        if (bit_read_one != bit_sent) bit_errors++;
+        if (bit_errors > error_limit) bits_stopped = 1;
+        if (bits_done_count >= bits_wanted || bits_stopped) begin
+          bits_running = 0;
+          bits_finished = 1;
+        end else begin
+          start_bit();
+        end
+      end
+    end
+  end
+
   task automatic run_bits(input real amp_v, input real if_hz, input real offset_v, input longint bits,
                           input longint guard_slots, output longint errors, output longint bits_done,
                           output bit stopped);
-    logic [14:0] prbs;
-    longint limit, slot_in_bit, bit_slots;
-    bit sent, read_one;
-    real u;
     prbs = 15'h7FFF;
-    limit = longint'($floor(BER_LIMIT * bits));
+    bits_wanted = bits;
+    error_limit = longint'($floor(BER_LIMIT * bits));
     bit_slots = longint'($floor(slots_per_bit + 0.5));
-    errors = 0;
-    bits_done = 0;
-    stopped = 0;
+    guard_count = guard_slots;
+    bit_amp_v = amp_v;
+    bit_errors = 0;
+    bits_done_count = 0;
+    bits_stopped = 0;
+    bits_finished = 0;
     rf_amp_v = 0.0;
     rf_if_hz = if_hz;
     vos_v = offset_v;
@@ -196,23 +236,12 @@ module wurx_sim;
     // one bit time of quiet so that the amplifier's reset has settled
     wait_slots(bit_slots);
 
-    while (bits_done < bits && !stopped) begin
-      prbs = {prbs[13:0], prbs[14] ^ prbs[13]};
-      sent = prbs[0];
-      next_uniform(u);
-      rf_phase_rad = 2.0 * PI * u;
-      rf_amp_v = sent ? amp_v : 0.0;
-      read_one = 0;
-      // a timing control inline, not in a task: each call of a waiting task costs a coroutine
-      for (slot_in_bit = 0; slot_in_bit < bit_slots; slot_in_bit++) begin
-        @(posedge clk8);
-        if (slot_in_bit > guard_slots && dout) read_one = 1;
-      end
-      slots_run += bit_slots;
-      bits_done++;
-      if (read_one != sent) errors++;
-      if (errors > limit) stopped = 1;
-    end
+    start_bit();
+    bits_running = 1;
+    wait (bits_finished);
+    errors = bit_errors;
+    bits_done = bits_done_count;
+    stopped = bits_stopped;
   endtask
 
   // Each sign of the offset, with the systematic offset and step added the way that hurts
@@ -220,14 +249,13 @@ module wurx_sim;
                          input bit report, output real ber_worse);
     longint errors_pos, errors_neg, bits_pos, bits_neg, guard_slots;
     bit stopped_pos, stopped_neg;
-    real amp_v, offset_pos, offset_neg, ber_pos, ber_neg, magnitude;
+    real amp_v, offset_pos, offset_neg, ber_pos, ber_neg, offset_size;
     amp_v = incident_volts(dbm);
     guard_slots = longint'($ceil(guard_ns * 1e-9 / slot_s));
-    magnitude = (vos < 0 ? -vos : vos) + (dut.step_v < 0 ? -dut.step_v : dut.step_v)
-              + (dut.cmp_vos_v < 0 ? -dut.cmp_vos_v : dut.cmp_vos_v);
+    offset_size = magnitude(vos) + magnitude(dut.step_v) + magnitude(dut.cmp_vos_v);
     // the model adds cmp_vos_v itself, so the top takes it back out of the input
-    offset_pos = magnitude - dut.cmp_vos_v;
-    offset_neg = -magnitude - dut.cmp_vos_v;
+    offset_pos = offset_size - dut.cmp_vos_v;
+    offset_neg = -offset_size - dut.cmp_vos_v;
 
     run_bits(amp_v, dut.if_ref_hz, offset_pos, bits, guard_slots, errors_pos, bits_pos, stopped_pos);
     run_bits(amp_v, dut.if_ref_hz, offset_neg, bits, guard_slots, errors_neg, bits_neg, stopped_neg);
@@ -247,7 +275,7 @@ module wurx_sim;
       $display("bits_neg = %0d", bits_neg);
       $display("stopped_early_pos = %0d", stopped_pos);
       $display("stopped_early_neg = %0d", stopped_neg);
-      $display("offset_v = %.4f", magnitude);
+      $display("offset_v = %.4f", offset_size);
       $display("guard_ns = %.1f", guard_ns);
     end else begin
       $display("step dbm = %.3f ber_pos = %.3e ber_neg = %.3e", dbm, ber_pos, ber_neg);
@@ -269,8 +297,9 @@ module wurx_sim;
     dbm = plusarg_real("dbm", -60.0);
     if_hz = plusarg_real("if_hz", dut.if_ref_hz);
     vos = plusarg_real("vos", 0.021);
-    // 500 ns: the filter's own tail (V1 decays by about 0.77 a slot) is gone, and the
-    // high-pass tail, at most f_hp / f_IF of the tone when it stops, has fallen by a third
+    // 500 ns: the filter's own tail (V1 falls by about 0.77 a slot) is gone, and bbamp's
+    // high-pass tail, about f_hp / f_IF of the tone when a bit of carrier stops, is below
+    // 2.3 % of the tone at tt (trace +burst_slots, eight stop phases)
     guard_ns = plusarg_real("guard_ns", 500.0);
     bits = longint'(plusarg_real("bits", 40000.0));
 
@@ -281,7 +310,7 @@ module wurx_sim;
       $display("gain_v2_db = %.4f", 20.0 * $log10(v2_amp / incident_volts(dbm)));
 
     end else if (mode == "resp") begin
-      real drive_v, mean_0, mean_90, fs8_v2, resp_ref;
+      real drive_v, mean_0, mean_90, fs8_v2;
       // The model is linear: a large drive keeps its noise out of the rejection figure.
       drive_v = plusarg_real("drive_v", 0.1);
       measure_tone(drive_v, dut.if_ref_hz, settle_s, out_amp, v2_amp);
@@ -318,9 +347,9 @@ module wurx_sim;
     end else if (mode == "trace") begin
       string path;
       int fd;
-      longint count, fires, crossings, counted;
+      longint count, fires, crossings, counted, burst_slots, guard_slots;
       bit last_fire;
-      real sum_sq;
+      real sum_sq, tone_peak, tail_peak;
       fd = 0;
       if ($value$plusargs("file=%s", path)) begin
         fd = $fopen(path, "w");
@@ -336,9 +365,19 @@ module wurx_sim;
       counted = 0;
       last_fire = 0;
       sum_sq = 0.0;
+      // a burst from slot 0 to +burst_slots, for the tail after it ends
+      burst_slots = longint'(plusarg_real("burst_slots", -1.0));
+      guard_slots = longint'($ceil(guard_ns * 1e-9 / slot_s));
+      tone_peak = 0.0;
+      tail_peak = 0.0;
       for (longint k = 0; k < count; k++) begin
         sequence_at(k);
+        if (k == burst_slots) rf_amp_v = 0.0;
         next_slot();
+        if (burst_slots > 0 && k < burst_slots && k >= burst_slots - 1000 && magnitude(vdiff_v) > tone_peak)
+          tone_peak = magnitude(vdiff_v);
+        if (burst_slots > 0 && k > burst_slots + guard_slots && magnitude(vdiff_v) > tail_peak)
+          tail_peak = magnitude(vdiff_v);
         if (fd != 0)
           $fdisplay(fd, "%0d %0d %0d %0d %0d %.6e %.6e %.6e %.6e %0d", k, en, frst, arst, cen,
                     rf_amp_v, dut.v1, dut.v2, vdiff_v, dout);
@@ -356,6 +395,11 @@ module wurx_sim;
       $display("fires = %0d", fires);
       $display("upcrossings = %0d", crossings);
       $display("vdiff_rms_v = %.6e", counted > 0 ? $sqrt(sum_sq / counted) : 0.0);
+      if (burst_slots > 0) begin
+        $display("tone_peak_v = %.6e", tone_peak);
+        $display("tail_peak_v = %.6e", tail_peak);
+        $display("tail_fraction = %.4e", tail_peak / tone_peak);
+      end
 
     end else begin
       $fatal(1, "wurx_sim: unknown +mode=%s (gain, ber, sens, resp or trace)", mode);
