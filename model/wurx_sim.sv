@@ -297,7 +297,7 @@ module wurx_sim;
     dbm = plusarg_real("dbm", -60.0);
     if_hz = plusarg_real("if_hz", dut.if_ref_hz);
     vos = plusarg_real("vos", 0.021);
-    // 500 ns: the filter's own tail (V1 falls by about 0.77 a slot) is gone, and bbamp's
+    // 500 ns: the filter's own tail (V1 falls to 0.66 of itself a slot) is gone, and bbamp's
     // high-pass tail, about f_hp / f_IF of the tone when a bit of carrier stops, is below
     // 2.3 % of the tone at tt (trace +burst_slots, eight stop phases)
     guard_ns = plusarg_real("guard_ns", 500.0);

@@ -218,12 +218,18 @@ def test_offset_sign_moves_ber():
     low = figures(run(TYPICAL, "+mode=ber", "+bits=400", "+dbm=-70"))
     report(f"-70 dBm, 400 bits: ber_pos {low['ber_pos']:.3g}, ber_neg {low['ber_neg']:.3g}")
     assert low["ber_neg"] > low["ber_pos"]
-    assert low["ber"] == max(low["ber_pos"], low["ber_neg"])
+    assert low["ber"] == low["ber_neg"]
 
-    quiet_up = figures(run(TYPICAL, "+mode=trace", "+slots=40000", "+carrier=0", "+vos=0.030"))
-    quiet_down = figures(run(TYPICAL, "+mode=trace", "+slots=40000", "+carrier=0", "+vos=-0.030"))
-    report(f"no carrier: {quiet_up['fires']:.0f} fires at +30 mV, {quiet_down['fires']:.0f} at -30 mV")
-    assert quiet_up["fires"] > 10 * max(quiet_down["fires"], 1)
+    loud = figures(run(TYPICAL, "+mode=ber", "+bits=400", "+dbm=-50", "+vos=0.035"))
+    report(f"-50 dBm, 35 mV, 400 bits: ber_pos {loud['ber_pos']:.3g}, ber_neg {loud['ber_neg']:.3g}")
+    assert loud["ber_pos"] > loud["ber_neg"]
+    assert loud["ber"] == loud["ber_pos"]
+
+    quiet_up = figures(run(TYPICAL, "+mode=trace", "+slots=40000", "+carrier=0", "+vos=0.033"))
+    quiet_down = figures(run(TYPICAL, "+mode=trace", "+slots=40000", "+carrier=0", "+vos=-0.033"))
+    report(f"no carrier: {quiet_up['fires']:.0f} fires at +33 mV, {quiet_down['fires']:.0f} at -33 mV")
+    assert quiet_up["fires"] > 100
+    assert quiet_down["fires"] == 0
 
 
 def test_systematic_offset_hurts_both_signs(tmp_path):

@@ -89,7 +89,8 @@ A parameter file holds one `name = value` per line in SI units, and `#` starts a
 missing, unknown or repeated name, a value that does not parse, or a value with no physical
 meaning (a negative capacitor, for example) stops the model with a message that names the file
 and the line or name. `tests/cases/model_params_tt.txt` holds typical values from the block
-benches (Block benches, all sections). The figures that are estimates are marked there.
+benches (the Block benches page) and from the L-match. The figures that are estimates are
+marked there.
 
 | name | meaning | typical | source |
 |---|---|---|---|
@@ -108,8 +109,9 @@ benches (Block benches, all sections). The figures that are estimates are marked
 | cmp_noise_v | comparator noise, rms a decision | 0.5 mV | estimate |
 | temp_k | temperature | 300.15 K | |
 
-The noise densities are estimates, as .noise would be. ngspice's devices are silent in a
-transient, so the noise of this clocked circuit can only come from .noise runs.
+The noise figures of the typical case file are hand estimates, not simulations. Files made
+from block simulations take them from .noise runs, which are estimates too, because
+ngspice's devices are silent in a transient and it has no periodic noise analysis.
 
 ## Running the model
 
@@ -135,9 +137,9 @@ Bits of a PRBS-15 OOK pattern at 100 kbps follow. A one-bit is the carrier at +d
 phase drawn at random for each bit. A bit reads one when any decision after the guard time
 fires. Each sign of the offset runs its own bits. The systematic offset cmp_vos_v and the
 step step_v are added in the direction that hurts that sign (towards firing for +, away for
--), and thr_weight, as the file gives it, scales the 40 mV threshold on both signs. A sign stops early once its errors exceed
-1e-3 of its bits, since its ratio is then above the limit whatever follows, and prints that
-it stopped.
+-), and thr_weight, as the file gives it, scales the 40 mV threshold on both signs. A sign
+stops early once its errors exceed 1e-3 of its bits, since its ratio is then above the limit
+whatever follows, and prints that it stopped.
 
 **sens.** A bisection between -76 and -52 dBm, eight steps at 5000 bits a sign, gives the
 input power to within 0.1 dB. With 5000 bits a step, a point near the limit rests on about
@@ -152,7 +154,7 @@ resp drives 0.1 V so that its noise does not reach the figure.
 ### Guard time
 
 A decision is counted only 500 ns after a bit starts. The previous bit's filter tail (V1
-falls by about 0.77 a slot with the typical leaks) is then gone. What remains is bbamp's
+falls to about 0.66 of itself each slot with the typical leaks) is then gone. What remains is bbamp's
 high-pass tail. When a bit of carrier stops, the high-pass holds about f_hp/f_IF of the tone,
 which decays with its 0.86 us time constant at tt. `+mode=trace +burst_slots=N` on the typical
 case file with the noise off, over eight stop phases, gave these tails as a fraction of the
@@ -215,13 +217,14 @@ network's fall away from 905 MHz and the sinc's null at 2 f_LO are included.
 
 ## Tests
 
-`tests/test_model.py` runs in `make check` in about 6 s. It compares the gain to V2 and to the
-comparator input at 1, 5, 20 and 60 MHz with the closed form of the equations above (within
-0.02 dB, leaks off and typical leaks; a pole of 0.8 for 0.889 would move them 2.4 to 5.1 dB),
-the leak-free low-IF gain with (2/pi) gm / GR, a doubled gm with +6.02 dB, and the count of
-false fires on the filter's own noise with Rice's crossing rate (505 against 490 over a
-million slots at 3 sigma, within 20 %). It checks that the offset's sign moves the bit error
-ratio the right way, that cmp_vos_v of either sign is added the way that hurts, that a sign
+`tests/test_model.py` runs in `make check` in about 5 to 8 s. It compares the gain to V2 and to the
+comparator input at 1, 5, 20 and 60 MHz with the closed form of the equations above, with
+the leaks off and with the typical leaks, within 0.02 dB. A pole of 0.8 in place of 0.889
+would move them by 2.4 to 5.1 dB. It also compares the leak-free low-IF gain with
+(2/pi) gm / GR, a doubled gm with +6.02 dB, and the count of false fires on the input noise
+alone with Rice's crossing rate (505 against 490 over a million slots at 3 sigma, within
+20 %). It checks that the offset's sign moves the bit error
+ratio the right way and that ber is the worse sign whichever sign that is, that cmp_vos_v of either sign is added the way that hurts, that a sign
 stops early above the limit, that Icarus and Verilator write the same trace, and that a
 missing, garbled, incomplete, repeated or unknown entry in the parameter file fails.
 
