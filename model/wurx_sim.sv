@@ -181,7 +181,7 @@ module wurx_sim;
   // PRBS OOK at 100 kbps with one sign of the comparator offset; a bit reads one when any
   // decision after the guard fires. The bits run in a clocked block, not in the initial
   // block's loop: each wake-up of a waiting procedure costs as much as the model's slot.
-  bit bits_running, bits_finished, bit_sent, bit_read_one, bits_stopped;
+  bit bits_armed, bits_running, bits_finished, bit_sent, bit_read_one, bits_stopped;
   logic [14:0] prbs;
   longint bits_wanted, bits_done_count, bit_errors, error_limit, guard_count, bit_slots, slot_in_bit;
   real bit_amp_v;
@@ -197,8 +197,14 @@ module wurx_sim;
     slot_in_bit = 0;
   endtask
 
+  // The engine is armed mid-slot and starts at the next rising edge, so that no simulator
+  // can order its start against the counting of that edge differently.
   always @(posedge clk8) begin
-    if (bits_running) begin
+    if (bits_armed && !bits_running) begin
+      bits_armed = 0;
+      start_bit();
+      bits_running = 1;
+    end else if (bits_running) begin
       if (slot_in_bit > guard_count && dout) bit_read_one = 1;
       slot_in_bit++;
       if (slot_in_bit == bit_slots) begin
@@ -236,8 +242,8 @@ module wurx_sim;
     // one bit time of quiet so that the amplifier's reset has settled
     wait_slots(bit_slots);
 
-    start_bit();
-    bits_running = 1;
+    @(negedge clk8);
+    bits_armed = 1;
     wait (bits_finished);
     errors = bit_errors;
     bits_done = bits_done_count;

@@ -260,6 +260,15 @@ def test_icarus_and_verilator_draw_alike(tmp_path):
     assert (tmp_path / "fast.txt").read_text() == (tmp_path / "slow.txt").read_text()
 
 
+def test_bit_engine_alike_in_both_simulators():
+    args = ["+mode=ber", "+bits=30", "+dbm=-67.6"]
+    fast = figures(run(TYPICAL, *args))
+    slow = figures(run(TYPICAL, *args, simulator=SIM_ICARUS))
+    fast.pop("slots_per_s")
+    report(f"ber of 30 bits a sign: Verilator {fast['ber']:.3g}, Icarus {slow['ber']:.3g}")
+    assert fast == slow
+
+
 def test_resp_figures():
     result = figures(run(TYPICAL, "+mode=resp"))
     gain = figures(run(TYPICAL, "+mode=gain"))

@@ -178,7 +178,7 @@ figures with estimated noise. No corner parameter file existed when they were ru
 | gain_db, port to comparator input at 5 MHz | 52.40 dB | >= 48 | gain |
 | gain_v2_db, port to CH2 | 34.93 dB | | gain |
 | ber at -60 dBm, +-21 mV with step and weight | 0 errors in 40000 bits a sign | 1e-3 | ber, 66 CPU-s |
-| sens_dbm | -67.19 dBm | -66 (stretch) | sens, 8 steps of 5000 bits, 44 CPU-s |
+| sens_dbm | -67.09 dBm | -66 (stretch) | sens, 8 steps of 5000 bits, 54 CPU-s |
 | fs8_rejection_db | 33.85 dB | 40 (stretch) | resp |
 | noise at the comparator input, no carrier | 2.72 mV rms | | trace, 200000 slots |
 
@@ -189,8 +189,8 @@ The model's V2 is 1.7 dB above csf_leak's gain_v2_db at tt (33.21 dB), while its
 gain is bbamp_ac's, so the split between filter and amplifier differs from the benches' by
 more than the total does. That difference is not explained yet.
 
-The bit error ratio falls from 0.15 at -68.25 dBm to 6.9e-3 at -67.25 dBm and to no error
-in 10000 bits a sign from -67 dBm up (`make model-ber-curve`, 0.25 dB steps, 4.5 CPU-minutes).
+The bit error ratio falls from 0.15 at -68 dBm to 5.7e-3 at -67.25 dBm and to no error in
+10000 bits a sign from -67 dBm up (`make model-ber-curve`, 0.25 dB steps, 5 CPU-minutes).
 A point above the limit stopped early, so its ratio is that of the bits it ran. The decision
 is "any decision in the bit", so with 2.72 mV of noise the edge is set by the tone's peak
 against the 61.6 mV that the -21 mV side has to clear, and the curve is a cliff. The + side
@@ -217,7 +217,7 @@ network's fall away from 905 MHz and the sinc's null at 2 f_LO are included.
 
 ## Tests
 
-`tests/test_model.py` runs in `make check` in about 5 to 8 s. It compares the gain to V2 and to the
+`tests/test_model.py` runs in `make check` in about 20 s, half of it the Icarus ber run. It compares the gain to V2 and to the
 comparator input at 1, 5, 20 and 60 MHz with the closed form of the equations above, with
 the leaks off and with the typical leaks, within 0.02 dB. A pole of 0.8 in place of 0.889
 would move them by 2.4 to 5.1 dB. It also compares the leak-free low-IF gain with
@@ -225,7 +225,8 @@ would move them by 2.4 to 5.1 dB. It also compares the leak-free low-IF gain wit
 alone with Rice's crossing rate (505 against 490 over a million slots at 3 sigma, within
 20 %). It checks that the offset's sign moves the bit error
 ratio the right way and that ber is the worse sign whichever sign that is, that cmp_vos_v of either sign is added the way that hurts, that a sign
-stops early above the limit, that Icarus and Verilator write the same trace, and that a
+stops early above the limit, that Icarus and Verilator give the same trace and the same short
+ber run, and that a
 missing, garbled, incomplete, repeated or unknown entry in the parameter file fails.
 
 ## Failures met
@@ -235,6 +236,11 @@ missing, garbled, incomplete, repeated or unknown entry in the parameter file fa
   about 150 s. The C++ main now drives clk8, the bits run in a clocked block, and the noise
   uses the polar method, five draws a slot. The full ber run took 66 to 81 CPU-s on this
   machine, which others were loading (2.2 to 3.2 million slots a second).
+- The first clocked bit engine was started from the initial block right after a rising edge,
+  and the two simulators ordered that start against the engine's own counting of the edge
+  differently. Icarus and Verilator then gave different bit counts for the same seed (a
+  150-bit run stopped at bit 90 in one and 115 in the other). The engine is now armed
+  mid-slot and starts at the next edge, and a test compares a short ber run in both.
 - Icarus reads "\r" in a string literal as the letter r, so the trimming of the parameter
   file ate a leading r (rout_ohm read as out_ohm). Characters are now compared by code.
 - A comment starting with "Verilator" followed by a word is read by Verilator as a pragma
