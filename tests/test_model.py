@@ -214,6 +214,64 @@ def test_false_fires_against_rice(tmp_path):
     assert got["upcrossings"] == pytest.approx(want, rel=0.2)
 
 
+def ktc_rms(params):
+    """Steady rms of outp - outn from the kT/C terms alone, leaks off and bbamp ideal, by
+    carrying the covariance of (V1, V2, V_CR) through one slot's steps until it settles."""
+    p = {name: float(value) for name, value in params.items()}
+    kt = 1.380649e-23 * p["temp_k"]
+    ch1, cr, ch2 = p["ch1_f"], p["cr_f"], p["ch2_f"]
+    a1 = ch1 / (ch1 + cr)
+    a2 = ch2 / (ch2 + cr)
+    reset_var = 2 * kt / cr
+    leave_var = 2 * kt * ch1 / (cr * (ch1 + cr))
+    dump_var = 2 * kt * cr / (ch2 * (cr + ch2))
+
+    def step(cov, matrix, noise):
+        rows = [[sum(matrix[i][k] * cov[k][l] for k in range(3)) for l in range(3)] for i in range(3)]
+        new = [[sum(rows[i][l] * matrix[j][l] for l in range(3)) for j in range(3)] for i in range(3)]
+        return [[new[i][j] + noise[i] * noise[j] for j in range(3)] for i in range(3)]
+
+    cov = [[0.0] * 3 for _ in range(3)]
+    for _ in range(2000):
+        # reset CR joins CH1, then the other CR dumps into CH2, then CR leaves CH1
+        cov = step(cov, [[a1, 0, 0], [0, 1, 0], [0, 0, 1]], [0, 0, 0])
+        cov[0][0] += (1 - a1) ** 2 * reset_var
+        cov = step(cov, [[1, 0, 0], [0, a2, 1 - a2], [0, 0, 1]], [0, 0, 0])
+        cov[1][1] += dump_var
+        cov = step(cov, [[1, 0, 0], [0, 1, 0], [1, 0, 0]], [-math.sqrt(leave_var) * cr / ch1, 0,
+                                                             math.sqrt(leave_var)])
+    return p["amp_gain"] * math.sqrt(cov[1][1])
+
+
+def test_ktc_noise_against_its_equations(tmp_path):
+    changes = dict(IDEAL)
+    changes.update({"temp_k": "300", "amp_hp_hz": "0", "amp_bw_hz": "1e15"})
+    params = write_params(tmp_path / "ktc.txt", changes)
+    want = ktc_rms(read_params(params))
+    got = figures(run(params, "+mode=trace", "+slots=400000", "+carrier=0"))
+    report(f"kT/C alone at the comparator input: {1e3 * got['vdiff_rms_v']:.3f} mV rms, "
+           f"equations {1e3 * want:.3f}")
+    assert got["vdiff_rms_v"] == pytest.approx(want, rel=0.03)
+
+
+def test_resets_and_power_down(tmp_path):
+    trace = tmp_path / "trace.txt"
+    run(TYPICAL, "+mode=trace", "+slots=200", "+dbm=-50", f"+file={trace}")
+    rows = [line.split() for line in trace.read_text().splitlines() if not line.startswith("#")]
+    report(f"trace of {len(rows)} slots: en, frst, arst and cen held as seq releases them")
+    assert len(rows) == 200
+    for slot, en, frst, arst, cen, amp, v1, v2, vdiff, dout in rows[1:]:
+        if en == "0":
+            assert float(v1) == float(v2) == float(vdiff) == 0.0 and dout == "0", slot
+        if frst == "1":
+            assert float(v1) == float(v2) == 0.0, slot
+        if arst == "1":
+            assert float(vdiff) == 0.0, slot
+        if cen == "0":
+            assert dout == "0", slot
+    assert any(row[9] == "1" for row in rows), "the -50 dBm carrier never fired"
+
+
 def test_offset_sign_moves_ber():
     low = figures(run(TYPICAL, "+mode=ber", "+bits=400", "+dbm=-70"))
     report(f"-70 dBm, 400 bits: ber_pos {low['ber_pos']:.3g}, ber_neg {low['ber_neg']:.3g}")

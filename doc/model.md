@@ -221,9 +221,11 @@ network's fall away from 905 MHz and the sinc's null at 2 f_LO are included.
 comparator input at 1, 5, 20 and 60 MHz with the closed form of the equations above, with
 the leaks off and with the typical leaks, within 0.02 dB. A pole of 0.8 in place of 0.889
 would move them by 2.4 to 5.1 dB. It also compares the leak-free low-IF gain with
-(2/pi) gm / GR, a doubled gm with +6.02 dB, and the count of false fires on the input noise
-alone with Rice's crossing rate (505 against 490 over a million slots at 3 sigma, within
-20 %). It checks that the offset's sign moves the bit error
+(2/pi) gm / GR, a doubled gm with +6.02 dB, the kT/C noise alone with its covariance carried
+through the same steps (2.195 against 2.193 mV rms, within 3 %), and the count of false fires
+on the input noise alone with Rice's crossing rate (505 against 490 over a million slots at 3
+sigma, within 20 %). A trace checks that en, frst, arst and cen hold the filter, the amplifier
+and dout as they should. It checks that the offset's sign moves the bit error
 ratio the right way and that ber is the worse sign whichever sign that is, that cmp_vos_v of either sign is added the way that hurts, that a sign
 stops early above the limit, that Icarus and Verilator give the same trace and the same short
 ber run, and that a
