@@ -97,7 +97,7 @@ marked there.
 | fs_hz, if_ref_hz | sampling rate, the carrier offset of the gain figure | 1.8e9, 5e6 | |
 | src_ohm, lm_h, lm_ohm, lm_c_f | source and off-macro L-match | 50, 42 nH, 15.83, 0.61 pF | benches/lmatch.inc |
 | cin_f, gin_s | lnta's input admittance near 900 MHz | 74 fF, 58.8 uS | Benches, section Whole circuit |
-| gm_s, rout_ohm | lnta's transconductance and output resistance | 1.056 mS, 37.9 kohm | lnta_ac |
+| gm_s, rout_ohm | lnta's transconductance from rfin and output resistance | 0.978 mS, 37.9 kohm | lnta_ac (gm from the gate times the gate's 0.926 of rfin) |
 | cp_f | the commutated node's capacitance | 27.3 fF | csf_leak (sf, fs) |
 | ron_ohm, lo_overlap_s | lo switch Ron, lo/lob overlap | 800 ohm, 0 | csf, clkgen_phases |
 | ch1_f, cr_f, ch2_f | filter capacitors per side | 800, 100, 100 fF | drawn values, estimate |
@@ -164,7 +164,7 @@ tone's peak:
 |---|---|---|---|---|---|---|
 | largest tail after the guard, % of the tone | 3.5 | 3.5 | 3.1 | 2.8 | 2.2 | 1.2 |
 
-At 500 ns the tail is below 2.3 % of the tone (3 mV at 52 dB), against the 17 mV that is left
+At 500 ns the tail is below 2.3 % of the tone (2.8 mV at 52 dB), against the 17 mV that is left
 of the threshold with the +21 mV offset. A longer guard would take decisions away from the
 one-bits for little gain.
 
@@ -175,22 +175,37 @@ figures with estimated noise. No corner parameter file existed when they were ru
 
 | figure | value | limit | run |
 |---|---|---|---|
-| gain_db, port to comparator input at 5 MHz | 52.40 dB | >= 48 | gain |
-| gain_v2_db, port to CH2 | 34.93 dB | | gain |
-| ber at -60 dBm, +-21 mV with step and weight | 0 errors in 40000 bits a sign | 1e-3 | ber, 66 CPU-s |
-| sens_dbm | -67.09 dBm | -66 (stretch) | sens, 8 steps of 5000 bits, 54 CPU-s |
+| gain_db, port to comparator input at 5 MHz | 51.72 dB | >= 48 | gain |
+| gain_v2_db, port to CH2 | 34.26 dB | | gain |
+| ber at -60 dBm, +-21 mV with step and weight | 0 errors in 40000 bits a sign | 1e-3 | ber, 74 CPU-s |
+| sens_dbm | -66.44 dBm | -66 (stretch) | sens, 8 steps of 5000 bits, 57 CPU-s |
 | fs8_rejection_db | 33.85 dB | 40 (stretch) | resp |
 | noise at the comparator input, no carrier | 2.72 mV rms | | trace, 200000 slots |
 
 The noise splits into 2.10 mV from the input, 1.48 mV of kT/C and 0.88 mV from bbamp
 (rms, each alone), with 0.5 mV of the comparator's own at each decision on top. The gain
-agrees with rx_carrier at tt (52.05 dB, schematic with the extracted core) within 0.35 dB.
-The model's V2 is 1.7 dB above csf_leak's gain_v2_db at tt (33.21 dB), while its amplifier
+agrees with rx_carrier at tt (52.05 dB, schematic with the extracted core) within 0.33 dB.
+The model's V2 is 1.05 dB above csf_leak's gain_v2_db at tt (33.21 dB), while its amplifier
 gain is bbamp_ac's, so the split between filter and amplifier differs from the benches' by
 more than the total does. That difference is not explained yet.
 
-The bit error ratio falls from 0.15 at -68 dBm to 5.7e-3 at -67.25 dBm and to no error in
-10000 bits a sign from -67 dBm up (`make model-ber-curve`, 0.25 dB steps, 5 CPU-minutes).
+No corner parameter file existed, so the corners were checked by hand. Copies of the typical
+file took lnta_ac's figures at ss and ff (gm from the gate times the gate's share of rfin,
+0.935 at ss and 0.921 at ff, and Rout), bbamp_ac's gain, high-pass and bandwidth, the lo
+switch's Ron from the csf netlist's notes and the corner's temperature, and kept the rest.
+The model's gain was then moved by the difference between lnta_ac's rfin gain at the corner
+and the model's input network (17.07 dB), since cin_f and gin_s were not refitted. The
+lnta_ac runs behind these figures were `signoff sim` runs on the schematic.
+
+| corner | model gain_db | rx_carrier gain_db | model gain_v2_db | csf_leak gain_v2_db |
+|---|---|---|---|---|
+| tt | 51.72 | 52.05 | 34.26 | 33.21 |
+| ss, input network -0.30 dB | 50.25 | 49.36 | 32.88 | 32.25 |
+| ff, input network +0.18 dB | 49.27 | 49.71 | 31.74 | 31.69 |
+
+The bit error ratio falls from 0.15 at -67.5 dBm to 6.4e-2 at -66.75 dBm, 7e-4 at -66.5 dBm
+and no error in 10000 bits a sign from -66.25 dBm up (`make model-ber-curve`, 0.25 dB steps,
+4 CPU-minutes).
 A point above the limit stopped early, so its ratio is that of the bits it ran. The decision
 is "any decision in the bit", so with 2.72 mV of noise the edge is set by the tone's peak
 against the 61.6 mV that the -21 mV side has to clear, and the curve is a cliff. The + side
