@@ -203,13 +203,17 @@ lnta_ac runs behind these figures were `signoff sim` runs on the schematic.
 | ss, input network -0.30 dB | 50.25 | 49.36 | 32.88 | 32.25 |
 | ff, input network +0.18 dB | 49.27 | 49.71 | 31.74 | 31.69 |
 
+Every difference is within the 1.5 dB that the model must hold against the transistors. The
+model has no term for the lo switch's Ron against the commutated node's capacitance, which
+the design notes name as a loss at ss (Ron 6.9 kohm there), and that is the likely part of
+the 0.89 dB at ss. It was not run apart.
+
 The bit error ratio falls from 0.15 at -67.5 dBm to 6.4e-2 at -66.75 dBm, 7e-4 at -66.5 dBm
 and no error in 10000 bits a sign from -66.25 dBm up (`make model-ber-curve`, 0.25 dB steps,
-4 CPU-minutes).
-A point above the limit stopped early, so its ratio is that of the bits it ran. The decision
-is "any decision in the bit", so with 2.72 mV of noise the edge is set by the tone's peak
-against the 61.6 mV that the -21 mV side has to clear, and the curve is a cliff. The + side
-made no error at any power.
+4 CPU-minutes). A point above the limit stopped early, so its ratio is that of the bits it
+ran. The decision is "any decision in the bit", so with 2.72 mV of noise the edge is set by
+the tone's peak against the 61.6 mV that the -21 mV side has to clear, and the curve is a
+cliff. The + side made no error at any power.
 
 ![bit error ratio against input power, typical case file](model_ber_curve.png)
 
