@@ -17,11 +17,14 @@ SIM = Path(os.environ.get("WURX_SIM", ROOT / "build/model/wurx_sim"))
 INCIDENT_V = 316.2e-6  # -60 dBm into 50 ohm, peak
 IF_HZ = params.IF_HZ
 SLOT_S = 8 / params.FS_HZ
+# two slots: CRa and CRb take turns, and outp - outn alternates a little between their slots
+MEAN_S = 2 * SLOT_S
 
-# The run and its fit window, from the long runs at tt and ss: the 5 MHz figure over this
-# window agrees within 0.2 dB with the one over a longer window ending later.
-STOP_S = 110e-9
-WINDOW_S = 16 * 8 / params.FS_HZ
+# The run and its fit window. In 300 ns runs at tt and ss the figure over 16 slots ending at
+# 170 ns was within 0.16 dB of the one over the whole IF period ending at 300 ns; ending at
+# 150 ns it was 0.46 dB high at ss, where the gain is still creeping down.
+STOP_S = 170e-9
+WINDOW_S = 16 * SLOT_S
 
 
 class FitError(Exception):
@@ -59,8 +62,8 @@ def tone_fit(times, values, freq, start, stop, uniform=False):
     if not freq > 0 or not stop > start:
         raise FitError(f"no tone at {freq} Hz over {start} to {stop} s")
     picked = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
-    if len(picked) < 8:
-        raise FitError(f"{len(picked)} samples between {start:.4g} and {stop:.4g} s, at least 8 needed")
+    if len(picked) < 6:
+        raise FitError(f"{len(picked)} samples between {start:.4g} and {stop:.4g} s, at least 6 needed")
     if any(not (math.isfinite(t) and math.isfinite(v)) for t, v in picked):
         raise FitError("a sample is not a finite number")
     if any(b <= a for (a, _), (b, _) in zip(picked, picked[1:])):
@@ -104,14 +107,15 @@ def read_waves(path):
 
 
 def slot_means(times, values, start, stop, slot):
-    """(centres, means) of values over whole slots from start; the trapezoid rule inside each.
+    """(centres, means) of values over whole spans of length slot from start; the trapezoid rule.
 
-    A mean over exactly one slot removes the slot rate and all its harmonics (the dumps and the
-    LO), whatever their phase, which a fit over a fraction of an IF period would take for signal.
+    A mean over exactly one span removes its rate and all that rate's harmonics (the dumps, the
+    LO, the alternation of CRa and CRb), whatever their phase, which a fit over a fraction of an
+    IF period would otherwise take for signal.
     """
     count = int((stop - start) / slot + 1e-9)
-    if count < 8:
-        raise FitError(f"{count} whole slots between {start:.4g} and {stop:.4g} s, at least 8 needed")
+    if count < 6:
+        raise FitError(f"{count} whole spans between {start:.4g} and {stop:.4g} s, at least 6 needed")
     if not (times and times[0] <= start and times[-1] >= start + count * slot * (1 - 1e-9)):
         raise FitError(f"the samples do not cover {start:.4g} to {start + count * slot:.4g} s")
     centres, means = [], []
@@ -150,12 +154,12 @@ def gain_db(times, values, stop, window):
         raise FitError("a sample is not a finite number")
     if any(b <= a for a, b in zip(times, times[1:])):
         raise FitError("time does not increase")
-    count = int(window / SLOT_S + 1e-9)
-    start = stop - count * SLOT_S
-    centres, means = slot_means(times, values, start, stop, SLOT_S)
+    count = int(window / MEAN_S + 1e-9)
+    start = stop - count * MEAN_S
+    centres, means = slot_means(times, values, start, stop, MEAN_S)
     amplitude = tone_fit(centres, means, IF_HZ, centres[0], centres[-1], uniform=True)[0]
-    # the slot mean passes the IF by sinc(f_IF x slot)
-    amplitude /= math.sin(math.pi * IF_HZ * SLOT_S) / (math.pi * IF_HZ * SLOT_S)
+    # the mean over two slots passes the IF by sinc(f_IF x 2 slots)
+    amplitude /= math.sin(math.pi * IF_HZ * MEAN_S) / (math.pi * IF_HZ * MEAN_S)
     if amplitude <= 0:
         raise FitError("no 5 MHz tone in outp - outn")
     return 20 * math.log10(amplitude / INCIDENT_V)

@@ -295,7 +295,7 @@ def test_slot_means_known_answer():
     assert len(centres) == 16
     for centre, mean in zip(centres, means):
         assert mean == pytest.approx(1.0 + 1e8 * centre, rel=1e-5)
-    with pytest.raises(model_gain.FitError, match="whole slots"):
+    with pytest.raises(model_gain.FitError, match="whole spans"):
         model_gain.slot_means(times, ramp, 2 * slot, 6 * slot, slot)
     with pytest.raises(model_gain.FitError, match="do not cover"):
         model_gain.slot_means(times, ramp, 10 * slot, 30 * slot, slot)
