@@ -341,8 +341,9 @@ def comparator(figures, ibc_a, gate_f, temp_k):
             raise ParamsError(f"copies at {x1 * 1e3:g} and {x2 * 1e3:g} mV do not bracket the trip point "
                               f"(fb - fa = {d1:.4g}, {d2:.4g} V)")
         trips.append(x1 + (x2 - x1) * (-d1) / (d2 - d1))
-    vos = trips[1]
-    weight = (trips[0] - vos) / CMP_COPIES[0][1]
+    # an offset in series with the signal input: the comparator fires when x + vos > weight t
+    vos = -trips[1]
+    weight = (trips[0] - trips[1]) / CMP_COPIES[0][1]
 
     # The integrating pairs: variance 4 kT gamma / (gm T) for each pair, referred to the signal
     # input, with gm T = G C T read from the copies: G = d(fb - fa)/dx and C = I T / drop.
@@ -481,7 +482,8 @@ def make(env):
         "ron_ohm": "a lo switch's size from the extracted core, at lnta's output bias",
         "lo_overlap_s": "clkgen breaks before make at every corner (clkgen_phases: no overlap)",
         "amp_gain": "bbamp .ac from csf's CH2 top plates, cmp as its load; the peak less its two poles' skirts",
-        "thr_weight": "cmp copies with no mismatch, one decision each, trip points interpolated",
+        "thr_weight": "cmp copies with no mismatch, one decision each, trip points interpolated; cmp fires when "
+                      "outp - outn + cmp_vos_v > thr_weight (vthp - vthn)",
         "step_v": "a bound: the largest quiet drift over the corners (2.88 mV at ff) rounded up",
         "in_noise_a2hz": ".noise estimate at the carrier, source and match included",
         "amp_noise_v2hz": ".noise estimate at the IF, CH2's top plates held",

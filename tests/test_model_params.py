@@ -155,11 +155,12 @@ def comparator_figures(trip_40, trip_0, gain=2.0):
 
 def test_comparator_trip_points():
     announce("comparator offset and weight, both signs")
+    # trip points 40.6 and 0.2 mV: an offset of -0.2 mV in series with the input, weight 1.01
     vos, weight, _, _ = params.comparator(comparator_figures(40.6e-3, 0.2e-3), 10e-6, 100e-15, 300.0)
-    assert vos == pytest.approx(0.2e-3, abs=1e-9)
+    assert vos == pytest.approx(-0.2e-3, abs=1e-9)
     assert weight == pytest.approx(1.01, rel=1e-6)
     vos, weight, _, _ = params.comparator(comparator_figures(39.4e-3, -0.2e-3), 10e-6, 100e-15, 300.0)
-    assert vos == pytest.approx(-0.2e-3, abs=1e-9)
+    assert vos == pytest.approx(0.2e-3, abs=1e-9)
     assert weight == pytest.approx(0.99, rel=1e-6)
 
 
