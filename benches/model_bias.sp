@@ -3,6 +3,9 @@ model_bias: gmref's output currents at one corner, for the model's bench current
 .include @NETLIST@
 .include @BENCHES@/gmref_bias.inc
 
+* A deck of its own: with the other blocks' copies beside it, gmref's 40 ns transient cost
+* 134 CPU-s at tt for the 3 s it costs alone. The currents go to the next decks as bench sources.
+
 .control
 let gr_ibl = 0
 let gr_iba = 0

@@ -2,6 +2,8 @@ model_params: block figures of the wurx model at one corner
 .include @HEADER@
 .include @NETLIST@
 .include @BENCHES@/lmatch.inc
+
+* bench currents from gmref's copy at this corner (model_bias, the same command run)
 .param ibl_bench=@IBL@ iba_bench=@IBA@ ibc_bench=@IBC@ arst_level={vddd}
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -60,7 +62,9 @@ Vgon gon 0 {vddd}
 Vron dron ncm 1m
 XRon dron gon ncm 0 sg13_lv_nmos w=@LO_W@ l=@LO_L@ ng=@LO_NG@
 
-* working-point hints, replaced in the control block by the point tracked out of reset
+* working-point hints on every net of lnta, bbamp and the cmp load, replaced in the control
+* block by the point tracked out of bbamp's reset. Without them each op, ac and noise run
+* fell to gmin and source stepping (3 to 10 s each).
 @HINT_PARAMS@
 @HINT_NODESETS@
 

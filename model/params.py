@@ -405,7 +405,7 @@ def write_params(path, params, notes):
     for name, value in params.items():
         if name in notes:
             lines.append(f"# {notes[name]}")
-        lines.append(f"{name} = {value:.6g}")
+        lines.append(f"{name} = {value + 0.0:.6g}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -471,7 +471,7 @@ def make(env):
     check_input_network(params, figure(figures, "rfin_v"))
     for name, value in params.items():
         if name != "corner":
-            print(f"{name} = {value:.6g}", flush=True)
+            print(f"{name} = {value + 0.0:.6g}", flush=True)
     for name, value in cmp_extra.items():
         print(f"{name} = {value:.6g}", flush=True)
     notes = {
