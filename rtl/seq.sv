@@ -19,19 +19,24 @@ module seq #(
     // reset synchroniser: asserted with en low, released on the N_SYNC-th clk8 edge.
     // The flops' reset is level-sensitive in silicon. A simulation that starts with en
     // already low never sees a reset edge (clk8 is parked while en is low, so no clock
-    // edge comes either), so simulation alone adds a 1 ps pulse on the reset at power-up;
-    // it acts only through the real reset branches, so an unreset flop still shows 'x.
-    logic sim_por;
+    // edge comes either), so simulation alone holds the reset low for the first 1 ps and
+    // then pulses it; it acts only through the real reset branches, so an unreset flop
+    // still shows 'x. The hold is needed because a pulse ORed onto a reset that is high
+    // from time zero makes no edge, and the synchroniser then stayed 'x.
+    logic sim_por, sim_hold;
 `ifdef SYNTHESIS
     assign sim_por = 1'b0;
+    assign sim_hold = 1'b0;
 `else
     initial begin
+        sim_hold = 1'b1;
         sim_por = 1'b0;
-        #0.001 sim_por = 1'b1;
+        #0.001 sim_hold = 1'b0;
+        sim_por = 1'b1;
         #0.001 sim_por = 1'b0;
     end
 `endif
-    wire rst = !en || sim_por;
+    wire rst = (!en && !sim_hold) || sim_por;
     logic [N_SYNC-1:0] sync;
     always_ff @(posedge clk8 or posedge rst)
         if (rst) sync <= '0;
@@ -50,15 +55,19 @@ module seq #(
             frst  <= 1'b1;
             cen   <= 1'b0;
             valid <= 1'b0;
-            det   <= 1'b0;
         end else begin
             if (slot != W'(N_CEN)) slot <= slot + 1'b1;
             if (slot == W'(N_ARST)) arst <= 1'b0;
             if (slot == W'(N_FRST)) frst <= 1'b0;
             if (slot == W'(N_CEN))  cen  <= 1'b1;
             valid <= cen;
-            // at ss the first decision after cen reaches dec just after the edge at which
-            // valid rises, which then still reads the last active period's decision
-            if (valid && dec) det <= 1'b1;
         end
+
+    // det samples dec at clk8's fall, where ckc rises for the next decision, so that the
+    // decision of the slot before has had a whole slot to resolve. Sampled at the rise,
+    // dec had 0.28 ns before the edge (1.94 ns decision at ss) and missed setup by 0.24 ns
+    // at the slow corner, and the first valid decision was never read.
+    always_ff @(negedge clk8 or posedge rst_s)
+        if (rst_s)              det <= 1'b0;
+        else if (valid && dec) det <= 1'b1;
 endmodule
