@@ -29,7 +29,7 @@ build/seq/seq_netlist.v: build/seq/seq_synth.json
 	  write_verilog -noattr -noexpr $@"
 
 # benches: self-checking bench around the model, reset test, stock OpenROAD flow
-SEQ_MODEL        ?= model/wurx_model_pkg.sv model/wurx_model.sv
+SEQ_MODEL        ?= $(wildcard model/wurx_model_pkg.sv) model/wurx_model.sv
 SEQ_MODEL_PARAMS ?= tests/cases/model_params_tt.txt
 SEQ_CELL_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
