@@ -80,6 +80,8 @@ Cw_dout dout 0 3f
 + v(xcsf.crbp)={v_filter} v(xcsf.crbn)={v_filter} v(xcsf.v2p)={v_filter} v(xcsf.v2n)={v_filter}
 + v(xcmp.q)=0 v(xcmp.qb)={vddd}
 
+* a gain, not a quiet drift: reltol 3e-4 moves gain_tr_db by 0.001 dB at tt and ss, 13 % faster
+.option reltol=3e-4
 .save v(outp) v(outn) v(clk8)
 .control
 tran 10p @T_STOP@

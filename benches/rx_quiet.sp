@@ -4,7 +4,7 @@ rx_quiet: no carrier, whole circuit on transistors, seq as RTL
 .include ../spice/seq_cosim.spice
 .include rx_front.inc
 .save v(en) v(vddd) v(clk8) v(valid) v(dout) v(det) v(xwurx.outp) v(xwurx.outn)
-.tran 10p 410n
+.tran 10p 406n
 .control
 set wr_singlescale
 set wr_vecnames

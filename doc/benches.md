@@ -17,8 +17,8 @@ rf_amp (the source's EMF, twice the incident voltage) and t_en.
 
 | bench | stimulus | figures |
 |---|---|---|
-| rx_carrier | -60 dBm at 905 MHz from enable, start phase rf_phase, 425 ns; sequencer as RTL in d_cosim | t_detect_ns (enable to det rising); gain_db (5 MHz amplitude of outp - outn over the last whole IF period, over the port's 316.2 uV) |
-| rx_quiet | no carrier, 410 ns; sequencer as RTL | false_fires (valid decisions that fire from enable through 400 ns); t_valid_ns (the later of valid rising and outp - outn settled within 4 mV, its common mode within 1 %, sampled at mid-slot); drift_mv (largest abs(outp - outn) of those samples from valid rising through 400 ns) |
+| rx_carrier | -60 dBm at 905 MHz from enable, start phase rf_phase, 405 ns (400 ns from enable); sequencer as RTL in d_cosim | t_detect_ns (enable to det rising); gain_db (5 MHz amplitude of outp - outn over the last whole IF period, over the port's 316.2 uV) |
+| rx_quiet | no carrier, 406 ns; sequencer as RTL | false_fires (valid decisions that fire from enable through 400 ns); t_valid_ns (the later of valid rising and outp - outn settled within 4 mV, its common mode within 1 %, sampled at mid-slot); drift_mv (largest abs(outp - outn) of those samples from valid rising through 400 ns) |
 | power | -60 dBm carrier, en at 20 ns, 153 ns; sequencer as its Yosys netlist of kit cells at transistor level | pd_ua (both supplies, 5 to 20 ns, en low, bench clock running); active_mw (both supplies over five slots from the slot after cen) |
 | startup | lnta through the port and L-match with no carrier, into csf and bbamp loaded by cmp, all biased by gmref; clkgen from the bench clock; arst and frst released at slots 8 and 12 by bench sources; cen low | t_lnta_ns (lnta's output bias within 1 % of final from en); t_amp_ns (the later of the amplifier's output common mode and its vcm within 1 % of final) |
 
@@ -53,3 +53,23 @@ rest of the run.
 
 ref_loop reads the margin from a step because the switched capacitor has no small-signal model
 for an .ac probe.
+
+## Command benches
+
+The model's benches and the sequencer's are commands, not decks. Each model bench first runs
+model/params.py, which simulates the blocks at its corner through signoff's header and
+netlist (gmref's copy for the bench currents, lnta behind the port and L-match, the extracted
+filter core, bbamp with the comparator as load, four comparator copies) and writes the model's
+parameter file. The noise densities in it come from .noise and are estimates. The model then
+runs on that file (build/model/wurx_sim, built by Verilator). The sequencer's benches have no
+corners.
+
+| bench | what it runs | figures |
+|---|---|---|
+| model_gain | the parameter runs, the model's settled gain at 5 MHz, and a 170 ns transistor run of lnta, the extracted core, clkgen and bbamp with the comparator as load, from the port with a -60 dBm carrier at 905 MHz, biased by bench currents from gmref's copy, frst and arst released at 2 ns; the 5 MHz amplitude of outp - outn is fitted to two-slot means over the last 16 slots | gain_model_db, gain_tr_db, error_db |
+| ber | the parameter runs, then PRBS OOK at 100 kbps and -60 dBm, 40,000 bits for each sign of a 21 mV offset with the systematic step added, a random carrier phase for each bit, decisions counted after a 500 ns guard time | ber (the worse sign), ber_pos, ber_neg, errors, bits, slots_per_s |
+| sensitivity | the parameter runs, then a bisection of the input power between -76 and -52 dBm in 6 steps (0.375 dB) of 5,000 bits a sign | sens_dbm |
+| model_resp | the parameter runs, then the settled gain at 5 MHz and at fs/8 offset from the LO | fs8_rejection_db |
+| seq_bench | seq with the model on the typical case file in Icarus: reset values, the slots of arst, frst, cen and valid, det with and without a carrier, en dropped and raised | failures |
+| seq_reset | seq's RTL built with SYNTHESIS and its Yosys netlist on the kit's cell models in Icarus, from unknown and floating inputs | unknown_outputs |
+| seq_flow | seq through the stock OpenROAD flow (flow/seq/), slack at the slow and fast Liberty with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns |

@@ -186,6 +186,7 @@ slots from en rising and were set from the slow corner.
 | cen rises | 24 | the comparator's clock is enabled |
 | valid rises | 25 | with the first decision made while cen was high |
 
-The comparator's held decision dec is sampled at clk8 rising, so the decision sampled at an
-edge was made in the slot before it. det is set by the first valid decision that fires and
-holds until en falls.
+det samples the comparator's held decision dec at clk8's fall, where ckc rises for the next
+decision, so the decision it reads was made in the second half of the slot before and has had
+half a slot to settle. det is set by the first valid decision that fires and holds until en
+falls.

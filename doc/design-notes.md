@@ -67,8 +67,8 @@ what was changed. Open ones say so.
 1. **Never reset under d_cosim** (clkgen_phases): en starts low and the slot clock is parked, so
    the simulator never sees an edge of the asynchronous reset, and every output stayed low. Fix:
    a 1 ps power-on pulse into the same reset, in simulation only (`ifndef SYNTHESIS`), standing
-   for the level-sensitive reset that en low is in silicon. The Icarus reset test (not built
-   yet) must drive en itself and not lean on this pulse.
+   for the level-sensitive reset that en low is in silicon. The Icarus reset test drives en
+   itself on the build with SYNTHESIS defined, so it does not lean on this pulse.
 2. **One slot early**: clkgen starts clk8 with the first rising edge after en, so the k-th edge
    opens slot k - 1. Fix: the slot counter starts at N_SYNC; arst falls at 35.05 ns (slot 8).
 3. **A stale decision could set det** (rx_quiet, ss, with clkgen's new lo timing): the comparator's
@@ -79,6 +79,53 @@ what was changed. Open ones say so.
    decisions from the edge after valid rises (`valid && dec`), which costs one slot of detection
    time; and the whole-circuit decks start the latch decided, as the power deck did, since
    from its metastable operating point it resolves at a random late time.
+   Item 4 replaced the skipped slot: det now reads dec at clk8's fall.
+4. **dec to det missed setup at the slow corner** (seq_flow, slow Liberty, 5 % derate): ckc
+   rises at clk8's fall and the decision takes 1.94 ns at ss, so dec reached the flop at clk8's
+   rise with -0.24 ns of slack. The whole-circuit runs agree: dout moved 3.9 to 4.3 ns after
+   clk8's rise, 0.1 to 0.5 ns before the next one. Fix: det samples dec at clk8's fall, where
+   the decision before has had half a slot to settle (2.3 ns of setup margin) and the next has
+   not begun. det rises half a slot later: t_detect_ns 215.2, 210.9 and 130.1 ns at tt, ss and
+   ff against 213.0, 208.7 and 127.9, and rx_quiet at ss still gives no fire (signoff sim).
+5. **The power-on pulse made no edge** (seq_bench): with en low from time zero the reset was
+   already high, so the pulse ORed onto it did nothing, the synchroniser stayed unknown and
+   the first sequence ran two slots early. Fix: in simulation only, the reset is held low for
+   the first picosecond and then pulsed.
+6. **The flow's grid did not fit** (seq_flow, PDN-0185): at 30 % utilisation the 51 um core was
+   too narrow for the stock grid's TopMetal1 straps. Fix: CORE_UTILIZATION 10. With
+   HOLD_SLACK_MARGIN 0.05 the fast corner's hold slack was 0.049 ns; 0.1 gives 0.118 ns.
+
+## Model
+
+1. **The ber loop was slow** (wurx_sim, ber): the first top stepped slots through a clock made
+   with delays under Verilator's timing support, 1.2 million slots a second and about 150 s a
+   ber run. Fix: the C++ main drives clk8, the bits run in a clocked block, and the Gaussian
+   draws use the polar method, 2.4 million slots a second.
+2. **Icarus and Verilator ordered the bit engine's start differently** (a 150-bit run stopped at
+   bit 90 in one and 115 in the other). Fix: it is armed mid-slot, and a test compares a short
+   ber run in both.
+3. **kT/C of the leaving rotating capacitor was drawn twice** (on CR and on CH1, independently),
+   4.6 % too much noise. Fix: one correlated draw.
+4. **Icarus read "\r" in a string as the letter r**, so rout_ohm was read as out_ohm. Fix:
+   characters are compared by their codes.
+5. **The parameter runs fell to gmin and source stepping** (model_params, one deck with every
+   block): 4.7 CPU-minutes at tt, most of it gmref's transient carrying every other block.
+   Fix: gmref's copy runs in a deck of its own, and every node of lnta, bbamp and the comparator
+   load is hinted from a point tracked out of bbamp's reset: 10 to 13 CPU-seconds a corner.
+6. **The chain's gain fit over a third of an IF period was unreliable** (model_gain): slot-rate
+   ripple and the alternation of CRa's and CRb's slots moved it by up to 2 dB for a 5 ns move of
+   the window. Fix: a fit of a sine, an offset and a slope to means over two slots, corrected
+   for the averaging, over 16 slots ending at 170 ns, within 0.16 dB of the fit over a whole IF
+   period ending at 300 ns at tt and ss.
+7. **bbamp's gain read from its peak was 0.15 dB above its 5 MHz gain.** Fix: amp_gain is
+   anchored at the IF, with the high-pass and the closed-loop pole taken out.
+8. **Open: the model reads 0.97 dB above the chain at ss** (model_gain: 50.17 against 49.20 dB),
+   against 0.05 at tt and 0.21 at ff. The chain's gain at ss still creeps down through the run
+   (1.13 dB above the 300 ns figure) while lnta's bias swings about 9 mV with a 250 to 300 ns
+   period, the underdamped loop of lnta_startup. The model carries lnta's settled bias.
+9. **Open: the fs/8 rejection is 32 to 36 dB** against the stretch row's 40 (model_resp): Cp and
+   lnta's Rout leak charge between packets, which weights the eight packets unequally and fills
+   the FIR's null at fs/8. With no leak the same model gives 103.6 dB.
 
 ## Benches
 
@@ -367,6 +414,13 @@ what was changed. Open ones say so.
    (pm_deg 78.418 / 84.130 / 74.585, pm_cm_deg 63.467 / 73.031 / 52.520), and a run takes 0.5 to
    1.1 CPU-minutes in place of 2.6 to 4. The planted Miller-capacitor fault gives pm_cm_deg 37.2,
    48.9 and 25.0 deg at tt, ss and ff on the one-copy deck.
+10. **rx_carrier ran 20 ns past the row's window, rx_quiet 4 ns.** The detection row ends 400 ns
+   after enable (405 ns into the deck). Read from the waveforms of the clean-clone CI of commit
+   8289061, cut at 405 ns, gain_db moves by +0.028, +0.032 and -0.004 dB at tt, ss and ff
+   against the 425 ns run and t_detect_ns not at all; rx_quiet cut at 406 ns gives the same
+   false_fires, t_valid_ns and drift_mv (1.188 against 1.187 mV at tt). Fix: rx_carrier stops at
+   405 ns and rx_quiet at 406 ns, about 3.5 CPU-minutes less over the six runs. The crossings
+   run (doc/crossings.md) was made with the 425 ns deck and is not rerun.
 
 ## csf layout (the drawn filter core)
 
