@@ -25,7 +25,7 @@ build/model/wurx_sim.vvp: $(MODEL_SRC)
 MODEL_CORNER_PARAMS ?= $(wildcard build/model/params/model_params_*.txt)
 model-ber-curve: model deps
 	$(PYTHON) model/ber_curve.py --sim $(MODEL_SIM) --fallback $(MODEL_PARAMS) \
-	  --png doc/model_ber_curve.png $(MODEL_CORNER_PARAMS)
+	  --low-dbm -70 --high-dbm -62 --step-db 0.5 --png doc/model_ber_curve.png $(MODEL_CORNER_PARAMS)
 
 # outside CI: the filter's response from 0 to fs/2 of IF
 model-spectrum: model deps

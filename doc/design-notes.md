@@ -421,6 +421,16 @@ what was changed. Open ones say so.
    false_fires, t_valid_ns and drift_mv (1.188 against 1.187 mV at tt). Fix: rx_carrier stops at
    405 ns and rx_quiet at 406 ns, about 3.5 CPU-minutes less over the six runs. The crossings
    run (doc/crossings.md) was made with the 425 ns deck and is not rerun.
+11. **Issue 7's benches put CI over its CPU budget** (estimated from `signoff sim` runs: the
+   model_gain chain 7 to 8 CPU-minutes a corner, ber about 1.8, sensitivity 1, the seq flow 2,
+   the new faults about 3). Tried for the whole-circuit decks, each on rx_carrier and rx_quiet
+   at tt against the same decks with the default options: KLU in place of Sparse 1.3, the same
+   figures to the last digit and no faster (20.2 and 20.3 CPU-minutes); reltol 3e-4, 2 % faster
+   and drift_mv 1.245 against 1.188 mV, not taken. For the model_gain chain reltol 3e-4 moved
+   gain_tr_db by 0.001 dB at tt and ss and ran 13 % faster, so it is taken there. For the
+   offset bench a 0.2 ns step cap moved 13 of 30 samples by one decision (1 mV), not taken.
+   Starting the chain with frst already low did not settle it sooner (ss still moves 0.4 dB
+   from 170 to 300 ns), not taken.
 
 ## csf layout (the drawn filter core)
 

@@ -208,14 +208,18 @@ model has no term for the lo switch's Ron against the commutated node's capacita
 the design notes name as a loss at ss (Ron 6.9 kohm there), and that is the likely part of
 the 0.89 dB at ss. It was not run apart.
 
-The bit error ratio falls from 0.15 at -67.5 dBm to 6.4e-2 at -66.75 dBm, 7e-4 at -66.5 dBm
-and no error in 10000 bits a sign from -66.25 dBm up (`make model-ber-curve`, 0.25 dB steps,
-4 CPU-minutes). A point above the limit stopped early, so its ratio is that of the bits it
-ran. The decision is "any decision in the bit", so with 2.72 mV of noise the edge is set by
-the tone's peak against the 61.6 mV that the -21 mV side has to clear, and the curve is a
-cliff. The + side made no error at any power.
+The bit error ratio against input power (`make model-ber-curve`, 10000 bits a sign, 0.5 dB
+steps, about 12 CPU-minutes) ran on parameter files that model/params.py made at tt, ss and
+ff from block simulations of the schematic and the extracted core (`signoff sim
+signoff/wurx.toml model_resp --corner C`, its params.txt copied to
+build/model/params/model_params_C.txt). The + side made no error at any power. The - side
+crosses 1e-3 between -66.5 and -66.0 dBm at tt (2e-4 at -66.0), between -64.5 and -64.0 dBm
+at ss and between -64.0 and -63.5 dBm at ff. A point above the limit stopped early, so its
+ratio is that of the bits it ran (the flat 0.15). The decision is "any decision in the bit",
+so the edge is set by the tone's peak against the threshold that the -21 mV side has to clear,
+and the curve is a cliff.
 
-![bit error ratio against input power, typical case file](model_ber_curve.png)
+![bit error ratio against input power at tt, ss and ff](model_ber_curve.png)
 
 The fs/8 rejection misses its stretch target because of the leaks. The commutated node's
 capacitance and lnta's output resistance make the early packets of a slot decay before the
