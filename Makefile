@@ -5,7 +5,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps main check test signoff crossings clean
+.PHONY: all build deps main check test signoff crossings datasheet-plots clean
 all: main
 
 include mk/seq.mk
@@ -37,6 +37,15 @@ check: test signoff
 # outside CI: each block's shortest bench at the crossings, rx_carrier at four start phases
 crossings: build
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
+
+# outside CI, after `make check`: the corners' parameter files that signoff's model_resp runs
+# made, then the datasheet's gain plots from the model on them and signoff's conversion_gain
+datasheet-plots: model deps
+	mkdir -p build/model/params
+	for corner in tt ss ff; do \
+	  cp build/signoff/wurx/spec/model_resp/$$corner/params.txt build/model/params/model_params_$$corner.txt; \
+	done
+	$(PYTHON) tools/plot_response.py --response-png doc/response.png --corners-png doc/gain_corners.png
 
 clean:
 	rm -rf build

@@ -22,8 +22,9 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - Every leak in the gain equation, lo/lob break before make, Rf of 300 kohm for bias
        only, cascoded transconductor, Cp kept near 26 fF.
      - csf_leak (cp_ff, gp_us, gain_v2_db), lnta_ac (rout_kohm, cout_ff), clkgen_phases
-       (lo_overlap_ps); rx_carrier gain_db in CI on the extracted core. model_gain is not built
-       yet. Open: lnta's output resistance (about 30 kohm) stays below its 0.2 Mohm target.
+       (lo_overlap_ps); rx_carrier gain_db in CI on the extracted core; model_gain in CI, whose
+       model carries Cp, Rout and Ron from block simulations at each corner. Open: lnta's output
+       resistance (about 30 kohm) stays below its 0.2 Mohm target.
    * - DR-2
      - A bare self-biased inverter's current moves about six-fold from ss -40 C to tt.
      - high
@@ -46,13 +47,14 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - sump/sumn named both CH2's top plates and the summing nodes.
      - high
      - sump/sumn are CH2's bottom plates, the top plates stay inside csf.
-     - csf and bbamp port lists.
+     - csf and bbamp port lists; model_gain in CI (the model's second pole against the
+       transistors' gain at tt, ss and ff).
    * - DR-6
      - The loop margin is lowest with CH2's top plate floating (feedback factor about 0.3).
      - medium
      - Compensated for the floating case.
-     - amp_stb pm_deg, worst of floating, on CR and grounded, in CI: 78.4 deg at tt, 74.6 at
-       ff; open at ss, where the deck finds no operating point.
+     - amp_stb pm_deg, worst of floating, on CR and grounded, in CI at tt, ss and ff (78.4,
+       84.1 and 74.6 deg).
    * - DR-7
      - enable_to_valid could not fail, as valid is a count of slots.
      - high
@@ -78,8 +80,9 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - Above about 55 dB the noise fires beyond a 1e-3 bit error ratio.
      - high
      - Gain window 49 to 53 dB (RB-3), rows gain_window_low and gain_window_high.
-     - rx_carrier gain_db in CI against the window rows; the ber bench and model are not
-       built yet.
+     - rx_carrier gain_db in CI against the window rows; ber in CI at tt, ss and ff (40,000
+       bits a sign, model); the model's false-fire count against Rice's rate in
+       tests/test_model.py.
    * - DR-12
      - Floating TSPC nodes in power-down drift to mid-rail at ff 85 C.
      - high
@@ -98,16 +101,17 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
    * - DR-15
      - About 12 whole-circuit runs of 10 to 20 minutes each pass CI's time.
      - minor
-     - Saved nodes only, decks as short as their figures need (rx_carrier 425 ns, the power
-       deck 153 ns, the offset ramp 1 mV a decision).
+     - Saved nodes only, decks as short as their figures need (rx_carrier 405 ns, the power
+       deck 153 ns, the offset ramp 1 mV a decision, model_gain's chain 170 ns).
      - The run table that .ci/run prints.
    * - R2-1
      - A one's decaying tail fires in the next zero, and a bit error bench whose bits all end
        at one IF phase can hide it.
      - high
      - The ber bench draws the carrier phase for each bit and counts decisions after a guard
-       time.
-     - Not built yet (the model and its ber bench are pending).
+       time of 500 ns, after which the previous bit's tail is below 2.2 % of the tone.
+     - ber in CI at tt, ss and ff; the guard time's tail measured by the model's trace mode
+       (doc/model.md).
    * - RV-1
      - The rhigh constant-gm reference moves 0.46x to 2.2x of its tt current: gain 44.8 dB at
        ss, start-up 150 ns (lnta) and 124 ns (bbamp) at ss.
@@ -138,10 +142,12 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
    * - RV-4
      - CI spent about 245 core-minutes, over what a 2-core machine can run in 120 minutes.
      - high
-     - rx_carrier 425 ns, the power deck 153 ns with its latch started decided, the offset
-       ramp 1 mV a decision with bench bias that stops at the first firing decision, amp_stb's
-       operating point at ss mended, the power and startup decks at looser tolerances. CI
-       took 32.5 minutes on 8 cores and 193.6 CPU-minutes, no run above 21.7 minutes.
+     - rx_carrier 405 ns and rx_quiet 406 ns, the power deck 153 ns with its latch started
+       decided, the offset ramp 1 mV a decision with bench bias that stops at the first firing
+       decision, amp_stb on one amplifier, the power and startup decks at looser tolerances.
+       That reached 193.6 CPU-minutes before the model; with the model's benches and the
+       sequencer's flow CI took 236.4 CPU-minutes and 37.2 minutes on 8 cores, no run above
+       24.0. Open: the CPU budget (signoff/pending, ci:cpu_minutes).
      - The run table and CPU time that .ci/run prints; the crossings compare 425 and 605 ns.
    * - RV-5
      - The review table was not where the specification names it, the stability probe sat
@@ -192,10 +198,9 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - At ss the first decision after cen reaches dout just after the edge at which valid
        rises, so seq could read the comparator latch's stale state as a fire.
      - high
-     - seq counts decisions from the edge after valid rises; the decks start the latch
-       decided.
-     - rx_quiet false_fires at tt, ss and ff in CI. The sequencer's own bench is not built
-       yet.
+     - The decks start the latch decided; seq first skipped a slot, and now det samples dec at
+       clk8's fall, half a slot after the decision (RS-1).
+     - rx_quiet false_fires at tt, ss and ff in CI; seq_bench in CI.
    * - RC-3
      - bbamp_ac and amp_stb found no true operating point at ss (and bbamp_ac at ff): hints on
        nodes that do not exist, and a transient fallback that stops off DC.
@@ -211,3 +216,18 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
        at tt). The pole row's margin at ff is then thin (0.998 % against 1 %).
      - csf_quiet; core_pole_ratio in CI (signoff/csf.toml); the coupling figures in the design
        notes.
+   * - RS-1
+     - det sampled dec at clk8's rise, 0.1 to 0.5 ns after the decision settles: the stock
+       flow's slow corner gave -0.24 ns of setup slack on dec, so the first decisions could be
+       missed or read stale in silicon.
+     - high
+     - det samples dec at clk8's fall, where the decision before has settled and the next has
+       not begun (2.3 ns of margin); detection moves half a slot later.
+     - seq_flow slack_slow_ns and slack_fast_ns, seq_bench, rx_carrier and rx_quiet in CI.
+   * - RS-2
+     - In simulation, a power-on pulse ORed onto a reset already high from time zero made no
+       edge, so seq's synchroniser stayed unknown and the sequence ran two slots early.
+     - medium
+     - In simulation only, the reset is held low for the first picosecond, then pulsed; the
+       reset test runs on the build with SYNTHESIS defined, which has neither.
+     - seq_bench and seq_reset in CI.

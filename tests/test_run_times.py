@@ -10,13 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from run_times import RunTimeError, main, report, run_minutes  # noqa: E402
 
 
-def make_run(root, name, start, end):
+def make_run(root, name, start, end, log="run.log"):
     folder = root / name
-    folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text("done\n")
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / log).write_text("done\n")
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (end, end))
 
 
 def test_minutes_known_answer(tmp_path):
@@ -52,3 +52,22 @@ def test_garbled_times_and_empty_folder_fail(tmp_path):
     assert main([str(tmp_path / "absent")]) == 2
     (tmp_path / "empty").mkdir()
     assert main([str(tmp_path / "empty")]) == 2
+
+
+def test_command_benches_count_and_nested_runs_do_not(tmp_path):
+    print("a command bench counts; a fault's nested signoff run counts only through its runs")
+    make_run(tmp_path, "spec/model_gain/tt", 0.0, 420.0, log="command.log")
+    make_run(tmp_path, "faults/f1", 0.0, 600.0)
+    make_run(tmp_path, "faults/f1/run/spec/amp_stb/tt", 10.0, 70.0)
+    make_run(tmp_path, "faults/f1/run/spec/ber/ss", 10.0, 130.0, log="command.log")
+    runs = run_minutes(tmp_path)
+    assert runs == {"spec/model_gain/tt": pytest.approx(7.0),
+                    "faults/f1/run/spec/amp_stb/tt": pytest.approx(1.0),
+                    "faults/f1/run/spec/ber/ss": pytest.approx(2.0)}
+
+
+def test_missing_command_log_fails(tmp_path):
+    make_run(tmp_path, "spec/ber/tt", 0.0, 60.0, log="command.log")
+    (tmp_path / "spec/ber/tt/command.log").unlink()
+    with pytest.raises(RunTimeError):
+        run_minutes(tmp_path)

@@ -10,25 +10,32 @@ class RunTimeError(Exception):
 
 
 def run_minutes(root):
-    """{run folder relative to root: minutes} for every run folder under root.
+    """{run folder relative to root: minutes} for every simulation run under root.
 
-    signoff writes run.log.cmd as a run starts and run.log until it ends; ngspice runs on one
-    thread, so the wall time between them bounds the run's CPU time from above.
+    signoff writes run.log.cmd (a deck) or command.log.cmd (a command bench) as a run starts
+    and the log until it ends; each simulator runs on one thread, so the wall time between them
+    bounds the run's CPU time from above. A fault's folder holds a nested signoff run whose own
+    log spans its runs below it, so a folder with runs beneath it is not counted itself.
     """
     root = Path(root)
     if not root.is_dir():
         raise RunTimeError(f"{root}: no such folder")
+    starts = sorted(root.rglob("run.log.cmd")) + sorted(root.rglob("command.log.cmd"))
+    folders = {start.parent for start in starts}
     runs = {}
-    for command in sorted(root.rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    for command in starts:
+        folder = command.parent
+        if any(other != folder and folder in other.parents for other in folders):
+            continue
+        log = command.with_name(command.name[: -len(".cmd")])
         if not log.is_file():
-            raise RunTimeError(f"{command.parent}: run.log is missing (the run never wrote its log)")
+            raise RunTimeError(f"{folder}: {log.name} is missing (the run never wrote its log)")
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
-            raise RunTimeError(f"{command.parent}: run.log is older than run.log.cmd")
-        runs[str(command.parent.relative_to(root))] = seconds / 60
+            raise RunTimeError(f"{folder}: {log.name} is older than {command.name}")
+        runs[str(folder.relative_to(root))] = seconds / 60
     if not runs:
-        raise RunTimeError(f"{root}: no run folder (run.log.cmd) found")
+        raise RunTimeError(f"{root}: no run folder (run.log.cmd or command.log.cmd) found")
     return runs
 
 

@@ -10,7 +10,10 @@ capacitive feedback and a double-tail comparator against a 40 mV threshold follo
 sequenced by a TSPC clock generator and a SystemVerilog sequencer. A bias reference makes the
 transconductor's gm track a switched capacitor, so the filter's gain is a ratio of capacitors.
 Every analog block is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rhigh, and
-the filter core is drawn by a klayout.db script and simulated from its extraction.
+the filter core is drawn by a klayout.db script and simulated from its extraction. A
+real-number SystemVerilog model of the receiver, whose parameters come from block simulations
+at each corner, runs the bit error ratio over 40,000 bits a corner. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -36,59 +39,77 @@ the filter core is drawn by a klayout.db script and simulated from its extractio
 | gmref | spice/bbamp.spice | beta multiplier whose resistor is a switched capacitor on lo/lob, so gm = k fsc Csc; current outputs ibl, iba, ibc |
 | bbamp | spice/bbamp.spice | fully differential two-stage Miller OTA (bbcore), Cf = CH2/8, replica-biased pseudo-resistors, vcm replica |
 | cmp | spice/cmp.spice | double-tail comparator, each input pair on its own current-source tail, SR output latch |
-| seq | rtl/seq.sv | sequencer at fs/8: arst at slot 8, frst at slot 12, cen at slot 24, valid and det |
+| seq | rtl/seq.sv, flow/seq/ | sequencer at fs/8: arst at slot 8, frst at slot 12, cen at slot 24, valid and det; the kit's stock OpenROAD flow |
 | wurx | spice/wurx.spice | the wiring, with estimated wire loads |
+| model | model/wurx_model.sv | real-number model: windowed integration in closed form, FIR and both IIR poles once a slot, every leak, bbamp and cmp, noise; parameters from block simulations (model/params.py) |
 
 ## Results
 
-Every figure below names its run and its source. The runs are `signoff sim signoff/wurx.toml
-BENCH --corner C` on commit 3423795 on 2026-12-21, one bench at one corner each, at tt (1.2 V,
-27 C), ss (1.14 V, -40 C, wcs passives) and ff (1.26 V, 85 C, bcs passives), and the offset row
-over its 30 fixed seeds; the commits after 3423795 change documents and the pending list only.
-CI (`bash .ci/run`, which runs `make check`) in a clean clone of commit f9d61ba with an empty
-HOME gave the same figure for every row, ended SIGNOFF PASS for csf and SIGNOFF OPEN for wurx
-(every failure pending), and passed its 54 tests. The crossings run that followed found carrier
-phase 0 the latest to detect, so commit 8289061 moved rx_carrier to it; the rx_carrier rows
-below come from the clean-clone CI of 8289061, which ended SIGNOFF PASS for csf and SIGNOFF OPEN
-for wurx (every failure pending), passed its 54 tests, and took 32.1 minutes and 195.2
-CPU-minutes.
-In every whole-circuit figure the blocks are schematics and the filter core csf is its
-extraction from the drawn layout ("schematic + extracted core"). No model exists yet. Bold
-figures miss their limit and stand in `signoff/pending` with their causes and attempts.
+Every figure below comes from one clean-clone CI run of commit 128ce6f on 2026-12-21 (`bash
+.ci/run` with an empty HOME, which runs `make check`: 142 tests passed, `signoff run
+signoff/csf.toml` ended SIGNOFF PASS and `signoff run signoff/wurx.toml` SIGNOFF OPEN, every
+failure pending). Corners are tt (1.2 V, 27 C), ss (1.14 V, -40 C, wcs passives) and ff (1.26
+V, 85 C, bcs passives). "Transistors" means every block as its schematic with the filter core
+csf as its extraction from the drawn layout. "Model" means the real-number model on parameters
+from block simulations at the same corner in the same run. Bold figures miss their limit and
+stand in `signoff/pending` with their causes and attempts.
 
-| row | limit | tt | ss | ff | source, run |
+| row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| detect_carrier, -60 dBm from enable, carrier phase 0 deg | <= 400 ns | 213.0 | 208.7 | 127.9 | schematic + extracted core, rx_carrier, CI of commit 8289061 |
-| quiet_no_detect, fires from enable through 0.4 us | 0 | 0 | 0 | 0 | schematic + extracted core, rx_quiet |
-| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 52.05 | 49.36 | 49.71 | schematic + extracted core, rx_carrier, CI of commit 8289061 (ss over the last IF period before 605 ns: 48.83) |
-| gain window (project's rows, RB-3) | 49 to 53 dB | 52.05 | 49.36 | 49.71 | schematic + extracted core, rx_carrier, CI of commit 8289061 |
-| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 112.8 | 110.9 | 112.2 | schematic + extracted core, rx_quiet |
-| quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | 1.19 | **2.72** | **2.88** | schematic + extracted core, rx_quiet |
-| offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 6.02 | | | schematic, offset, 30 seeds (-15.8 to +9.2 mV) |
-| active_power | <= 1.3 mW | 0.803 | | | schematic + extracted core, power (0.27 analog, 0.53 digital) |
-| powerdown_current | <= 5 uA | | | 1.77 | schematic + extracted core, power, bench clock running |
+| detect_carrier, -60 dBm from enable, carrier phase 0 deg | <= 400 ns | 215.2 | 210.9 | 130.1 | transistors, rx_carrier |
+| quiet_no_detect, fires from enable through 0.4 us | 0 | 0 | 0 | 0 | transistors, rx_quiet |
+| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 52.08 | 49.39 | 49.71 | transistors, rx_carrier |
+| gain window (project's rows, RB-3) | 49 to 53 dB | 52.08 | 49.39 | 49.71 | transistors, rx_carrier |
+| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 112.8 | 110.9 | 112.1 | transistors, rx_quiet |
+| quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | 1.19 | **2.72** | **2.88** | transistors, rx_quiet |
+| offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 6.02 | | | schematic, offset, 30 seeds |
+| active_power | <= 1.3 mW | 0.805 | | | transistors, power, sequencer as kit cells |
+| powerdown_current | <= 5 uA | | | 1.77 | transistors, power, bench clock running |
+| bit_error_ratio, -60 dBm, +-21 mV offset, 40,000 bits a sign | <= 1e-3 | 0 | 0 | 0 | model, ber |
+| model_gain_agreement, model against the transistor chain at 5 MHz | <= 1.5 dB | 0.05 | 0.97 | 0.21 | model and transistors, model_gain |
 | amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.4 | 84.1 | 74.6 | schematic, amp_stb |
 | amp_cm_phase_margin | >= 45 deg | 63.5 | 73.0 | 52.5 | schematic, amp_stb |
-| lnta_startup, within 1 % from enable | <= 100 ns | **141.1** | **not settled in 200 ns** | 42.2 | schematic + extracted core, startup |
-| amp_startup, within 1 % from enable | <= 100 ns | 51.1 | 57.8 | 47.8 | schematic + extracted core, startup |
-| core_pole_ratio, a1 and a2 of the drawn core, 10 samples | <= 1 % | 0.87 | 0.88 | 0.998 | extracted core, CI of commit f9d61ba (tt) and `signoff sim signoff/csf.toml csf_poles` (ss, ff) on the same drawing |
-| DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, CI of commit f9d61ba |
-| bit_error_ratio, model_gain_agreement (model) | | not built | | | |
-| sequencer bench, reset test, flow | | not built | | | |
+| lnta_startup, within 1 % from enable | <= 100 ns | **141.1** | **not settled in 200 ns** | 42.2 | transistors, startup |
+| amp_startup, within 1 % from enable | <= 100 ns | 51.1 | 57.8 | 47.8 | transistors, startup |
+| sequencer_bench, failed checks | 0 | 0 | | | RTL and model, seq_bench |
+| sequencer_reset, unknown outputs (RTL and kit-cell netlist) | 0 | 0 | | | Icarus, seq_reset |
+| sequencer_route, routing violations | 0 | 0 | | | stock OpenROAD flow, seq_flow |
+| sequencer_slack_slow / _fast, 5 % derate | >= 0 ns | 0.359 / 0.118 | | | stock OpenROAD flow, seq_flow |
+| core_pole_ratio, a1 and a2 of the drawn core, worst of 10 samples | <= 1 % | 0.866 | 0.88 | 0.998 | extracted core, csf_poles (signoff/csf.toml runs tt; ss and ff from `signoff sim` on the same drawing before this run) |
+| DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, signoff/csf.toml |
+| sensitivity (stretch) | <= -66 dBm | **-65.9** | **-64.4** | **-63.6** | model, sensitivity |
+| fs/8 rejection (stretch) | >= 40 dB | **34.6** | **36.1** | **31.9** | model, model_resp |
 
-The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2. The CI run of commit f9d61ba
-took 32.5 minutes of wall time on 8 cores and 193.6 CPU-minutes (user and system), within the
-200 that a 2-core CI machine allows; its longest run, rx_carrier at ff, took 21.7 minutes. Block figures
-(reference currents, gm, gain to V2, high-pass corner, decision time, clock phases) are in
-doc/blocks.md, what each bench drives and prints in doc/benches.md, the crossings in
-doc/crossings.md, failures met and their fixes in doc/design-notes.md, and the review findings
-with what covers each in doc/design_review.rst.
+The model's gain at 5 MHz is 51.62, 50.17 and 49.27 dB at tt, ss and ff against the
+transistor chain's 51.58, 49.20 and 49.49 dB in model_gain, whose short chain run is biased by
+bench currents and released early; rx_carrier's whole circuit gives the figures in the table.
+The model's noise densities are .noise estimates. The drawn core (signoff/csf.toml) is 59.3 x
+65.5 um, 3882 um2, and the whole macro is estimated at about 18,800 um2 (doc/datasheet.md).
+
+CI took 37.2 minutes of wall time on 8 cores, within its 40, and no run took more than 24.0
+minutes. It took 236.4 CPU-minutes (bash's times), over the 200 that a 2-core CI machine
+allows; that miss stands in `signoff/pending` with the attempts made. The commits after
+128ce6f add the datasheet, its plots and their script (tools/plot_response.py), and fix the
+run table of tools/run_times.py, which left out the command benches and counted each fault's
+nested signoff run on top of its runs (231.5 minutes over 77 runs from the fixed tool on that
+run's folder, against the 197.3 it printed); CI was not rerun on them. The datasheet is
+doc/datasheet.md; block figures are in doc/blocks.md, what each bench drives and prints in
+doc/benches.md, the model in doc/model.md, the crossings in doc/crossings.md, failures met and
+their fixes in doc/design-notes.md, and the review findings with what covers each in
+doc/design_review.rst.
+
+![conversion gain over IF, model curves and transistor points](doc/response.png)
+
+The conversion gain against the carrier's offset from the LO, from the model on the parameter
+files of the CI run's model_resp benches at each corner, with rx_carrier's whole-circuit gain at
+5 MHz as points (`make datasheet-plots`, tools/plot_response.py).
 
 ![comparator input and decisions, rx_carrier at tt](doc/rx_carrier_tt.png)
 
-The comparator input outp - outn in rx_carrier at tt, carrier phase 0 (schematic + extracted
-core, CI of commit 8289061), with the 40 mV threshold and each valid decision, made by
-`tools/plot_rx.py` from the run's waveforms. The same with no carrier, rx_quiet at tt (signoff sim on commit 3423795):
+The comparator input outp - outn in rx_carrier at tt, carrier phase 0 (transistors, CI of
+commit 8289061, before det moved to clk8's fall), with the 40 mV threshold and each valid
+decision, made by `tools/plot_rx.py` from the run's waveforms. The same with no carrier,
+rx_quiet at tt (signoff sim on commit 3423795):
 
 ![comparator input and decisions, rx_quiet at tt](doc/rx_quiet_tt.png)
 
@@ -97,14 +118,17 @@ core, CI of commit 8289061), with the 40 mV threshold and each valid decision, m
 Two commands do all the set-up on a fresh machine of this project's kind (the EDA tools and
 the IHP SG13G2 kit under `$PDK_ROOT` come with it, and the Python packages come from PyPI):
 
-    make          # builds the sequencer for ngspice and as kit cells and draws the filter
-                  # core (build/layout/csf.gds), then the main job: rx_carrier at tt, leaving
-                  # its figures and build/main/rx_carrier_tt.png
+    make          # builds the sequencer for ngspice and as kit cells, the model with Verilator,
+                  # and draws the filter core (build/layout/csf.gds), then the main job:
+                  # rx_carrier at tt, leaving its figures and build/main/rx_carrier_tt.png
     make check    # the tests of the project's own measurement code and generators, then
                   # `signoff run` on each configuration in signoff/ (CI runs this)
 
 `.ci/run` installs what CI uses, runs `make check`, and prints `signoff/pending`, a table of
-every simulation run with its minutes, the wall time and the CPU time of the whole run.
+every simulation run with its minutes, the wall time and the CPU time of the whole run. Beside
+ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout it needs Verilator (the model),
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the sequencer's flow) and `$PYTHON_EXE`
+with the klayout module.
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). It runs the
 benches at the corners of `signoff/corners.toml` with fixed-seed mismatch and holds every figure
@@ -120,7 +144,10 @@ While designing, run one bench at one corner:
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings beside the three
 CI corners and rx_carrier at four carrier start phases at tt and ss, and writes
-doc/crossings.md. `make layout-plot` redraws doc/csf_layout.png from the GDS.
+doc/crossings.md. `make layout-plot` redraws doc/csf_layout.png from the GDS. `make
+model-ber-curve` runs the model's bit error ratio against input power on the corners'
+parameter files and `make model-spectrum` its response over IF (doc/model.md), and `make
+datasheet-plots`, after `make check`, redraws the datasheet's gain plots.
 
 ## Layout of the repository
 
@@ -129,9 +156,11 @@ doc/crossings.md. `make layout-plot` redraws doc/csf_layout.png from the GDS.
 | spice/ | the blocks, one block a file, sizes with their reasons beside the devices; the top; the sequencer's d_cosim wrapper |
 | layout/ | the filter core's drawing script and its plot |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks: whole circuit (rx_carrier, rx_quiet, power), row benches (offset, amp_stb, startup, csf_poles), block benches (lnta_ac, csf_leak, csf_quiet, clkgen_phases, bbamp_ac, ref_loop, cmp_time) |
+| model/ | the real-number model, its Verilator top, its parameter runs (params.py), model_gain's chain run and fit, the long-record scripts |
+| flow/seq/ | the sequencer's stock OpenROAD flow: configuration, constraints, the run script |
+| benches/ | ngspice decks: whole circuit (rx_carrier, rx_quiet, power), row benches (offset, amp_stb, startup, csf_poles), block benches (lnta_ac, csf_leak, csf_quiet, clkgen_phases, bbamp_ac, ref_loop, cmp_time), the model's parameter and chain decks; the sequencer's SystemVerilog benches |
 | measure/ | the project's own waveform measurements, run as the benches' post scripts |
-| tools/ | the sequencer's kit-cell netlist generator, the crossings runner, the run-time table, the plot of a whole-circuit run |
+| tools/ | the sequencer's kit-cell netlist generator, the crossings runner, the run-time table, the plots of a whole-circuit run and of the gain, the area estimate |
 | signoff/ | the configurations, the locked limits and corners (copies), the crossings' corners, the pending list |
-| tests/ | tests of measure/ and tools/, the offset bench's planted cases, the planted faults |
-| doc/ | block figures, crossings, design notes (failures, causes, fixes), the review table, plots |
+| tests/ | tests of measure/, tools/, the model and its parameter runs, the flow's report reading; the offset bench's planted cases and the model's case file (tests/cases/); the planted faults |
+| doc/ | the datasheet, the model's guide, block figures, benches, crossings, design notes (failures, causes, fixes), the review table, plots |

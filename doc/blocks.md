@@ -52,7 +52,7 @@ point out of reset, starts Newton from it, and refuses a point whose summing nod
 | bbamp_ac | i_bbamp_ua, iba not included | 88.5 | 68.1 | 104.3 |
 | bbamp_ac | vcm_v | 0.712 | 0.816 | 0.614 |
 | bbamp_ac | sum_err_mv, summing node to output | 0.07 | 0.05 | 0.68 |
-| amp_stb | pm_deg / pm_cm_deg | 78.6 / 63.5 | 84.3 / 73.0 | 74.6 / 52.5 |
+| amp_stb | pm_deg / pm_cm_deg (one-copy deck) | 78.4 / 63.5 | 84.1 / 73.0 | 74.6 / 52.5 |
 
 ## Comparator
 

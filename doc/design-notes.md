@@ -431,6 +431,18 @@ what was changed. Open ones say so.
    offset bench a 0.2 ns step cap moved 13 of 30 samples by one decision (1 mV), not taken.
    Starting the chain with frst already low did not settle it sooner (ss still moves 0.4 dB
    from 170 to 300 ns), not taken.
+   chgtol 3e-14 on rx_carrier and rx_quiet at tt had used 17.9 of the 20.2 CPU-minutes of the
+   default run when it was stopped unfinished, so it would save at most 11 %; not taken.
+12. **Open: CI over its CPU budget** (clean-clone CI of commit 128ce6f, 8 cores): 236.4
+   CPU-minutes by bash's times (231.5 summed over the 77 simulation runs) against 200, in 37.2
+   minutes of wall time, no run above 24.0. The model's benches add about 32 (the model_gain
+   chain 6.3 to 7.1 a corner, ber 2.4, sensitivity 1.2, the new faults 4), and the six
+   whole-circuit decks took 22.3 to 24.0 CPU-minutes each against 19.1 to 21.4 in the CI of
+   commit 8289061 for slightly longer decks; both CI runs ran eight simulations at once, and why
+   these ran slower was not found. The
+   run table first left out the command benches and counted each fault's nested signoff run
+   on top of its runs; tools/run_times.py now counts command runs and only leaf runs (its
+   figures above are from the fixed tool on that run's folder). In signoff/pending.
 
 ## csf layout (the drawn filter core)
 
