@@ -91,8 +91,10 @@ minutes. It took 236.4 CPU-minutes (bash's times), over the 200 that a 2-core CI
 allows; that miss stands in `signoff/pending` with the attempts made. The commits after
 128ce6f add the datasheet, its plots and their script (tools/plot_response.py), and fix the
 run table of tools/run_times.py, which left out the command benches and counted each fault's
-nested signoff run on top of its runs (231.5 minutes over 77 runs from the fixed tool on that
-run's folder, against the 197.3 it printed); CI was not rerun on them. The datasheet is
+nested signoff run on top of its runs. A second clean-clone CI on commit 13d2cd4, which holds
+them, gave every row the same figure, passed its 149 tests, ended SIGNOFF PASS for csf and
+SIGNOFF OPEN for wurx (every failure pending), and took 36.1 minutes and 228.6 CPU-minutes
+(222.1 summed over its 77 runs, no run above 22.4). Only documents changed after 13d2cd4. The datasheet is
 doc/datasheet.md; block figures are in doc/blocks.md, what each bench drives and prints in
 doc/benches.md, the model in doc/model.md, the crossings in doc/crossings.md, failures met and
 their fixes in doc/design-notes.md, and the review findings with what covers each in

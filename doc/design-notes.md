@@ -442,7 +442,9 @@ what was changed. Open ones say so.
    these ran slower was not found. The
    run table first left out the command benches and counted each fault's nested signoff run
    on top of its runs; tools/run_times.py now counts command runs and only leaf runs (its
-   figures above are from the fixed tool on that run's folder). In signoff/pending.
+   figures above are from the fixed tool on that run's folder). A second clean-clone CI on
+   commit 13d2cd4 took 228.6 CPU-minutes (222.1 over its 77 runs) with the same figures. In
+   signoff/pending.
 
 ## csf layout (the drawn filter core)
 

@@ -221,6 +221,10 @@ and the curve is a cliff.
 
 ![bit error ratio against input power at tt, ss and ff](model_ber_curve.png)
 
+The plan's first-order gain formula, (2/pi) gm / (GR + Gp + 1/(2 Rout)) from the gate to V1
+at low frequency, reads about 0.5 dB below the per-slot model on the typical case file; the
+per-slot model carries the leaks packet by packet, which the formula averages.
+
 The fs/8 rejection misses its stretch target because of the leaks. The commutated node's
 capacitance and lnta's output resistance make the early packets of a slot decay before the
 rotating capacitor leaves, so the eight packets are no longer weighted equally and the FIR's
