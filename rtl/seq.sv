@@ -64,7 +64,7 @@ module seq #(
         end
 
     // det samples dec at clk8's fall, where ckc rises for the next decision, so that the
-    // decision of the slot before has had a whole slot to resolve. Sampled at the rise,
+    // decision of the slot before has had half a slot to resolve. Sampled at the rise,
     // dec had 0.28 ns before the edge (1.94 ns decision at ss) and missed setup by 0.24 ns
     // at the slow corner, and the first valid decision was never read.
     always_ff @(negedge clk8 or posedge rst_s)
