@@ -107,3 +107,17 @@ def test_log_figures_known_answer_and_failures(tmp_path):
         crossings.log_figures(tmp_path)
     with pytest.raises(crossings.CrossingError):
         crossings.log_figures(tmp_path / "absent")
+
+
+def test_gain_crossings_are_run_and_written(tmp_path):
+    print("rx_carrier runs at phase 0 at both passive crossings, and each gets its own row")
+    runs = [job for job in crossings.jobs(["rx_carrier"]) if job[1] in crossings.GAIN_CROSSINGS]
+    assert sorted(corner for _, corner, _ in runs) == ["x_ff_wcs", "x_ss_bcs"]
+    assert all(at == ["rf_phase=0", "t_stop=4.25e-07"] for _, _, at in runs)
+    results = {"rx_carrier-x_ff_wcs-0": ({"t_detect_ns": 232.9, "gain_db": 45.54}, None),
+               "rx_carrier-x_ss_bcs-0": ({}, "signoff sim exited 1")}
+    path = tmp_path / "crossings.md"
+    crossings.write_document(results, path)
+    text = path.read_text()
+    assert "| ff, 1.26 V, 85 C, wcs passives | 232.9 | 45.54 |" in text
+    assert "| ss, 1.14 V, -40 C, bcs passives | failed: signoff sim exited 1 |" in text
