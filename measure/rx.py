@@ -12,6 +12,7 @@ IF_HZ = 5e6  # 905 MHz carrier against the 900 MHz LO
 QUIET_WINDOW = 400e-9  # the specification's 0.4 us from enable
 SETTLE_DIFF_V = 4e-3  # outp - outn within 4 mV of its final value (DR-7)
 SETTLE_CM = 0.01  # and its common mode within 1 %
+SETTLED_DECISIONS = 8  # the last decisions set the settled value; an even count weighs CRa and CRb alike
 
 
 def carrier(waves, stop=None):
@@ -47,10 +48,12 @@ def quiet(waves):
     tail = cm[-max(1, len(cm) // 4):]
     final_cm = sum(tail) / len(tail)
     settled = max(settle_time(times, diff, SETTLE_DIFF_V), settle_time(times, cm, SETTLE_CM * abs(final_cm), final_cm))
+    settled_diff, departure = release(times, diff, valid)
     return {"false_fires": sum(fired for _, fired in made), "decisions": len(made),
             "t_valid_ns": (max(valid, settled) - t_en) * 1e9, "t_valid_rise_ns": (valid - t_en) * 1e9,
             "t_settle_ns": (settled - t_en) * 1e9,
-            "drift_mv": drift(times, diff, valid, t_en + QUIET_WINDOW) * 1e3}, False
+            "drift_mv": drift(times, diff, valid, t_en + QUIET_WINDOW) * 1e3,
+            "settled_mv": settled_diff * 1e3, "departure_mv": departure * 1e3}, False
 
 
 def drift(times, diff, start, stop):
@@ -59,6 +62,15 @@ def drift(times, diff, start, stop):
     if not window:
         raise MeasureError(f"no mid-slot sample between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return max(window)
+
+
+def release(times, diff, start):
+    """(settled, departure): the mean of the last mid-slot samples, and the largest |diff - settled| from start on."""
+    window = [value for at, value in zip(times, diff) if at >= start]
+    if len(window) < SETTLED_DECISIONS:
+        raise MeasureError(f"{len(window)} mid-slot samples after {start * 1e9:.1f} ns, fewer than {SETTLED_DECISIONS}")
+    settled = sum(window[-SETTLED_DECISIONS:]) / SETTLED_DECISIONS
+    return settled, max(abs(value - settled) for value in window)
 
 
 def main(argv):
