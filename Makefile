@@ -5,7 +5,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml %corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps main check test signoff crossings datasheet-plots clean
+.PHONY: all build deps main check test signoff crossings mismatch datasheet-plots clean
 all: main
 
 include mk/seq.mk
@@ -37,6 +37,10 @@ check: test signoff
 # outside CI: each block's shortest bench at the crossings, rx_carrier at four start phases
 crossings: build
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
+
+# outside CI: rx_quiet at tt over 10 mismatch seeds on every core, about 3 CPU-hours
+mismatch: build
+	$(PYTHON) tools/mismatch.py --out build/mismatch --doc doc/mismatch.md $(MISMATCH_FLAGS)
 
 # outside CI, after `make check`: the corners' parameter files that signoff's model_resp runs
 # made, then the datasheet's gain plots from the model on them and signoff's conversion_gain

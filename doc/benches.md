@@ -18,7 +18,7 @@ rf_amp (the source's EMF, twice the incident voltage) and t_en.
 | bench | stimulus | figures |
 |---|---|---|
 | rx_carrier | -60 dBm at 905 MHz from enable, start phase rf_phase, 405 ns (400 ns from enable); sequencer as RTL in d_cosim | t_detect_ns (enable to det rising); gain_db (5 MHz amplitude of outp - outn over the last whole IF period, over the port's 316.2 uV) |
-| rx_quiet | no carrier, 406 ns; sequencer as RTL | false_fires (valid decisions that fire from enable through 400 ns); t_valid_ns (the later of valid rising and outp - outn settled within 4 mV, its common mode within 1 %, sampled at mid-slot); drift_mv (largest abs(outp - outn) of those samples from valid rising through 400 ns) |
+| rx_quiet | no carrier, 406 ns; sequencer as RTL | false_fires (valid decisions that fire from enable through 400 ns); t_valid_ns (the later of valid rising and outp - outn settled within 4 mV, its common mode within 1 %, sampled at mid-slot); drift_mv (largest abs(outp - outn) of those samples from valid rising through 400 ns); settled_mv (the mean outp - outn of the run's last eight samples); departure_mv (largest abs(outp - outn - settled_mv) of the samples from valid rising to the run's end) |
 | power | -60 dBm carrier, en at 20 ns, 153 ns; sequencer as its Yosys netlist of kit cells at transistor level | pd_ua (both supplies, 5 to 20 ns, en low, bench clock running); active_mw (both supplies over five slots from the slot after cen) |
 | startup | lnta through the port and L-match with no carrier, into csf and bbamp loaded by cmp, all biased by gmref; clkgen from the bench clock; arst and frst released at slots 8 and 12 by bench sources; cen low | t_lnta_ns (lnta's output bias within 1 % of final from en); t_amp_ns (the later of the amplifier's output common mode and its vcm within 1 % of final) |
 
@@ -34,6 +34,18 @@ receiver's loss. A gain of about 7 from the incident voltage needs w L / (Rs + R
 3.6, so L = 42 nH (w L = 239 ohm, loaded Q about 3.6, 250 MHz wide) and RL = 15.83 ohm for a Q
 of 15. C = 0.61 pF puts the peak of V(rfin) at 905 MHz with the loss included. The gain from
 the port's incident voltage to rfin is 17.1 dB at tt and 16.8 dB at ss.
+
+## Mismatch
+
+`make mismatch` runs rx_quiet at tt over mismatch seeds 1 to 10, outside CI. Its configuration,
+signoff/mismatch/wurx.toml, adds the row quiet_mismatch (no false fire in any sample), which
+draws the samples, and the rows of signoff/wurx.toml on rx_quiet add one run without mismatch.
+`signoff sim` runs the samples side by side, one single-threaded ngspice run on each core it is
+given (-j, every core by default), so the eleven runs take two rounds on 8 cores.
+tools/mismatch.py reads each run's figures from its post.log, prints false_fires, settled_mv
+and departure_mv for each seed, the mean and sigma of settled_mv and the largest departure_mv,
+and writes the table of Quiet release under mismatch (doc/mismatch.md). It exits 1 when a run gave no figures or a seed fired. You can run
+fewer samples on fewer cores with `make mismatch MISMATCH_FLAGS="--samples 2 --cores 2"`.
 
 ## Blocks
 
