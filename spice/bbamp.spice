@@ -1,4 +1,4 @@
-* bbamp: baseband amplifier and the bias reference of wurx
+* bbamp: baseband amplifier and bias reference
 
 * ---- gmref: beta multiplier on a switched-capacitor resistor ----
 * gm(MN1) = k / R with R = 1 / (2 fLO Csc), k between 1 (strong inversion) and ln 4 (weak), so
@@ -48,40 +48,37 @@ XOc ibc pb vdd vdd sg13_lv_pmos w=4.15u l=1u ng=2       ; ibc: 10 uA at tt into 
 
 .subckt bbcore sump sumn oqp oqn outp outn vcm iba arst en vdd vss
 
-* ---- enable and reset logic (static CMOS on vdd; en and arst swing 0..vddd) ----
+* enable and reset inverters
 XIe1 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; enb = not en
 XIe2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
-XIa1 arstb arst vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; arstb = not arst (PMOS half of the reset TGs)
+XIa1 arstb arst vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; arstb = not arst, for the reset gates' PMOS
 XIa2 arstb arst vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* ---- bias: the reference's iba into the mirror diode ----
+* bias mirror
 XB1 iba iba vss vss sg13_lv_nmos w=8u l=2u ng=2           ; 10 uA; L = 2u: little DIBL, so the mirrors copy it at any Vds
 XB2 iba enb vss vss sg13_lv_nmos w=0.5u l=0.13u           ; en low: mirror gates to vss
-XCk iba en cap_cmim w=11.5u l=11.5u                        ; start kick, 200 fF: en's rise lifts the mirror gates (about
-*                                                            450 fF) near their working value, which 10 uA alone took 40 ns to reach
+XCk iba en cap_cmim w=11.5u l=11.5u                        ; start kick, 200 fF: en's rise lifts the 450 fF of mirror gates
 XB3 pbl iba vss vss sg13_lv_nmos w=4u l=2u                ; 5 uA for the PMOS bias of the vcm replica
 XB4 pbl pbl vdd vdd sg13_lv_pmos w=2u l=2u
 XB5 pbl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; en low: PMOS gates to vdd
 
-* ---- vcm: Vgs of an input-pair replica (same current density) over a tail-like diode ----
+* vcm, an input-pair replica
 XV1 vcm pbl vdd vdd sg13_lv_pmos w=2u l=2u           ; 5 uA
 XV2 vcm vcm vs vss sg13_lv_nmos w=5u l=0.5u          ; half an input device at half its current
 XV3 vs vs vss vss sg13_lv_nmos w=4u l=4u            ; diode near XB1's density: the tail's Vgs, so the tail keeps Vds > Vdsat
-XCv vcm vss cap_cmim w=3.6u l=3.6u                   ; 20 fF: quiet reference for the CMFB; small for start-up
-*                                                      (60 fF left vcm 5 % low when arst fell at 35 ns)
-XCkv vcm en cap_cmim w=16.3u l=16.3u                  ; start kick, 400 fF: en's rise lifts vcm (about 400 fF, most of it
-*                                                      the pseudo-resistor replica) by about 0.5 V; 5 uA alone took 40 ns
+XCv vcm vss cap_cmim w=3.6u l=3.6u                   ; 20 fF: quiet CMFB reference, small for start-up
+XCkv vcm en cap_cmim w=16.3u l=16.3u                  ; start kick, 400 fF: en's rise lifts vcm by about 0.5 V
 
-* ---- first stage ----
+* first stage
 XT tail iba vss vss sg13_lv_nmos w=16u l=2u ng=4           ; 20 uA tail
 XM1 d1 sump tail vss sg13_lv_nmos w=10u l=0.5u       ; input pair: WL = 5 um2 for 2.5 mV sigma
-XM2 d2 sumn tail vss sg13_lv_nmos w=10u l=0.5u       ;   gm about 200 uS each at 10 uA
-XL1 d1 cmx vdd vdd sg13_lv_pmos w=2.35u l=0.5u       ; loads, 11 uA each, all under CMFB control (a fixed part
-XL2 d2 cmx vdd vdd sg13_lv_pmos w=2.35u l=0.5u       ;   let outputs and summing nodes rest at 0 V: found at ss)
-XE1 d1 iba vss vss sg13_lv_nmos w=0.8u l=2u           ; 1 uA bleed: with the pair and the loads off (outputs at
-XE2 d2 iba vss vss sg13_lv_nmos w=0.8u l=2u           ;   0 V) it pulls d1/d2 down, turns XP1/XP2 on: no dead state
+XM2 d2 sumn tail vss sg13_lv_nmos w=10u l=0.5u       ; gm about 200 uS each at 10 uA
+XL1 d1 cmx vdd vdd sg13_lv_pmos w=2.35u l=0.5u       ; loads, 11 uA each, all of it under CMFB control
+XL2 d2 cmx vdd vdd sg13_lv_pmos w=2.35u l=0.5u
+XE1 d1 iba vss vss sg13_lv_nmos w=0.8u l=2u           ; 1 uA bleed: turns XP1 on with the pair and loads off
+XE2 d2 iba vss vss sg13_lv_nmos w=0.8u l=2u
 
-* ---- second stage: PMOS common source, NMOS sink, on oqp/oqn ----
+* second stage
 XP1 oqp d1 vdd vdd sg13_lv_pmos w=6u l=0.5u          ; 15 uA, gm2 about 170 uS
 XN1 oqp iba vss vss sg13_lv_nmos w=12u l=2u ng=3           ; 15 uA sink
 XP2 oqn d2 vdd vdd sg13_lv_pmos w=6u l=0.5u
@@ -90,20 +87,16 @@ XRz1 d1 cz1 vss rhigh w=0.5u l=2u                    ; Rz about 1.5/gm2: zero in
 XCc1 cz1 oqp cap_cmim w=7.6u l=7.6u                  ; Cc 88 fF: GBW = gm1 / (2 pi Cc) about 250 MHz
 XRz2 d2 cz2 vss rhigh w=0.5u l=2u
 XCc2 cz2 oqn cap_cmim w=7.6u l=7.6u
-* reset-time slew helper: while en and arst are high, about 30 uA more sink on each output. The
-* outputs start at vdd (power-down park) and, with the summing nodes and CH2 on them through arst,
-* slewed down at 15 uA: the stage was still off its operating point when arst fell at 35 ns, the
-* summing nodes froze a 10 to 40 mV differential error (with mismatch) on CH2, and it came out x8
-* at the output and decayed with the high-pass (about 1 us): tens of mV of false offset.
+* slew helper during reset
 XKe1 oqp en ke1 vss sg13_lv_nmos w=0.5u l=0.13u
 XKa1 ke1 arst vss vss sg13_lv_nmos w=1u l=4u          ; long: the arst gate drive sets ~30 uA, no bias needed
 XKe2 oqn en ke2 vss sg13_lv_nmos w=0.5u l=0.13u
 XKa2 ke2 arst vss vss sg13_lv_nmos w=1u l=4u
 
-* ---- CMFB: two pairs compare each output with vcm; the sensing side's diode drives the loads ----
-XCtA1 ta1 iba vss vss sg13_lv_nmos w=4u l=2u          ; 5 uA each source (mirror fingers): each pair degenerated by
-XCtA2 ta2 iba vss vss sg13_lv_nmos w=4u l=2u          ;   33 kohm (Gm about gm / 2): CM loop gain, swing range
-XRdA ta1 ta2 vss rhigh w=0.5u l=11u
+* CMFB, two pairs against vcm
+XCtA1 ta1 iba vss vss sg13_lv_nmos w=4u l=2u          ; 5 uA, one mirror finger
+XCtA2 ta2 iba vss vss sg13_lv_nmos w=4u l=2u
+XRdA ta1 ta2 vss rhigh w=0.5u l=11u                  ; 33 kohm: Gm about gm / 2, for CM loop gain and swing
 XCA1 cmx outp ta1 vss sg13_lv_nmos w=2u l=0.5u
 XCA2 cmy vcm ta2 vss sg13_lv_nmos w=2u l=0.5u
 XCtB1 tb1 iba vss vss sg13_lv_nmos w=4u l=2u
@@ -114,54 +107,41 @@ XCB2 cmy vcm tb2 vss sg13_lv_nmos w=2u l=0.5u
 XDX cmx cmx vdd vdd sg13_lv_pmos w=2.1u l=0.5u        ; 10 uA; the loads mirror it x1.1, w trimmed for Vds (short L: small cmx cap)
 XDY cmy cmy vdd vdd sg13_lv_pmos w=2.1u l=0.5u         ; dummy diode: equal drain voltages
 XPX cmx en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; en low: loads off
-XPD1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; en low: XP1/XP2 off, outputs fall to 0 V, so
-XPD2 d2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ;   the wide sinks leak with no Vds
-XPO1 oqp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; en low: outputs (and, through arst, the summing nodes) at
-XPO2 oqn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ;   vdd: from there the CMFB pulls them down fast (from 0 V
-*                                                      the 1 uA bleeds took 80 ns to bring the stage back)
+XPD1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; en low: XP1, XP2 off
+XPD2 d2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XPO1 oqp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u      ; en low: outputs, and through arst the summing nodes, at vdd
+XPO2 oqn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* ---- feedback: Cf = CH2/8 (12.5 fF), bottom plate on the low-impedance output ----
-XCf1 sump outn cap_cmim w=2.83u l=2.83u
+* feedback capacitors
+XCf1 sump outn cap_cmim w=2.83u l=2.83u              ; Cf = CH2/8, 12.5 fF, bottom plate on the output
 XCf2 sumn outp cap_cmim w=2.83u l=2.83u
-* arst: transmission gate across each Cf
+* reset gates across Cf
 XA1n sump arst outn vss sg13_lv_nmos w=0.5u l=0.13u
 XA1p sump arstb outn vdd sg13_lv_pmos w=0.5u l=0.13u
 XA2n sumn arst outp vss sg13_lv_nmos w=0.5u l=0.13u
 XA2p sumn arstb outp vdd sg13_lv_pmos w=0.5u l=0.13u
-* pseudo-resistor: two 0.3/5 PMOS in series (half the Vds each), n-well on the summing node
-XH1a sump hpg hm1 sump sg13_lv_pmos w=0.3u l=5u
+* pseudo-resistors
+XH1a sump hpg hm1 sump sg13_lv_pmos w=0.3u l=5u      ; two in series, half the Vds each, well on the summing node
 XH1b hm1 hpg outn sump sg13_lv_pmos w=0.3u l=5u
 XH2a sumn hpg hm2 sumn sg13_lv_pmos w=0.3u l=5u
 XH2b hm2 hpg outp sumn sg13_lv_pmos w=0.3u l=5u
-* replica: 29 fingers of the same 0.3/5 device, source and well at vcm (the summing nodes' DC)
-* R = 2 k Ut / Ihp: k = 29, Ihp about 9 nA gives about 150 Mohm: 0.15 MHz tt, 0.07 ss, 0.3 ff
-XHr hpg hpg vcm vcm sg13_lv_pmos w=8.7u l=5u ng=29
-XHp hpg enb vss vss sg13_lv_nmos w=0.3u l=0.13u       ; en low: hpg at 0 V, so at start-up the pseudo-resistors
-*                                                      conduct hard and the replica (not the 9 nA sink) sets hpg
+* pseudo-resistor replica
+XHr hpg hpg vcm vcm sg13_lv_pmos w=8.7u l=5u ng=29    ; 29 fingers at vcm: R = 2 k Ut / Ihp, about 150 Mohm
+XHp hpg enb vss vss sg13_lv_nmos w=0.3u l=0.13u       ; en low: hpg at 0 V, pseudo-resistors on hard at start-up
 XHs hpg iba vss vss sg13_lv_nmos w=0.15u l=40u         ; Ihp = iba x (0.15/40)/(8/2), about 9 nA
 
-* ---- dead-state guard ----
-* With the summing nodes near 0 V the pair and its tail carry nothing, the CMFB holds the outputs
-* near 0.45 V (the loads need only the bleed) and the pseudo-resistors stay off. Transients held
-* that state for their whole length (100 us at ss, 2 us at tt and ff). When the tail sags, det falls
-* and two small PMOS sources lift both summing nodes until the tail is back. Only the summing
-* nodes are pushed, so the guard's own action raises the tail and ends it (pulling d1/d2 down
-* instead held the tail low and latched the guard on).
-XG1 det vcm tail vss sg13_lv_nmos w=0.3u l=4u         ; trip sense: the pair's Vgs at 1/270 of its W/L, 95 nA at work
-*                                                      against a 0.3 to 0.45 uA pull-up; trips at a tail sag of 90 mV
-*                                                      (ss) to 180 mV (ff)
-XG10 hold vcm tail vss sg13_lv_nmos w=0.3u l=2u       ; hold sense, 120 to 170 nA at work: while dead it adds to XG1, so
-XG11 det dead hold vss sg13_lv_nmos w=0.3u l=0.13u    ;   the guard lets go only near the working point, or just above it
+* dead-state guard
+XG1 det vcm tail vss sg13_lv_nmos w=0.3u l=4u         ; trip sense at 1/270 of the pair's W/L, 95 nA at work
+XG10 hold vcm tail vss sg13_lv_nmos w=0.3u l=2u       ; hold sense: adds to XG1 while dead, to let go near the working point
+XG11 det dead hold vss sg13_lv_nmos w=0.3u l=0.13u
 XG2 det pbl vdd vdd sg13_lv_pmos w=0.3u l=4u          ; pull-up from the vcm replica's bias
 XG3 det en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; en low: guard off
 XG4 dead det vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XG5 dead det vss vss sg13_lv_nmos w=0.3u l=0.13u
 XG6 live dead vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; live sits on vdd at work: Vsg = 0 on the sources below
 XG7 live dead vss vss sg13_lv_nmos w=0.3u l=0.13u
-* PMOS sources rather than NMOS followers from vdd: followers stop near vdd - Vt, 70 mV short of
-* the working point at ss, and the pseudo-resistors close the rest at about 1 mV/us. The cost is
-* leakage into the summing nodes at ff: 14 pA at 0.15/4 (0.7 mV of common mode), 42 pA at 0.3/2.
-XG8 sump live vdd vdd sg13_lv_pmos w=0.15u l=4u       ; about 1.3 uA at ss: 10 mV/ns on CH2 and Cf
+* summing-node sources
+XG8 sump live vdd vdd sg13_lv_pmos w=0.15u l=4u       ; 1.3 uA at ss (10 mV/ns on CH2 and Cf), 14 pA of leak at ff
 XG9 sumn live vdd vdd sg13_lv_pmos w=0.15u l=4u
 
 * estimated wire loads
@@ -169,8 +149,7 @@ Cw_sump sump vss 2f   ; estimated wire load
 Cw_sumn sumn vss 2f   ; estimated wire load
 .ends bbcore
 
-* the amplifier: its output stage drives the loop's side directly (amp_stb opens the loop
-* between oqp/oqn and outp/outn of bbcore)
+* the amplifier, oqp and oqn on outp and outn
 .subckt bbamp sump sumn outp outn vcm iba arst en vdd vss
 Xcore sump sumn outp outn outp outn vcm iba arst en vdd vss bbcore
 .ends bbamp

@@ -56,6 +56,12 @@ point out of reset, starts Newton from it, and refuses a point whose summing nod
 
 ## Comparator
 
+cmp is a double-tail comparator clocked by ckc. The signal pair and the threshold pair each sit
+on their own current-source tail mirrored from ibc. inp and vthn discharge fa while inn and vthp
+discharge fb, so dout fires when inp - inn exceeds vthp - vthn. Every input gate sees the same
+10 kohm and 100 fF, on the threshold pins through the chip's own feed. The latch runs on a
+clocked PMOS tail of its own and reaches the SR latch through buffers.
+
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
 | cmp_time | t_dec_ns, 0.76 mV of effective overdrive | 1.85 | 1.94 | 1.89 |
@@ -94,6 +100,26 @@ Six rotation phases come from two cross-coupled NAND3 pairs, one on P and one on
 a pair falls only after its twin has risen, so a phase is released only once the phase it
 follows is off, with a gap of about one and a half gate delays. clk8 is !H. ckc is H AND cen,
 with cen latched in the first half slot so that the gate cannot glitch.
+
+Every flip-flop is a nine-device TSPC stage (Yuan-Svensson) that gives q = !d at ck rising.
+rst is high and enx low while en is low. Each of the three reset flavours below forces the
+values that d and q hold in reset, so that no device fights another.
+
+| flavour | d, q in reset | forced nodes | used for |
+|---|---|---|---|
+| cg_tspc_a | 0, 0 | x high, q low, q's pull-up opened by a series PMOS | k0, k1 |
+| cg_tspc_b | 1, 0 | x low, y high, q low | H, P |
+| cg_tspc_cs | 0, 1 | x high, q high | lob's flip-flop, with cg_tspc_a's output stage so that lo and lob match |
+
+The counter's next state is H' = H xor (k0 and k1) and P' = P xor (k0 and k1 and H). The
+flip-flops invert, so each OAI22 multiplexer gives !H' (or !P') from k0b and kcb, which is k0
+rebuilt from qlb, one gate from the flip-flops. Both selects are low in reset, so H and P do not
+step on the first edge.
+
+The rotation phases decode from n_ia and n_ib (the pair on P) and m_d and m_r (the pair on H) as
+ia = !n_ia, ib = !n_ib, da = !(n_ib or m_d), db = !(n_ia or m_d), ra = !(n_ib or m_r) and
+rb = !(n_ia or m_r). Every NAND also takes open, so each phase is parked low while the gate is
+shut.
 
 With en low (DR-12) every TSPC node is forced statically, the counter sits in state 0, and
 lo, lob, the six phases, clk8 and ckc are parked low. Slot 0 after en starts when the gate

@@ -221,6 +221,9 @@ what was changed. Open ones say so.
     outputs. Fix: amp_stb's method (reset during the reference's transient, an arst sweep out of
     reset, hints from that point, and no figures when a summing node is over 2 mV off its
     output). The high-pass corner moved from 106.9 to 105.8 kHz at ss and 255.9 to 260.9 at ff.
+19. **Slow return from power-down**: with the outputs parked at 0 V, the 1 uA bleeds took 80 ns
+    to bring the stage back to its working point. Fix: en low parks the outputs, and through arst
+    the summing nodes, at vdd, from where the CMFB pulls them down fast.
 
 ## cmp (comparator)
 
