@@ -38,7 +38,7 @@ check: test signoff
 crossings: build
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
 
-# outside CI: rx_quiet at tt over 10 mismatch seeds on every core, about 3 CPU-hours
+# outside CI: rx_quiet at tt over 10 mismatch seeds and once without, on every core (about 2.5 CPU-hours)
 mismatch: build
 	$(PYTHON) tools/mismatch.py --out build/mismatch --doc doc/mismatch.md $(MISMATCH_FLAGS)
 
