@@ -170,6 +170,14 @@ the row at tt, and ss and ff were run with `signoff sim signoff/csf.toml csf_pol
 v2 at tt, -0.353 at ss and -0.409 at ff on the extraction, with clkgen's lo timing of attempt 3
 (-0.025 mV at tt before it).
 
+With mismatch, csf_quiet at tt (`signoff sim signoff/wurx.toml csf_quiet --corner tt --samples
+8`) gives the step below. The spread comes from clkgen, not from the core (Design notes, csf
+section, item 3).
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| v2_mv | -2.65 | +0.79 | +1.73 | +0.69 | +0.29 | +1.36 | -0.56 | +0.09 |
+
 ![the drawn filter core](csf_layout.png)
 
 ## Sequencer

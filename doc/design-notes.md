@@ -33,6 +33,32 @@ what was changed. Open ones say so.
    what the filter's equations assume.
 2. **lo/lob switch too resistive at ss** (csf_leak, ss): 12 kohm at 2 um. Fix: 3 um, +1.4 dB at
    ss for about 1.3 fF more Cp.
+3. **Open: a P/N step on V2 under mismatch, set by lo against lob** (csf_quiet, tt, 8 mismatch
+   samples: v2_mv -2.65, +0.79, +1.73, +0.69, +0.29, +1.36, -0.56, +0.09; 0.15 without
+   mismatch). The cause was found by rerunning one sample with mismatch kept in one block or one
+   group of clkgen's instances at a time, every other draw unchanged. On sample 1 (-2.65 mV),
+   clkgen's mismatch alone gave -2.72 mV. With mismatch kept only in the lo and lob chains it
+   gave -1.53, only in the flip-flops and the rest -0.38. The rotation phases (+0.13), csf's
+   switches (+0.19) and lnta (+0.15) alone left it near its nominal value. csf's capacitors and
+   the kit cells were not run alone, but clkgen alone came within 0.07 mV of the whole figure.
+   The two chains' mismatch shifts lo against lob. With no mismatch, a 2.4 ps later lo fall
+   moved v2_mv by +0.31 mV, a 2.1 ps later lo rise by +0.36 and a 2.4 ps later lob fall by
+   -0.44. So V2 moves about -0.13 mV a ps of the lo-fall to lob-rise gap and +0.18 mV a ps of
+   the lob-fall to lo-rise gap. These two figures predict samples 1, 3 and 6 within 0.55 mV from
+   their gaps at 0.6 V. On sample 1 the gaps were +14.6 and -7.9 ps (7.3 and 2.7 without
+   mismatch), so lo and lob overlapped at 0.6 V. In a clkgen-only deck over 18 seeds at tt, the
+   gaps at 0.6 V have a sigma of 8.5 and 7.1 ps. The flip-flops, the early small stages and the
+   last three stages each add a comparable share, so upsizing alone would need about 25 times
+   the area for a fivefold cut. Attempt 1, not kept: a cross-coupled pair between lo3 and lb3
+   (1u/1.5u, its NMOS footed on open so that it cannot fight while both nodes are parked high),
+   with the last stage at wn 3.0u. The 0.75 V gap was 9.8 and 9.5 ps at tt and clkgen took 475
+   uW against 427 uW in that deck (lumped bench loads). It cut sample 3's gap difference from
+   13.7 to 4.9 ps, but the lo/lob crossing rose (both gaps at 0.6 V near -2 ps). V2 then moved
+   1.74 mV for those 4.9 ps, about 0.36 mV a ps against about 0.15 before. The eight samples
+   gave -0.92, +1.01, +2.26, -0.16, +0.71, +1.03, +0.07 and +0.85 mV (0.30 without mismatch).
+   The slope grows as the gap at the switches' threshold shrinks. A fix therefore needs both the
+   alignment and a wider, defined both-off time at the switches, to be weighed against the 10 ps
+   gap target and the gain at ss. Not tried.
 
 ## clkgen (clock generator)
 
