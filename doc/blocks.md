@@ -27,12 +27,20 @@ output.
 
 ## Transconductor and filter
 
+lnta_loop places the filter's common-mode capacitance, 1.8 pF averaged over the commutation, on
+lnta's output and takes the loop gain as lnta's output admittance over s x 1.8 pF, which is
+exact for a loop that closes through one node. Its 1 uA step into out must settle within 1 % in
+1 us, or the bench gives no figures; on today's bias loop it does not (it rings at about 5 MHz),
+so the step figures are missing from the table.
+
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
 | lnta_ac | i_lnta_ua | 53.1 | 33.1 | 69.1 |
 | lnta_ac | gm_ms at 900 MHz | 1.056 | 0.875 | 0.893 |
 | lnta_ac | rout_kohm | 37.9 | 59.9 | 19.1 |
 | lnta_ac | vout_dc (the filter's common mode) | 0.412 | 0.491 | 0.333 |
+| lnta_loop | pm_deg, out's loop against 1.8 pF | 17.7 | 14.2 | 22.0 |
+| lnta_loop | ugf_mhz | 5.14 | 3.78 | 6.85 |
 | csf_leak | gain_v2_db, schematic csf, input NMOS at L = 0.13 um | 33.65 | 31.75 | 32.61 |
 | csf_leak | gain_v2_db, the mirrored drawing's extraction, input NMOS at L = 0.18 um | 33.21 | 32.25 | 31.69 |
 | csf_leak | gain_v2_db, the first (interleaved) drawing's extraction, lnta on a fixed 10 uA | 31.84 | 31.98 | |

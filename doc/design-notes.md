@@ -25,6 +25,25 @@ what was changed. Open ones say so.
    capacitors: about 6 MHz with a Q near 4, seen on the 20 uA version only. Common mode only,
    but it reaches bbamp through CH2 and the frst release excites it. **Open**: to be rerun.
 
+6. **Bias loop with two slow poles** (lnta_loop, which places the filter's averaged 1.8 pF on
+   out and takes the loop gain as lnta's output admittance over s x 1.8 pF): phase margin 17.7,
+   14.2 and 22.0 degrees at tt, ss and ff, crossover 5.1, 3.8 and 6.9 MHz, and a 1 uA step into
+   out still outside 1 % of its final value after 1 us (peak 9 to 11 times the final value).
+   Cause: the gate's Rf Cc pole and the output's pole lie within a decade inside the same loop
+   (DC gain gm Rout). **Open.** Attempt 1, not kept: a PMOS pair comparing out with the cascode
+   bias's Mn replica, mirrored into a 3.5 um NMOS trim at xn (about 100 uS, 7 uA), with Rf and
+   the gate kept, a transmission-gate bypass and half-size dummies. It turns the gate's pole into a
+   lag whose slow mode (Rf Cc over 1 + gm/Gm, about 50 ns) every release kick excites:
+   lnta_startup 128.9 ns at tt and 111.1 at ff (ss not settled), against 141.1, not settled and
+   42.2 before. Since out stays at Vgs,n, it also leaves Mn and Mp out of saturation at ff
+   (out 0.327 V, margins -21 and -79 mV). The next step is the gate biased from a replica through
+   Rf and out held by the trim loop at a reference of its own, with the gate precharged to the
+   replica while frst is high; not built.
+7. **Stack out of saturation at ff 85 C 1.26 V with wcs passives** (operating point at gmref's
+   18.0 uA, x_ff_wcs): Mnc -195 mV and Mp -194 mV of Vds - Vdsat. The cascode gates are a fixed
+   resistor times an ibl copy (vbn = 0.79 V, xn 0.29 V against out 0.333 V; vbp 0.27 V), and both
+   grow at that crossing; the header has 203 mV to spare. **Open**, with item 6.
+
 ## csf (mixer-filter)
 
 1. **Rotation switches too resistive at ss -40 C** (csf_leak, ss): at 1.5 um, Ron was 18 kohm,
