@@ -69,16 +69,16 @@ alter @iblc[dc] = gr_ibl
 op
 let i_lnta_ua = -1e6*i(vdda)
 let vout_dc = v(outa)
-let vgate_dc = v(xa.g)
+let vgate_dc = v(xa.gn)
 print i_lnta_ua vout_dc vgate_dc
 ac lin 1 900meg 900meg
-let gm_ms = 1e3*mag(i(vamb)/v(xb.g))
+let gm_ms = 1e3*mag(i(vamb)/v(xb.gn))
 let yout = 1/v(outc)
 let rout_kohm = 1e-3/real(yout)
 let cout_ff = 1e15*imag(yout)/(2*pi*900e6)
 print gm_ms rout_kohm cout_ff
 ac lin 1 905meg 905meg
-let gate_gain_db = 20*log10(mag(v(xa.g)))
+let gate_gain_db = 20*log10(mag(v(xa.gn)))
 let rfin_gain_db = 20*log10(mag(v(rfina)))
 print gate_gain_db rfin_gain_db
 .endc
