@@ -34,7 +34,7 @@ XMdio ibl ibl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2    ; ibl from gmref
 XMpu ibl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; en low: mirrors off
 
 * NMOS replica: Mn and Mnc at two thirds, cascoded diode
-XRn1 vgn ibl vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4     ; 2 ibl: the gates precharged well before frst falls
+XRn1 vgn ibl vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=4   ; 1.6 ibl: the gates precharged well before frst falls
 XRn2 vgn vbn xr vss sg13_lv_nmos w=5.33u l=0.3u ng=2
 XRn3 xr vgn vss vss sg13_lv_nmos w=11.5u l=0.18u ng=8
 * PMOS replica: Mp and Mpc at full size, sunk by a copy of the NMOS replica
@@ -80,4 +80,9 @@ XPd1 vgn enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPd2 vgp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XPd3 vbn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XPd4 vbp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* power-down: the stack, the pair and the trim defined (Newton failed at -40 C with them floating)
+XPd5 xn enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPd6 yp enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPd7 ls enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPd8 vt3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends lnta
