@@ -16,10 +16,10 @@ XCcp gp in cap_cmim w=18.2u l=18.2u
 XRfn gn vgn vss rhigh w=0.5u l=37u                     ; 100 kohm: 60 ns with Cc, 4 % of the input's conductance
 XRfp gp vgp vss rhigh w=0.5u l=37u
 * frst bypass: gates to the replicas while frst is high
-XBn1 gn frst vgn vss sg13_lv_nmos w=0.5u l=0.13u       ; gn near 0.5 V at ss: NMOS and PMOS halves both needed
-XBn2 gn frstb vgn vdd sg13_lv_pmos w=0.5u l=0.13u
-XBp1 gp frst vgp vss sg13_lv_nmos w=0.5u l=0.13u
-XBp2 gp frstb vgp vdd sg13_lv_pmos w=0.5u l=0.13u
+XBn1 gn frst vgn vss sg13_lv_nmos w=2u l=0.13u         ; gn near 0.5 V at ss: NMOS and PMOS halves both needed
+XBn2 gn frstb vgn vdd sg13_lv_pmos w=4u l=0.13u
+XBp1 gp frst vgp vss sg13_lv_nmos w=4u l=0.13u
+XBp2 gp frstb vgp vdd sg13_lv_pmos w=4u l=0.13u
 
 * the inverter
 XMp yp gp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12     ; 2 ibl, weak inversion: gm/Id near its top
@@ -35,19 +35,19 @@ XMpu ibl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; en low: mirrors off
 
 * NMOS replica: Mn and Mnc at two thirds, cascoded diode
 XRn1 vgn ibl vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=4   ; 1.6 ibl: the gates precharged well before frst falls
+XRn4 vgn en cap_cmim w=16.3u l=16.3u                    ; 400 fF kick: en's rise lifts vgn and gn past their working value
 XRn2 vgn vbn xr vss sg13_lv_nmos w=5.33u l=0.3u ng=2
 XRn3 xr vgn vss vss sg13_lv_nmos w=11.5u l=0.18u ng=8
-* PMOS replica: Mp and Mpc at full size, sunk by a copy of the NMOS replica
+* PMOS replica: Mp and Mpc at full size
 XRp1 yq vgp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 XRp2 vgp vbp yq yq sg13_lv_pmos w=8u l=0.3u ng=4
-XRp3 vgp vbn xs vss sg13_lv_nmos w=5.33u l=0.3u ng=2
-XRp4 xs vgn vss vss sg13_lv_nmos w=11.5u l=0.18u ng=8
+XRp3 vgp vbn sn vss sg13_lv_nmos w=0.96u l=1u           ; 1.6 ibl; vbn's early high value pulls vgp down fast
 
 * cascode gates: long narrow diodes put Mn at about 0.17 V and Mp at about 0.24 V of Vds
-XCb1 vbn ibl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2       ; ibl
-XCb2 vbn vbn sn vss sg13_lv_nmos w=0.6u l=1u             ; its Vt rise with L keeps 0.2 V over Mnc's Vgs
-XCb3 vbp vbn vss vss sg13_lv_nmos w=0.6u l=1u            ; ibl again
-XCb4 vbp vbp sp vdd sg13_lv_pmos w=1.2u l=1u
+XCb1 vbn ibl vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4       ; 2 ibl: settled before frst falls
+XCb2 vbn vbn sn vss sg13_lv_nmos w=1.2u l=1u             ; its Vt rise with L keeps 0.2 V over Mnc's Vgs
+XCb3 vbp vbn vss vss sg13_lv_nmos w=1.2u l=1u            ; 2 ibl again
+XCb4 vbp vbp sp vdd sg13_lv_pmos w=2.4u l=1u
 XCb5 vbn vss cap_cmim w=16.3u l=16.3u                    ; 400 fF: cascode gates still at the LO (Rout)
 XCb6 vbp vdd cap_cmim w=16.3u l=16.3u
 * Both gates are parked beyond their working value in power-down, so that at enable the strong
@@ -70,7 +70,7 @@ XLc vt3 vt vss rhigh w=0.5u l=18.4u                     ; 50 kohm, with XLg: the
 XLg vt vdd cap_cmim w=4u l=4u
 
 * start-up boost into yp: on only while out is well below vref (the pair's out side above 0.7 of the tail)
-XBc1 nb ibl vdd vdd sg13_lv_pmos w=0.7u l=0.5u
+XBc1 nb ibl vdd vdd sg13_lv_pmos w=0.6u l=0.5u
 XBc2 nb vt1 vss vss sg13_lv_nmos w=1u l=2u
 XBo yp nb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XBp nb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
