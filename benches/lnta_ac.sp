@@ -71,6 +71,22 @@ let i_lnta_ua = -1e6*i(vdda)
 let vout_dc = v(outa)
 let vgate_dc = v(xa.gn)
 print i_lnta_ua vout_dc vgate_dc
+* saturation margin of the stack: the smallest Vds - Vdsat of Mn, Mnc, Mpc, Mp (PSP's vdss)
+let sat_mn_mv = 1e3*(@n.xa.xmn.nsg13_lv_nmos[vds] - @n.xa.xmn.nsg13_lv_nmos[vdss])
+let sat_mnc_mv = 1e3*(@n.xa.xmnc.nsg13_lv_nmos[vds] - @n.xa.xmnc.nsg13_lv_nmos[vdss])
+let sat_mpc_mv = 1e3*(@n.xa.xmpc.nsg13_lv_pmos[vds] - @n.xa.xmpc.nsg13_lv_pmos[vdss])
+let sat_mp_mv = 1e3*(@n.xa.xmp.nsg13_lv_pmos[vds] - @n.xa.xmp.nsg13_lv_pmos[vdss])
+let sat_margin_mv = sat_mn_mv
+if sat_mnc_mv < sat_margin_mv
+  let sat_margin_mv = sat_mnc_mv
+end
+if sat_mpc_mv < sat_margin_mv
+  let sat_margin_mv = sat_mpc_mv
+end
+if sat_mp_mv < sat_margin_mv
+  let sat_margin_mv = sat_mp_mv
+end
+print sat_mn_mv sat_mnc_mv sat_mpc_mv sat_mp_mv sat_margin_mv
 ac lin 1 900meg 900meg
 let gm_ms = 1e3*mag(i(vamb)/v(xb.gn))
 let yout = 1/v(outc)

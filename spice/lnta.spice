@@ -56,9 +56,9 @@ XCs1 sn en vss vss sg13_lv_nmos w=2u l=0.13u
 XCs2 sp enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * output common-mode loop: out against vdd/3, into the trim
-XDa vdt enb vdd vdd sg13_lv_pmos w=1u l=0.13u           ; divider off in power-down
-XDr1 vref vdt vss rhigh w=0.5u l=65.4u                  ; 178 kohm
-XDr2 vref vss vss rhigh w=0.5u l=36.8u                  ; 100 kohm
+XDa vdt enb vgp vdd sg13_lv_pmos w=1u l=0.13u
+XDr1 vref vdt vss rhigh w=0.5u l=165u
+XDr2 vref vss vss rhigh w=0.5u l=202u
 XLt ls ibl vdd vdd sg13_lv_pmos w=1u l=0.5u             ; ibl/4 tail
 XL1 vt1 out ls ls sg13_lv_pmos w=2u l=0.13u            ; small: its gate is part of Cp
 XL2 vt2 vref ls ls sg13_lv_pmos w=2u l=0.13u
