@@ -88,6 +88,25 @@ if gmin < 0
   let lo_overlap_ps = -1e12*gmin
 end
 let lo_gap_min_ps = 1e12*gmin
+* --- lo/lob shortest both-off time at 0.6 V over the same 40 edges
+let gsmin = 1
+let k = 40
+while k < 60
+  meas tran tlf when v(lo)=0.6 fall=$&k
+  let tw = tlf - 300p
+  meas tran tbr when v(lob)=0.6 rise=1 td=$&tw
+  meas tran tbf when v(lob)=0.6 fall=1 td=$&tlf
+  let tw = tbf - 300p
+  meas tran tlr when v(lo)=0.6 rise=1 td=$&tw
+  if tbr - tlf < gsmin
+    let gsmin = tbr - tlf
+  end
+  if tlr - tbf < gsmin
+    let gsmin = tlr - tbf
+  end
+  let k = k + 1
+end
+let lo_gap_low_ps = 1e12*gsmin
 * --- rotation phases at mid-swing. Counting: ia, db rise first when the gate opens (slot 0
 * even); at slot boundary n (n = 1 ends slot 0) ia or ib falls.
 * even -> odd boundary (ia fall k = boundary 2k-1): ia -> da, rb -> ib, ia -> ib
@@ -166,7 +185,7 @@ print i_vddd_ua
 print p_clkgen_uw
 print pd_ua
 print pd_stop_ua
-print lo_duty_pct lo_gap_ps lo_overlap_ps lo_gap_min_ps phase_gap_min_ps phase_gap_max_ps
+print lo_duty_pct lo_gap_ps lo_overlap_ps lo_gap_min_ps lo_gap_low_ps phase_gap_min_ps phase_gap_max_ps
 print ia_high_ns slot_ns slot_lo_skew_ps clk8_skew_ps
 print t_arst_ns t_frst_ns t_cen_ns t_ckc_ns t_valid_ns ckc_high_ns
 .endc

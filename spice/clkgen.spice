@@ -144,19 +144,19 @@ XK0B k0 rst k0b vddd vss cg_nor2 wn=0.6u wp=1.2u         ; k0b held low in reset
 XFLB k0b gclk qlb rst enx vddd vss cg_tspc_cs wn=0.45u wp=0.7u
 Cw_qlb qlb vss 1f     $ estimated wire load
 Cw_k0 k0 vss 1f     $ estimated wire load
-* lo and lob drivers, taper about 2.5
+* lo and lob drivers, taper about 2.5, the last stage with a fast fall
 XLA k0 open lo0 vddd vss cg_nand2 wn=0.4u wp=0.45u
 XLX1 lo0 lox vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u   ; XLX1, XLX2 place lo's fall against ia and ib falling
-XLX2 lox lo1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u   ; at l = 0.2u V2 stepped by -0.5 mV at ss and ff
+XLX2 lox lo1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u   ; l = 0.2u moved V2 by -0.10 mV at tt, -0.16 at ss
 XLB lo1 lo2 vddd vss cg_inv wn=0.6u wp=1.0u
 XLC lo2 lo3 vddd vss cg_inv wn=1.0u wp=1.5u
-XLD lo3 lo vddd vss cg_inv wn=2.3u wp=4.3u              ; 15 fF of switch gates; wp/wn 2.3 puts the crossing above mid-rail
+XLD lo3 lo vddd vss cg_inv wn=3.5u wp=3.5u              ; 15 fF of switch gates; wp = wn: lo and lob both off about 17 ps at 0.6 V
 XBA qlb open lb0 vddd vss cg_nand2 wn=0.4u wp=0.45u
 XBX1 lb0 lbx vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u
 XBX2 lbx lb1 vddd vss cg_inv wn=0.3u wp=0.45u l=0.13u
 XBB lb1 lb2 vddd vss cg_inv wn=0.6u wp=1.0u
 XBC lb2 lb3 vddd vss cg_inv wn=1.0u wp=1.5u
-XBD lb3 lob vddd vss cg_inv wn=2.3u wp=4.3u
+XBD lb3 lob vddd vss cg_inv wn=3.5u wp=3.5u
 
 * slot counter, k1 clocked from qlb
 XKC1 qlb vss kcb vddd vss cg_nor2 wn=0.6u wp=1.2u        ; one input grounded: the same load on qlb as XK0B on k0

@@ -88,8 +88,11 @@ statically, and the running bench clock then moves only gate charge.
 
 A TSPC toggle flip-flop (k0) gives lo, and a twin TSPC flip-flop fed with !k0 gives lob on the
 same gclk edge, with matched loads. Each drives an identical six-stage chain. Two inverters
-early in each chain place lo's fall against the integrate phases' fall, and the last stage is
-PMOS-heavy so that lo and lob cross a little above mid-rail.
+early in each chain place lo's fall against the integrate phases' fall. The last stage has
+equal NMOS and PMOS widths, so each output falls faster than the other rises and lo and lob
+cross below mid-rail. Both switches are then off for about 17 ps at 0.6 V at tt, about twice
+the gaps' mismatch sigma, which makes the filter's P/N step far less sensitive to the two
+chains' mismatch (Design notes, csf section, item 3).
 
 A self-correcting divide-by-8 runs from the same edges. k1 toggles every lo period, clocked
 from lob's flip-flop, and a two-bit binary counter of H (half slot) and P (slot parity) on gclk
@@ -127,22 +130,26 @@ opens, up to half a Ts before the first gclk edge and with a partial lob pulse u
 edge, so it is one Ts short. Every later slot holds four lo and four lob pulses.
 
 The figures below are clkgen_phases on the schematic, on its estimated switch loads (lo and lob
-15 fF, ia to db 12 fF, ra and rb 8 fF). The first column at each corner is the first cut, with
-XLX1 and XLX2 at l = 0.2 um; the second is the present netlist, with them at 0.13 um.
+15 fF, ia to db 12 fF, ra and rb 8 fF). The first column at each corner is the previous last
+stage (wn 2.3 um, wp 4.3 um), the second the present one (3.5 um each).
 
-| figure | target | tt, first cut | tt | ss, first cut | ss | ff, first cut | ff |
+| figure | target | tt, previous | tt | ss, previous | ss | ff, previous | ff |
 |---|---|---|---|---|---|---|---|
-| lo_duty_pct | 47 to 53 | 49.9 | 49.5 | 49.3 | 49.0 | | 50.1 |
-| lo_gap_ps, both off at 0.75 V | <= 10 | 14.3 | 18.6 | 28.8 | 32.4 | 3.6 | 6.8 |
+| lo_duty_pct | 47 to 53 | 49.5 | 48.2 | 49.0 | 47.3 | 50.1 | 49.0 |
+| lo_gap_ps, both off at 0.75 V | <= 10 | 18.6 | 33.6 | 32.4 | 51.4 | 6.8 | 19.2 |
+| lo_gap_low_ps, shortest both off at 0.6 V | | 1.9 | 16.6 | 10.4 | 29.0 | -5.8 | 6.6 |
 | lo_overlap_ps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| phase_gap_min_ps to phase_gap_max_ps | 50 to 100 | 64.4 to 85.7 | 64.4 to 85.7 | 85.9 to 115.2 | 85.9 to 115.2 | 49.6 to 67.9 | 49.7 to 67.9 |
-| slot_lo_skew_ps | | -59.7 | -18.9 | -65.7 | -28.0 | | -16.2 |
-| p_clkgen_uw | 400 | 440 | 438 | 384 | 381 | | 505 |
-| pd_ua | | 0.004 | 0.004 | 0.013 | 0.013 | | 0.26 |
+| phase_gap_min_ps to phase_gap_max_ps | 50 to 100 | 64.4 to 85.7 | 64.4 to 85.6 | 85.9 to 115.2 | 85.9 to 115.2 | 49.7 to 67.9 | 49.7 to 67.9 |
+| slot_lo_skew_ps | | -18.9 | -12.7 | -28.0 | -20.4 | -16.2 | -10.8 |
+| p_clkgen_uw | 400 | 438 | 442 | 381 | 386 | 505 | 510 |
+| pd_ua | | 0.004 | 0.004 | 0.013 | 0.013 | 0.26 | 0.25 |
 
-The lo/lob gap at tt and ss, the power at tt and ff, and the phase gaps at ss and ff stay
-outside their targets. The gap grew by about 4 ps at tt and ss with the shorter XLX stages. The
-crossings are in doc/crossings.md.
+The lo/lob gap is now wider than the 10 ps target at every corner on purpose, because the
+both-off time at 0.6 V keeps the P/N step small under mismatch. It costs no gain. csf_leak, run
+by hand with its bench lo and lob both off for 19, 32 and 9 ps at mid-swing, gives 33.32, 32.30
+and 31.85 dB at tt, ss and ff against 33.21, 32.25 and 31.69 with no gap. The power at tt and ff and the phase gaps
+at ss and ff also stay outside their targets. The crossings in doc/crossings.md were run on the
+previous last stage.
 
 ### Where lo falls at the slot edge
 
@@ -192,17 +199,20 @@ edge at which seq reads it, so seq took the stale high as the first valid decisi
 pole ratios of the extraction, worst of 10 mismatch samples, are within 0.866 % at tt (a1
 0.8831 to 0.8833, a2 0.4957 to 0.4962), 0.875 % at ss and 0.998 % at ff. signoff's run judges
 the row at tt, and ss and ff were run with `signoff sim signoff/csf.toml csf_poles --corner ss
---samples 10` (and ff). csf_quiet, the filter's P/N step with no carrier, gives +0.256 mV on
+--samples 10` (and ff). csf_quiet, the filter's P/N step with no carrier, gave +0.256 mV on
 v2 at tt, -0.353 at ss and -0.409 at ff on the extraction, with clkgen's lo timing of attempt 3
-(-0.025 mV at tt before it).
+(-0.025 mV at tt before it). With clkgen's present last stage it gives +0.54, -0.20 and +0.33.
 
 With mismatch, csf_quiet at tt (`signoff sim signoff/wurx.toml csf_quiet --corner tt --samples
-8`) gives the step below. The spread comes from clkgen, not from the core (Design notes, csf
-section, item 3).
+8 -j 3`) gives the step below, for clkgen's previous and present last stage. With the previous
+one the spread came from the lo/lob skew of clkgen's two chains (Design notes, csf section,
+item 3). With the present one the step's nominal value is +0.54 mV at tt, and samples 4 and 6
+stay at +0.86 and +0.96 mV with clkgen's mismatch turned off.
 
-| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| v2_mv | -2.65 | +0.79 | +1.73 | +0.69 | +0.29 | +1.36 | -0.56 | +0.09 |
+| sample | none | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| v2_mv, previous last stage | +0.15 | -2.65 | +0.79 | +1.73 | +0.69 | +0.29 | +1.36 | -0.56 | +0.09 |
+| v2_mv, present last stage | +0.54 | -0.06 | +0.49 | +0.69 | +1.05 | +0.18 | +1.20 | +0.57 | +0.29 |
 
 ![the drawn filter core](csf_layout.png)
 

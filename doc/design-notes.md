@@ -33,8 +33,8 @@ what was changed. Open ones say so.
    what the filter's equations assume.
 2. **lo/lob switch too resistive at ss** (csf_leak, ss): 12 kohm at 2 um. Fix: 3 um, +1.4 dB at
    ss for about 1.3 fF more Cp.
-3. **Open: a P/N step on V2 under mismatch, set by lo against lob** (csf_quiet, tt, 8 mismatch
-   samples: v2_mv -2.65, +0.79, +1.73, +0.69, +0.29, +1.36, -0.56, +0.09; 0.15 without
+3. **Open, reduced: a P/N step on V2 under mismatch, set by lo against lob** (csf_quiet, tt, 8
+   mismatch samples: v2_mv -2.65, +0.79, +1.73, +0.69, +0.29, +1.36, -0.56, +0.09; 0.15 without
    mismatch). The cause was found by rerunning one sample with mismatch kept in one block or one
    group of clkgen's instances at a time, every other draw unchanged. On sample 1 (-2.65 mV),
    clkgen's mismatch alone gave -2.72 mV. With mismatch kept only in the lo and lob chains it
@@ -58,7 +58,27 @@ what was changed. Open ones say so.
    gave -0.92, +1.01, +2.26, -0.16, +0.71, +1.03, +0.07 and +0.85 mV (0.30 without mismatch).
    The slope grows as the gap at the switches' threshold shrinks. A fix therefore needs both the
    alignment and a wider, defined both-off time at the switches, to be weighed against the 10 ps
-   gap target and the gain at ss. Not tried.
+   gap target and the gain at ss.
+   Attempt 2, kept: clkgen's last stage at wn = wp = 3.5 um (from 2.3 and 4.3 um), so that lo
+   and lob cross below mid-rail. The both-off time at 0.6 V rose from about 5 to about 19 ps at
+   tt (16.6, 29.0 and 6.6 ps at tt, ss and ff at the shortest, clkgen_phases). The gaps'
+   mismatch sigma is unchanged (7.9 and 6.8 ps at 0.6 V over 15 seeds of a clkgen-only deck
+   with the switch gates as loads, run by hand), but V2's slope fell from about 0.16 to about
+   0.01 to 0.04 mV a ps of the gap difference (a narrower NMOS in XLD without mismatch, and
+   sample 1, whose gaps differ by 22 ps). Sample 1 went from -2.65 to -0.06 mV. The spread
+   about the nominal value fell from 1.28 to 0.40 mV rms over the eight samples, and the largest
+   step from 2.65 to 1.20 mV. Without mismatch the step moved from +0.15, -0.35 and -0.41 mV to
+   +0.54, -0.20 and +0.33 at tt, ss and ff. The short both-on time near the crossing was
+   probably a P/N leak that hid part of the step, since the gain also rises with the gap
+   (clkgen section, item 7). The target of 0.6 mV on every sample is not reached.
+   Samples 4 and 6 give +0.86 and +0.96 mV with clkgen's mismatch turned off, so what remains is
+   the tt step itself and the core's and lnta's own mismatch.
+   Tried and not kept: a last stage at wn 4.0 and wp 3.2 um (24 ps at 0.6 V at tt) moved sample
+   1 from its nominal value by -0.24 mV against -0.60, but took the lo duty to 46.7 % at ss.
+   Non-overlap feedback from each output into the other chain (cross-coupled NOR2 at the last
+   stage, or NAND2 at the one before) gave 60 to 70 ps of gap and 43.5 to 44.3 % duty. XLX1
+   and XLX2 at l = 0.2 um moved the step by -0.10, -0.16 and +0.02 mV at tt, ss and ff.
+   Doubling the early stages' widths cut the gaps' sigma by only 5 %.
 
 ## clkgen (clock generator)
 
@@ -80,12 +100,14 @@ what was changed. Open ones say so.
 6. **Counter missing a step at ss -40 C**: a three-gate path from the divider to D, and one
    flip-flop held its output at 0.4 V under its load. Fix: a one-gate multiplexer select, and
    that output buffered.
-7. **Open: the lo/lob both-off gap** is 14 ps at tt and 29 ps at ss against 10 ps (no overlap at
-   any corner, 0.05 to 3.6 ps gap at ff). The crossing, set by the last stage's sizing, moves
-   about 25 ps between corners; it is set for no overlap at ff. Needs faster edges or a crossing
-   that tracks the switch threshold.
+7. **Open: the lo/lob both-off gap** is 33.6, 51.4 and 19.2 ps at 0.75 V at tt, ss and ff
+   against 10 ps. It was widened on purpose (csf section, item 3), because a shorter both-off
+   time near the switches' threshold makes the P/N step follow the mismatch of the two chains. The wider
+   gap costs no gain: csf_leak, run by hand with its bench lo and lob both off for 19, 32 and
+   9 ps at mid-swing, gave +0.11, +0.05 and +0.16 dB at tt, ss and ff. The lo duty at ss,
+   47.3 %, now limits how far the gap can grow.
 8. **Open: rotation-phase gaps** track gate delay: 49.6 ps at ff, 115 ps at ss against 50 to 100.
-9. **Open: clkgen power** 440 uW at tt with the estimated switch loads, against its 400 uW budget
+9. **Open: clkgen power** 442 uW at tt with the estimated switch loads, against its 400 uW budget
    (the 1.3 mW row is on the whole macro).
 
 ## seq (sequencer)
