@@ -102,10 +102,10 @@ what was changed. Open ones say so.
    that output buffered.
 7. **Open: the lo/lob both-off gap** is 33.6, 51.4 and 19.2 ps at 0.75 V at tt, ss and ff
    against 10 ps. It was widened on purpose (csf section, item 3), because a shorter both-off
-   time near the switches' threshold makes the P/N step follow the mismatch of the two chains. The wider
-   gap costs no gain: csf_leak, run by hand with its bench lo and lob both off for 19, 32 and
-   9 ps at mid-swing, gave +0.11, +0.05 and +0.16 dB at tt, ss and ff. The lo duty at ss,
-   47.3 %, now limits how far the gap can grow.
+   time near the switches' threshold makes the P/N step follow the mismatch of the two chains.
+   The wider gap costs no gain. csf_leak, run by hand with its bench lo and lob both off for
+   19, 32 and 9 ps at mid-swing, gave +0.11, +0.05 and +0.16 dB at tt, ss and ff. The lo duty
+   at ss, 47.3 %, now limits how far the gap can grow.
 8. **Open: rotation-phase gaps** track gate delay: 49.6 ps at ff, 115 ps at ss against 50 to 100.
 9. **Open: clkgen power** 442 uW at tt with the estimated switch loads, against its 400 uW budget
    (the 1.3 mW row is on the whole macro).
