@@ -92,7 +92,7 @@ early in each chain place lo's fall against the integrate phases' fall. The last
 equal NMOS and PMOS widths, so each output falls faster than the other rises and lo and lob
 cross below mid-rail. Both switches are then off for about 17 ps at 0.6 V at tt, about twice
 the gaps' mismatch sigma, which makes the filter's P/N step far less sensitive to the two
-chains' mismatch (Design notes, csf section, item 3).
+chains' mismatch (Design notes, csf section, item 3). At ff that time is only 6.6 ps.
 
 A self-correcting divide-by-8 runs from the same edges. k1 toggles every lo period, clocked
 from lob's flip-flop, and a two-bit binary counter of H (half slot) and P (slot parity) on gclk
@@ -201,7 +201,8 @@ pole ratios of the extraction, worst of 10 mismatch samples, are within 0.866 % 
 the row at tt, and ss and ff were run with `signoff sim signoff/csf.toml csf_poles --corner ss
 --samples 10` (and ff). csf_quiet, the filter's P/N step with no carrier, gave +0.256 mV on
 v2 at tt, -0.353 at ss and -0.409 at ff on the extraction, with clkgen's lo timing of attempt 3
-(-0.025 mV at tt before it). With clkgen's present last stage it gives +0.54, -0.20 and +0.33.
+(-0.025 mV at tt before it). With the present lnta it gives +0.15, -0.17 and -0.64, and
+with clkgen's present last stage +0.54, -0.20 and +0.33.
 
 With mismatch, csf_quiet at tt (`signoff sim signoff/wurx.toml csf_quiet --corner tt --samples
 8 -j 3`) gives the step below, for clkgen's previous and present last stage. With the previous
@@ -213,6 +214,12 @@ stay at +0.86 and +0.96 mV with clkgen's mismatch turned off.
 |---|---|---|---|---|---|---|---|---|---|
 | v2_mv, previous last stage | +0.15 | -2.65 | +0.79 | +1.73 | +0.69 | +0.29 | +1.36 | -0.56 | +0.09 |
 | v2_mv, present last stage | +0.54 | -0.06 | +0.49 | +0.69 | +1.05 | +0.18 | +1.20 | +0.57 | +0.29 |
+| v2_mv at ff, previous last stage | -0.64 | -7.07 | +1.93 | +4.87 | -2.84 | +1.90 | +3.30 | -3.91 | +1.07 |
+| v2_mv at ff, present last stage | +0.33 | -2.89 | +1.34 | +2.56 | -0.14 | +0.97 | +2.60 | -1.04 | +0.82 |
+
+The ff rows are `signoff sim ... --corner ff --samples 8 -j 3`, the previous last stage rerun by
+hand on the same decks. At ff the both-off time at 0.6 V is only 6.6 ps, so the step still
+follows the chains' mismatch there (1.74 mV rms about the nominal value, against 3.85 before).
 
 ![the drawn filter core](csf_layout.png)
 

@@ -67,12 +67,15 @@ what was changed. Open ones say so.
    0.01 to 0.04 mV a ps of the gap difference (a narrower NMOS in XLD without mismatch, and
    sample 1, whose gaps differ by 22 ps). Sample 1 went from -2.65 to -0.06 mV. The spread
    about the nominal value fell from 1.28 to 0.40 mV rms over the eight samples, and the largest
-   step from 2.65 to 1.20 mV. Without mismatch the step moved from +0.15, -0.35 and -0.41 mV to
+   step from 2.65 to 1.20 mV. Without mismatch the step moved from +0.15, -0.17 and -0.64 mV to
    +0.54, -0.20 and +0.33 at tt, ss and ff. The short both-on time near the crossing was
    probably a P/N leak that hid part of the step, since the gain also rises with the gap
    (clkgen section, item 7). The target of 0.6 mV on every sample is not reached.
    Samples 4 and 6 give +0.86 and +0.96 mV with clkgen's mismatch turned off, so what remains is
-   the tt step itself and the core's and lnta's own mismatch.
+   the tt step itself and the core's and lnta's own mismatch. At ff the same eight samples give
+   -2.89 to +2.60 mV (1.74 mV rms about the nominal value) against -7.07 to +4.87 (3.85 rms)
+   before: the both-off time at 0.6 V there is only 6.6 ps, and the lo duty at ss (47.3 %) leaves
+   no room to widen it by sizing. Open: a gap that holds at ff, or less mismatch in the chains.
    Tried and not kept: a last stage at wn 4.0 and wp 3.2 um (24 ps at 0.6 V at tt) moved sample
    1 from its nominal value by -0.24 mV against -0.60, but took the lo duty to 46.7 % at ss.
    Non-overlap feedback from each output into the other chain (cross-coupled NOR2 at the last
