@@ -34,14 +34,14 @@ XMdio ibl ibl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2    ; ibl from gmref
 XMpu ibl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; en low: mirrors off
 
 * NMOS replica: Mn and Mnc at two thirds, cascoded diode
-XRn1 vgn ibl vdd vdd sg13_lv_pmos w=6.4u l=0.5u ng=4   ; 1.6 ibl: the gates precharged well before frst falls
+XRn1 vgn ibl vdd vdd sg13_lv_pmos w=6u l=0.5u ng=4     ; 1.5 ibl; the gates precharged well before frst falls
 XRn4 vgn en cap_cmim w=16.3u l=16.3u                    ; 400 fF kick: en's rise lifts vgn and gn past their working value
 XRn2 vgn vbn xr vss sg13_lv_nmos w=5.33u l=0.3u ng=2
 XRn3 xr vgn vss vss sg13_lv_nmos w=11.5u l=0.18u ng=8
 * PMOS replica: Mp and Mpc at full size
 XRp1 yq vgp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 XRp2 vgp vbp yq yq sg13_lv_pmos w=8u l=0.3u ng=4
-XRp3 vgp vbn sn vss sg13_lv_nmos w=0.96u l=1u           ; 1.6 ibl; vbn's early high value pulls vgp down fast
+XRp3 vgp vbn sn vss sg13_lv_nmos w=0.9u l=1u            ; 1.5 ibl; vbn early high pulls vgp down fast
 
 * cascode gates: long narrow diodes put Mn at about 0.17 V and Mp at about 0.24 V of Vds
 XCb1 vbn ibl vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4       ; 2 ibl: settled before frst falls

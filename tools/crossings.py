@@ -19,9 +19,10 @@ CROSSING_WORDS = {
 
 # each block's shortest bench and the figures that show it working
 BLOCK_BENCHES = {
-    "lnta_ac": ["i_lnta_ua", "gm_ms", "rout_kohm", "vout_dc"],
+    "lnta_ac": ["i_lnta_ua", "gm_ms", "rout_kohm", "vout_dc", "sat_margin_mv"],
+    "lnta_loop": ["pm_deg", "ugf_mhz", "overshoot_pct", "settle_ns"],
     "csf_leak": ["gain_v2_db", "ron_lo_ohm", "ron_rot_ohm", "cp_ff"],
-    "clkgen_phases": ["lo_duty_pct", "lo_gap_ps", "lo_overlap_ps", "phase_gap_min_ps", "phase_gap_max_ps", "pd_ua"],
+    "clkgen_phases": ["lo_duty_pct", "lo_gap_ps", "lo_gap_low_ps", "lo_overlap_ps", "phase_gap_min_ps", "phase_gap_max_ps", "pd_ua"],
     "bbamp_ac": ["gain_db", "hp_khz", "bw_mhz", "vcm_v"],
     "cmp_time": ["t_dec_ns", "p_cmp_uw"],
     "ref_loop": ["ibl_ua", "iba_ua", "ibc_ua", "t_ref_ns", "pm_deg"],
