@@ -231,3 +231,79 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - In simulation only, the reset is held low for the first picosecond, then pulsed; the
        reset test runs on the build with SYNTHESIS defined, which has neither.
      - seq_bench and seq_reset in CI.
+   * - R3-1
+     - lnta's bias loop (output, Rf, gate) has two slow poles within a decade, about 25 degrees
+       of margin with the filter's 1.8 pF: the output rings at about 250 ns, lnta_startup 141.1
+       ns at tt and unsettled at ss.
+     - high
+     - Each gate biased through Rf from a cascoded replica; the output's common mode held by a
+       loop whose only slow pole is the output (a PMOS pair into a trim behind the PMOS
+       cascode); gates precharged to the replicas while frst is high.
+     - startup (lnta_startup) in CI at tt, ss and ff; lnta_loop at tt, ss, ff and the
+       crossings (phase margin, 1 uA step), doc/blocks.md.
+   * - R3-2
+     - With mismatch and no carrier the comparator input steps to 30.8 and 34.4 mV after the
+       resets' release (seeds 26 and 10), against the 40 mV threshold; the offset row holds
+       neither the filter's nor the transconductor's mismatch.
+     - high
+     - Cause found by switching one block's mismatch off at a time: the lo/lob skew from
+       clkgen's mismatch, about 0.16 mV on CH2 a ps. clkgen's last stage now crosses lo and lob
+       below mid-rail, which cuts that slope to 0.01 to 0.04 mV a ps (csf_quiet over 8 seeds:
+       1.28 to 0.40 mV rms at tt). ber takes its offset and step from the whole circuit's
+       10-seed quiet run.
+     - ``make mismatch`` (doc/mismatch.md); csf_quiet with samples (design notes); ber in CI.
+   * - R3-3
+     - At ff 85 C 1.26 V with wcs passives lnta's stack leaves saturation and Rout falls to
+       9.6 kohm; at ss -40 C 1.14 V with bcs passives the lo switch's Ron rises; the whole
+       circuit gives 45.54 and 48.46 dB there.
+     - high
+     - The new bias loop with cascode gates from long, narrow diodes and the output's common
+       mode set per corner; rx_carrier rerun at both crossings.
+     - ``make crossings`` (doc/crossings.md): lnta_ac's sat_margin_mv and rout_kohm at every
+       crossing, rx_carrier at both crossings.
+   * - R3-4
+     - The drawn arrays are not common-centroid within a side; core_pole_ratio ran its samples
+       at tt only and gives 0.998 % at ff.
+     - high
+     - The lock's row now names tt, ss and ff; the redraw is the next piece of work.
+     - core_pole_ratio in CI at tt, ss and ff over 10 samples each (signoff/csf.toml).
+   * - R3-5
+     - lnta's leak 1/(2 Rout) is of the order of GR and, with Cp, fills the FIR's null at fs/8.
+     - medium
+     - Rf off the output and the stack saturated: Rout 146, 225 and 89 kohm at tt, ss and ff
+       (the ff miss is listed, design notes lnta item 9).
+     - lnta_ac rout_kohm; model_resp fs8_rejection_db (stretch) in CI.
+   * - R3-6
+     - The same CI took 36.1 and 25.9 minutes on two machines of one kind.
+     - minor
+     - The budget stays 200 CPU-minutes; every record names its run.
+     - .ci/run's own print on the final clean clone (README).
+   * - RA-1
+     - Raising Rout with the old loop moves the output's pole onto the gate's and takes the
+       margin to about 10 degrees; an operating-point probe sees the wrong load.
+     - high
+     - The loop keeps one slow pole (R3-1); its margin is probed with the averaged 1.8 pF on
+       the output and by a current step.
+     - lnta_loop at tt, ss, ff and the crossings.
+   * - RA-2
+     - A precharge alone leaves the bypass's release kick on the gate, which decays at Rf Cc.
+     - high
+     - The replicas settle before frst falls, and the two bypasses are sized so that the gates'
+       kicks (about +1 and -1 mV) cancel in the output current; the loop absorbs the rest.
+     - startup in CI; the gates' waveforms in the design notes (lnta item 7).
+   * - RA-3
+     - With both gates at the output the header keeps about 0.1 V at ss -40 C 1.14 V.
+     - high
+     - No header: the PMOS input's source is on vdd and its gate has a bias of its own;
+       lnta_ac prints the stack's smallest Vds - Vdsat.
+     - lnta_ac sat_margin_mv at tt, ss, ff and the crossings.
+   * - RA-4
+     - A fast high-pass kept past frst's fall freezes part of the IF into an offset.
+     - high
+     - No fast high-pass is used; the step is cut at its source (R3-2).
+     - rx_carrier at four start phases at tt and ss (``make crossings``).
+   * - RA-5
+     - A CR pair off CH2's column has reset links of unequal length, 1 to 2 % of CR.
+     - medium
+     - Part of the arrays' redraw, not done yet.
+     - core_pole_ratio at tt, ss and ff in CI.

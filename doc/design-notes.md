@@ -5,44 +5,67 @@ what was changed. Open ones say so.
 
 ## lnta (transconductor)
 
-1. **Output resistance 75 kohm against a 0.2 Mohm target** (lnta_ac, tt). Each stack has only
-   the input device's Vgs (0.35 to 0.5 V) as headroom, since out = gate at DC: every device sits
-   near 0.2 V of Vds, where a 0.13 um device gives gm/gds of about 10; Rf's feedback through the
-   resonant gate adds about 6 uS. Fix, partial: 0.3 um cascodes and 500 fF on the cascode gates.
-   Raising the current to 30 uA (item 2) brought Rout to 58 kohm. **Open**: 58 kohm at tt
-   (89 at ss, 38 at ff). Its leak, 1/(2 Rout) = 9 uS, is a fifth of the commutated node's
-   Gp (46 uS), so it costs about 1 dB; a longer Rf trades conductance for capacitance one for one
-   near 100 um, so it is not the knob.
+1. **Output resistance 75 kohm against a 0.2 Mohm target** (lnta_ac, tt, first cut). With both
+   gates at the output through Rf, every stack device had only about 0.2 V of Vds and Rf's feedback
+   through the resonant gate added about 6 uS. Partial fixes on that design took it to 38, 60 and
+   19 kohm at tt, ss and ff. Fixed by item 6, which takes Rf off the output: 146, 225 and 89 kohm.
+   The remaining miss at ff is item 9.
 2. **Gain to V2 30.9 dB at 20 uA, 0.66 mS** (csf_leak, tt): the commutated node's Cp, about
-   24 fF, leaks more than the first gain plan allowed. Fix: header ratio 3 and 24 um input
-   devices, about 1 mS; V2 is now 33.2 dB at tt.
-3. **Header out of saturation at ss -40 C 1.14 V** (lnta_ac, ss): only about 0.08 V is left for
-   it, and the inverter's current falls to about 24 uA with a fixed 10 uA reference. gm holds
-   (0.94 mS) because gm/Id rises when cold. **Open**, watched in the corner runs.
-4. **PMOS input at the edge of saturation at ff 85 C** (lnta_ac, ff): Vds 0.12 V against about
-   0.17 V needed; part of the lower gm and Rout at ff. **Open**, watched in the corner runs.
-5. **Common-mode ringing** of the bias loop through Rf, the gate and the inverter into the filter
-   capacitors: about 6 MHz with a Q near 4, seen on the 20 uA version only. Common mode only,
-   but it reaches bbamp through CH2 and the frst release excites it. **Open**: to be rerun.
-
-6. **Bias loop with two slow poles** (lnta_loop, which places the filter's averaged 1.8 pF on
-   out and takes the loop gain as lnta's output admittance over s x 1.8 pF): phase margin 17.7,
-   14.2 and 22.0 degrees at tt, ss and ff, crossover 5.1, 3.8 and 6.9 MHz, and a 1 uA step into
-   out still outside 1 % of its final value after 1 us (peak 9 to 11 times the final value).
-   Cause: the gate's Rf Cc pole and the output's pole lie within a decade inside the same loop
-   (DC gain gm Rout). **Open.** Attempt 1, not kept: a PMOS pair comparing out with the cascode
-   bias's Mn replica, mirrored into a 3.5 um NMOS trim at xn (about 100 uS, 7 uA), with Rf and
-   the gate kept, a transmission-gate bypass and half-size dummies. It turns the gate's pole into a
-   lag whose slow mode (Rf Cc over 1 + gm/Gm, about 50 ns) every release kick excites:
-   lnta_startup 128.9 ns at tt and 111.1 at ff (ss not settled), against 141.1, not settled and
-   42.2 before. Since out stays at Vgs,n, it also leaves Mn and Mp out of saturation at ff
-   (out 0.327 V, margins -21 and -79 mV). The next step is the gate biased from a replica through
-   Rf and out held by the trim loop at a reference of its own, with the gate precharged to the
-   replica while frst is high; not built.
-7. **Stack out of saturation at ff 85 C 1.26 V with wcs passives** (operating point at gmref's
-   18.0 uA, x_ff_wcs): Mnc -195 mV and Mp -194 mV of Vds - Vdsat. The cascode gates are a fixed
-   resistor times an ibl copy (vbn = 0.79 V, xn 0.29 V against out 0.333 V; vbp 0.27 V), and both
-   grow at that crossing; the header has 203 mV to spare. **Open**, with item 6.
+   24 fF, leaks more than the first gain plan allowed. Fix: 24 um input devices, about 1 mS.
+3. **Header out of saturation at ss -40 C 1.14 V** (lnta_ac, ss): with both gates at Vgs,n the
+   PMOS header kept vdd - Vgs,n - Vsg,p, about 0.1 V. Fixed by item 6: the header is gone, the
+   PMOS input's source is on vdd, and its gate has a bias of its own. lnta_ac's sat_margin_mv
+   (the smallest Vds - Vdsat of Mn, Mnc, Mpc and Mp) is 74, 23 and 70 mV at tt, ss and ff.
+4. **PMOS input at the edge of saturation at ff 85 C** (lnta_ac, ff). Fixed by item 6 (Mp's Vds is
+   set by its cascode bias, about 0.24 V).
+5. **Stack out of saturation at ff 85 C 1.26 V with wcs passives** (operating point at gmref's
+   18.0 uA): Mnc -195 mV and Mp -194 mV of Vds - Vdsat, because the cascode gates were an ibl
+   copy times a fixed resistor, which grows at that crossing. Fix: each cascode gate is now a
+   long, narrow diode (1 um) whose threshold rise with length holds it about 0.2 V above the
+   cascode's Vgs at every corner; the crossing's margin is in doc/crossings.md.
+6. **Bias loop with two slow poles** (R3-1, RA-1; lnta_loop and startup). The output reached the
+   gate through Rf, so the gate's Rf Cc pole and the output's pole (Rout times the filter's
+   1.8 pF) sat in one loop: phase margin 17.7, 14.2 and 22.0 degrees, the output ringing at about
+   250 ns, lnta_startup 141.1 ns at tt and unsettled at ss. A fast trim loop added around the old
+   self-bias (attempt 1) turned the gate's pole into a 50 ns lag that every release kick excited
+   (128.9 ns at tt). Fix: each gate is biased through its own 100 kohm Rf from a cascoded replica
+   (NMOS at two thirds of Mn and Mnc, PMOS at full size), so the gate's pole is outside any loop;
+   the output's common mode is held by a loop whose only slow pole is the output: a PMOS pair
+   compares out with a reference and drives a PMOS trim behind the PMOS cascode (8x mirror, about
+   0.75 ibl nominal). lnta_loop: 64.9, 62.8 and 66.9 degrees at tt, ss and ff, crossover 7.4 to
+   8.6 MHz.
+7. **Start-up of the new loop** (startup, tt and ss), in the order met:
+   - the cascode gates' 400 fF charged from their ibl sources took 50 ns; they are now parked
+     beyond their working values in power-down with their diodes cut, so the diodes' strong side
+     carries them;
+   - the filter's common mode charged from 0 V at only a few uA, since the cascode limits what the
+     trim can add; a boost PMOS into yp, on only while the pair's out side carries over 0.6 of the
+     tail, charges it in about 15 ns and is off at the working point (its gate within 0.15 V of
+     vdd at ss in rx_carrier);
+   - Newton failed at ss -40 C in power-down with the stack, the pair and the trim floating; each
+     now has a defined off state;
+   - at ss the PMOS replica came up only after the NMOS replica, and gp was 75 mV off when frst
+     fell, which held Mp's gm low for the whole run (rx_carrier 46.9 dB); the PMOS replica's sink
+     now hangs from vbn, which is parked high, the NMOS replica gets a 400 fF kick from en, and the
+     bypasses are 2 to 4 um, sized so that the two gates' release kicks (about +1 and -1 mV) cancel
+     in the output current.
+   lnta_startup is 54.4, 82.2 and 32.2 ns at tt, ss and ff.
+8. **The whole circuit's gain outside its window** (rx_carrier, ss and ff). With Rout raised, ff
+   gained 3.6 dB (53.5 dB), and at ss the whole circuit gave 47.8 dB against csf_leak's 32.3 dB to
+   V2, about 2.7 dB less than at tt; at ss the commutation switches' slow edges from clkgen make
+   the gain depend on the filter's common mode (0.41 V), which csf_leak's bench clocks do not
+   show. Fix: the loop's reference is 0.55 of the PMOS replica's gate instead of 0.36 vdd, which
+   puts the common mode at 0.33 V at ss and 0.57 V at ff (ss 50.0 dB), and the replicas run at
+   1.5 ibl in place of 1.6 to bring ff inside 53 dB.
+9. **Open: output resistance at ff below 0.1 Mohm** (lnta_ac, ff: 89.2 kohm; the crossings in
+   doc/crossings.md). The real part of the NMOS cascode's output admittance at 900 MHz is
+   gds_c (g (g + gm_c) + (w C)^2) / ((g + gm_c)^2 + (w C)^2), with g and C the conductance and
+   capacitance at Mn's drain (about 59 uS and 40 fF at ff): w C is about 0.4 gm_c, so the cascode
+   gives about half its DC output resistance there. Attempts: the cascode gates' decoupling from 50
+   to 200 to 400 fF (63, 116, 146 kohm at tt; ff 88 to 94 kohm at 800 fF, not kept for start-up);
+   the common mode raised at ff (92.5 kohm); cascodes at L = 0.4 and 0.5 um (worse at ff, through
+   the larger Cgs at xn and less Vds for Mp). Lower current at ff would help; the reference's
+   current is not bounded yet.
 
 ## csf (mixer-filter)
 
@@ -392,7 +415,7 @@ what was changed. Open ones say so.
    and 49.51 at ff (rx_carrier, signoff sim, before clkgen's new timing and bbamp's guard), so
    every gain row is met; lnta's gm 1.056, 0.875 and 0.893 mS. Kept, at a cost in start-up at tt
    (item 4).
-4. **Open: lnta start-up at ss and ff** (startup: not settled in 200 ns at ss, 105.6 ns at ff;
+4. **lnta start-up at ss and ff** (fixed by the new bias loop, lnta items 6 and 7) (startup: not settled in 200 ns at ss, 105.6 ns at ff;
    32 ns at tt). With the clocks running, lnta's output carries the filter's common-mode
    capacitance (about 2 pF), and its bias loop (Rf Cc of 300 to 435 ns, the output pole at 30 to
    110 ns, loop gain 35 to 45) is underdamped, decaying over 50 to 180 ns. At ss the frst bypass
