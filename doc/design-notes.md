@@ -56,7 +56,7 @@ what was changed. Open ones say so.
    the gain depend on the filter's common mode (0.41 V), which csf_leak's bench clocks do not
    show. Fix: the loop's reference is 0.55 of the PMOS replica's gate instead of 0.36 vdd, which
    puts the common mode at 0.33 V at ss and 0.57 V at ff (ss 50.0 dB), and the replicas run at
-   1.5 ibl in place of 1.6 to bring ff inside 53 dB.
+   1.45 ibl in place of 1.6 to bring ff inside 53 dB (1.5 ibl gave 53.00 dB).
 9. **Open: output resistance at ff below 0.1 Mohm** (lnta_ac, ff: 89.2 kohm; the crossings in
    doc/crossings.md). The real part of the NMOS cascode's output admittance at 900 MHz is
    gds_c (g (g + gm_c) + (w C)^2) / ((g + gm_c)^2 + (w C)^2), with g and C the conductance and
