@@ -23,9 +23,10 @@ BOLTZMANN = 1.380649e-23
 T_REF = 40e-9
 T_AVG = T_REF - 10 / LO_HZ
 
-# The largest quiet drift of outp - outn over the corners (rx_quiet: 1.19, 2.72 and 2.88 mV at
-# tt, ss and ff), rounded up. The 2 mV row is not met yet, so ber carries the measured step.
-STEP_V = 3e-3
+# The largest departure of outp - outn from its settled value after valid, over the whole
+# circuit's 10 mismatch seeds at tt (make mismatch, doc/mismatch.md: seed 4). It covers the
+# quiet drift without mismatch too (2.34 mV at tt in the same run).
+STEP_V = 7.14e-3
 
 # comparator trip-point copies: (signal input x, threshold t) in volts, both about vcm
 THRESHOLD_V = 40e-3
@@ -484,7 +485,7 @@ def make(env):
         "amp_gain": "bbamp .ac from csf's CH2 top plates, cmp as its load; the peak less its two poles' skirts",
         "thr_weight": "cmp copies with no mismatch, one decision each, trip points interpolated; cmp fires when "
                       "outp - outn + cmp_vos_v > thr_weight (vthp - vthn)",
-        "step_v": "a bound: the largest quiet drift over the corners (2.88 mV at ff) rounded up",
+        "step_v": "the largest departure after valid over the whole circuit's 10 mismatch seeds at tt (make mismatch)",
         "in_noise_a2hz": ".noise estimate at the carrier, source and match included",
         "amp_noise_v2hz": ".noise estimate at the IF, CH2's top plates held",
         "cmp_noise_v": f"estimate: integrating pairs (gamma {CMP_GAMMA:g}, gm T from the copies) and kT/C of four "

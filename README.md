@@ -33,7 +33,7 @@ doc/datasheet.md.
 
 | block | file | what it is |
 |---|---|---|
-| lnta | spice/lnta.spice | cascoded current-reuse inverter, its current forced by a PMOS header that mirrors ibl; rhigh feedback sets the bias only |
+| lnta | spice/lnta.spice | cascoded inverter; each gate biased through rhigh from a cascoded replica on ibl, the output's common mode held by a loop of its own into a trim behind the PMOS cascode |
 | csf | spice/csf.spice, layout/csf.py | NMOS commutation and rotation switches, 22 MIM units of 100 fF with dummies in a 6 x 4 array, N drawn as the mirror image of P; frst shorts P to N, pd discharges every node |
 | clkgen | spice/clkgen.spice | latch clock gate, TSPC divide-by-2 (lo/lob, break before make), self-correcting divide-by-8 and non-overlapping rotation phases, gated comparator clock |
 | gmref | spice/bbamp.spice | beta multiplier whose resistor is a switched capacitor on lo/lob, so gm = k fsc Csc; current outputs ibl, iba, ibc |

@@ -27,22 +27,38 @@ output.
 
 ## Transconductor and filter
 
+lnta is a cascoded inverter whose two gates are biased through 100 kohm of rhigh each from
+cascoded replicas on ibl: the NMOS replica at two thirds of Mn and Mnc, the PMOS replica at full
+size. The inverter's currents are set by those replicas (In about 2.2 ibl, Ip about 1.45 ibl), and
+the output's common mode is held by a loop of its own: a PMOS pair compares out with 0.55 of the
+PMOS replica's gate (0.33 V at ss, 0.46 V at tt, 0.57 V at ff) and drives a PMOS trim behind the
+PMOS cascode, which supplies In - Ip. The output is the loop's only slow pole. While frst is high
+both gates are tied to their replicas, which settle within about 40 ns of en. A boost PMOS into
+the PMOS cascode's source charges the filter's common mode from 0 V at enable and is off at the
+working point.
+
 lnta_loop places the filter's common-mode capacitance, 1.8 pF averaged over the commutation, on
-lnta's output and takes the loop gain as lnta's output admittance over s x 1.8 pF, which is
-exact for a loop that closes through one node. Its 1 uA step into out must settle within 1 % in
-1 us, or the bench gives no figures; on today's bias loop it does not (it rings at about 5 MHz),
-so the step figures are missing from the table.
+lnta's output and takes the loop gain as lnta's output admittance over s x 1.8 pF (the node's
+characteristic equation is Y + s C = 0). Its 1 uA step into out must settle within 1 % in 1 us,
+or the bench gives no figures. lnta_ac's sat_margin_mv is the smallest Vds - Vdsat of Mn, Mnc,
+Mpc and Mp from PSP's own vdss at the operating point. The figures below come from `signoff sim`
+runs of commit 9d90444's design on 2026-12-21; the crossings are in doc/crossings.md.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| lnta_ac | i_lnta_ua | 53.1 | 33.1 | 69.1 |
-| lnta_ac | gm_ms at 900 MHz | 1.056 | 0.875 | 0.893 |
-| lnta_ac | rout_kohm | 37.9 | 59.9 | 19.1 |
-| lnta_ac | vout_dc (the filter's common mode) | 0.412 | 0.491 | 0.333 |
-| lnta_loop | pm_deg, out's loop against 1.8 pF | 17.7 | 14.2 | 22.0 |
-| lnta_loop | ugf_mhz | 5.14 | 3.78 | 6.85 |
+| lnta_ac | i_lnta_ua, with its replicas, biases and loop | 130.6 | 89.3 | 169.1 |
+| lnta_ac | gm_ms at 900 MHz | 0.813 | 0.695 | 0.951 |
+| lnta_ac | rout_kohm (target 100) | 148.5 | 230.8 | **89.4** |
+| lnta_ac | vout_dc (the filter's common mode) | 0.456 | 0.331 | 0.569 |
+| lnta_ac | sat_margin_mv | 75.8 | 24.3 | 65.2 |
+| lnta_loop | pm_deg, out's loop against 1.8 pF | 64.8 | 62.8 | PMFF |
+| lnta_loop | ugf_mhz | 8.25 | 7.39 | UGFFF |
+| lnta_loop | overshoot_pct / settle_ns of a 1 uA step | 6.3 / 77.2 | 9.0 / 86.7 | STEPFF |
+| startup | t_lnta_ns | 54.4 | 82.2 | 31.1 |
+| csf_leak | gain_v2_db, the mirrored drawing's extraction, present lnta | 33.25 | 31.75 | 34.49 |
+| csf_leak | cp_ff | 21.1 | 20.6 | 22.3 |
 | csf_leak | gain_v2_db, schematic csf, input NMOS at L = 0.13 um | 33.65 | 31.75 | 32.61 |
-| csf_leak | gain_v2_db, the mirrored drawing's extraction, input NMOS at L = 0.18 um | 33.21 | 32.25 | 31.69 |
+| csf_leak | gain_v2_db, the mirrored drawing's extraction, the earlier lnta (input NMOS at L = 0.18 um) | 33.21 | 32.25 | 31.69 |
 | csf_leak | gain_v2_db, the first (interleaved) drawing's extraction, lnta on a fixed 10 uA | 31.84 | 31.98 | |
 
 ## Amplifier
