@@ -433,7 +433,18 @@ what was changed. Open ones say so.
    more mismatch sample of the whole circuit. It made no false fire, but outp - outn reached
    34.4 mV (drift_mv) against the 40 mV threshold and settled only at 281.7 ns (t_valid_ns,
    against 200). Open: the amplifier's reset release under mismatch steps the output, and only
-   the high-pass removes it (see also cmp item 10).
+   the high-pass removes it (see also cmp item 10). Superseded by item 6.
+6. **Open: the release under mismatch, and the bit error ratio with it** (make mismatch, rx_quiet
+   at tt over 10 seeds; ber at tt, ss and ff). With the new lnta and clkgen's new last stage no
+   seed fires, but outp - outn still departs from its settled value by 7.14 mV (seed 4) and
+   6.17 mV (seed 1) after valid, against 5 mV, and the settled value's sigma is 8.03 mV. Much of
+   it is the filter's step under mismatch (csf item 3), which forms before valid and decays only
+   through the 0.2 MHz high-pass, so at 400 ns it is still in the settled value. The ber bench now
+   takes 24.1 mV (three of those sigmas) as its offset and 7.14 mV as its step; their sum leaves
+   8.8 mV below the 40 mV threshold, and the noise fires nearly every zero: ber 0.446, 0.0041
+   and 0.872 at tt, ss and ff, against 1e-3 (0 at every corner with the offset row's 21 mV and a
+   3 mV step). The step must come down at its source for this row to hold; two attempts are
+   recorded in csf item 3.
 
 ## Run time (DR-15)
 
