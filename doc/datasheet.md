@@ -120,11 +120,14 @@ and bbamp's noise densities from .noise runs at the operating point, kT/C of the
 CH2 capacitors from their values, and the comparator's noise from its input pairs' integration,
 all at the same corner. The image at 895 MHz folds onto the IF with the wanted sideband.
 
-The bit error ratio counts 40,000 bits of a PRBS pattern for each sign of a 21 mV offset at the
-comparator input (three times the 7 mV sigma bound), with the carrier's phase drawn at random
-for each bit. The threshold pair's measured weight and a 3 mV quiet step are added in the
-direction that hurts each sign. A bit reads one when any decision after the 500 ns guard time
-fires.
+The bit error ratio counts 40,000 bits of a PRBS pattern for each sign of a 24.1 mV offset at
+the comparator input, with the carrier's phase drawn at random for each bit. The offset is the
+larger of 21 mV (three times the 7 mV sigma bound of the offset row) and three times the sigma of
+the whole circuit's settled outp - outn over 10 mismatch seeds (8.03 mV, `make mismatch`,
+doc/mismatch.md). The threshold pair's measured weight and a 7.14 mV step (the largest departure
+after valid in the same seeds) are added in the direction that hurts each sign. A bit reads one
+when any decision after the 500 ns guard time fires. With that offset and step the row is not
+met: the zeros' side fires (see signoff/pending and the design notes, whole-circuit item 6).
 
 ![bit error ratio against input power at tt, ss and ff (model)](model_ber_curve.png)
 
@@ -152,12 +155,13 @@ clock still running (power bench, transistors, the sequencer as kit cells). Ever
 stops, the clock gate holds the clock generator's nodes statically and parks its outputs low,
 and the filter's capacitors are discharged, so the next enable starts from the same state.
 
-After en rises, the reference settles within about 20 ns, the amplifier's bias and output
-common mode within 48 to 58 ns, and the transconductor's output bias within 42 ns at ff and 141 ns at tt. The
-transconductor's bias loop is underdamped while the clocks load it: at tt it rings by about
-4 mV around 0.41 V for some 190 ns, and at ss it has not settled within 1 % by 200 ns (the
-row lnta_startup, listed in signoff/pending). Valid decisions start 111 ns after en at every
-corner, and the comparator input is settled within 4 mV by then (enable_to_valid).
+After en rises, the reference settles within about 20 ns and the transconductor's replicas,
+which set its gate biases, within about 40 ns; frst holds both gates on their replicas until slot
+12. The filter's common mode is charged from 0 V by a start-up boost in about 15 ns and then held
+by the transconductor's own common-mode loop, so the transconductor's output is within 1 % from
+54, 82 and 31 ns after en at tt, ss and ff, and the amplifier's within 44 to 48 ns (startup).
+Valid decisions start 111 ns after en at every corner, and the comparator input is settled within
+4 mV by then (enable_to_valid).
 
 ## Area
 
@@ -167,7 +171,7 @@ array, P and N drawn as mirror images.
 
 ![the drawn filter core](csf_layout.png)
 
-The whole macro is estimated at about 18,800 um2 (tools/area_estimate.py). The estimate sums
+The whole macro is estimated at about 18,000 um2 (tools/area_estimate.py). The estimate sums
 each block's device footprint from its netlist (gate area with a contacted diffusion strip
 beside each finger, MIM plates with their enclosure, rhigh with its contact heads) and scales
 it by the drawn core's ratio of drawn area to device footprint, 2.26. The sequencer is its
@@ -175,11 +179,11 @@ Yosys cell area at a placement density of 0.7. A fifth is added for the wiring b
 
 | block | estimate, um2 | basis |
 |---|---|---|
-| lnta | 5215 | devices x 2.26; its 1 pF coupling and 2 pF decoupling capacitors are most of it |
+| lnta | 4557 | devices x 2.26; its two 0.5 pF coupling capacitors, the bias decoupling and the start kick are most of it |
 | csf | 3882 | drawn |
-| clkgen | 668 | devices x 2.26 |
+| clkgen | 670 | devices x 2.26 |
 | bbamp | 2370 | devices x 2.26 |
 | gmref | 1264 | devices x 2.26 |
 | cmp | 1171 | devices x 2.26 |
 | seq | 1122 | cell area / 0.7 |
-| macro | about 18,800 | blocks + 20 % |
+| macro | about 18,000 | blocks + 20 % |
