@@ -45,8 +45,8 @@ doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of commit 128ce6f on 2026-12-21 (`bash
-.ci/run` with an empty HOME, which runs `make check`: 142 tests passed, `signoff run
+Every figure below comes from one clean-clone CI run of commit c12d0e3 on 2026-12-21 (`bash
+.ci/run` with an empty HOME, which runs `make check`: 161 tests passed, `signoff run
 signoff/csf.toml` ended SIGNOFF PASS and `signoff run signoff/wurx.toml` SIGNOFF OPEN, every
 failure pending). Corners are tt (1.2 V, 27 C), ss (1.14 V, -40 C, wcs passives) and ff (1.26
 V, 85 C, bcs passives). "Transistors" means every block as its schematic with the filter core
@@ -56,62 +56,69 @@ stand in `signoff/pending` with their causes and attempts.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| detect_carrier, -60 dBm from enable, carrier phase 0 deg | <= 400 ns | 215.2 | 210.9 | 130.1 | transistors, rx_carrier |
+| detect_carrier, -60 dBm from enable, carrier phase 0 deg | <= 400 ns | 224.1 | 202.0 | 237.3 | transistors, rx_carrier |
 | quiet_no_detect, fires from enable through 0.4 us | 0 | 0 | 0 | 0 | transistors, rx_quiet |
-| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 52.08 | 49.39 | 49.71 | transistors, rx_carrier |
-| gain window (project's rows, RB-3) | 49 to 53 dB | 52.08 | 49.39 | 49.71 | transistors, rx_carrier |
-| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 112.8 | 110.9 | 112.1 | transistors, rx_quiet |
-| quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | 1.19 | **2.72** | **2.88** | transistors, rx_quiet |
+| conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 51.47 | 49.14 | 52.78 | transistors, rx_carrier |
+| gain window (project's rows, RB-3) | 49 to 53 dB | 51.47 | 49.14 | 52.78 | transistors, rx_carrier |
+| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 110.8 | 110.9 | 112.7 | transistors, rx_quiet |
+| quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | **2.34** | **2.08** | 1.93 | transistors, rx_quiet |
 | offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 6.02 | | | schematic, offset, 30 seeds |
-| active_power | <= 1.3 mW | 0.805 | | | transistors, power, sequencer as kit cells |
-| powerdown_current | <= 5 uA | | | 1.77 | transistors, power, bench clock running |
-| bit_error_ratio, -60 dBm, +-21 mV offset, 40,000 bits a sign | <= 1e-3 | 0 | 0 | 0 | model, ber |
-| model_gain_agreement, model against the transistor chain at 5 MHz | <= 1.5 dB | 0.05 | 0.97 | 0.21 | model and transistors, model_gain |
+| active_power | <= 1.3 mW | 0.898 | | | transistors, power, sequencer as kit cells |
+| powerdown_current | <= 5 uA | | | 1.82 | transistors, power, bench clock running |
+| bit_error_ratio, -60 dBm, +-24.1 mV offset and a 7.14 mV step (the whole circuit's mismatch), 40,000 bits a sign | <= 1e-3 | **0.446** | **0.0041** | **0.872** | model, ber |
+| model_gain_agreement, model against the transistor chain at 5 MHz | <= 1.5 dB | 0.07 | 0.16 | 0.06 | model and transistors, model_gain |
 | amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.4 | 84.1 | 74.6 | schematic, amp_stb |
 | amp_cm_phase_margin | >= 45 deg | 63.5 | 73.0 | 52.5 | schematic, amp_stb |
-| lnta_startup, within 1 % from enable | <= 100 ns | **141.1** | **not settled in 200 ns** | 42.2 | transistors, startup |
-| amp_startup, within 1 % from enable | <= 100 ns | 51.1 | 57.8 | 47.8 | transistors, startup |
+| lnta_startup, within 1 % from enable | <= 100 ns | 54.4 | 82.2 | 31.1 | transistors, startup |
+| amp_startup, within 1 % from enable | <= 100 ns | 44.4 | 45.6 | 47.8 | transistors, startup |
 | sequencer_bench, failed checks | 0 | 0 | | | RTL and model, seq_bench |
 | sequencer_reset, unknown outputs (RTL and kit-cell netlist) | 0 | 0 | | | Icarus, seq_reset |
 | sequencer_route, routing violations | 0 | 0 | | | stock OpenROAD flow, seq_flow |
 | sequencer_slack_slow / _fast, 5 % derate | >= 0 ns | 0.359 / 0.118 | | | stock OpenROAD flow, seq_flow |
-| core_pole_ratio, a1 and a2 of the drawn core, worst of 10 samples | <= 1 % | 0.866 | 0.88 | 0.998 | extracted core, csf_poles (signoff/csf.toml runs tt; ss and ff from `signoff sim` on the same drawing before this run) |
+| core_pole_ratio, a1 and a2 of the drawn core, worst of 10 samples a corner | <= 1 % | 0.866 | 0.875 | 0.998 | extracted core, csf_poles |
 | DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, signoff/csf.toml |
-| sensitivity (stretch) | <= -66 dBm | **-65.9** | **-64.4** | **-63.6** | model, sensitivity |
-| fs/8 rejection (stretch) | >= 40 dB | **34.6** | **36.1** | **31.9** | model, model_resp |
+| sensitivity (stretch) | <= -66 dBm | **-64.0** | **-63.25** | **-52.0** | model, sensitivity |
+| fs/8 rejection (stretch) | >= 40 dB | **37.6** | **38.7** | **36.1** | model, model_resp |
 
-The model's gain at 5 MHz is 51.62, 50.17 and 49.27 dB at tt, ss and ff against the
-transistor chain's 51.58, 49.20 and 49.49 dB in model_gain, whose short chain run is biased by
-bench currents and released early; rx_carrier's whole circuit gives the figures in the table.
-The model's noise densities are .noise estimates. The drawn core (signoff/csf.toml) is 59.3 x
-65.5 um, 3882 um2, and the whole macro is estimated at about 18,800 um2 (doc/datasheet.md).
+Beside CI, on the same design (commit 9d90444's circuits, `signoff sim` and make targets run on
+2026-12-21):
 
-CI took 37.2 minutes of wall time on 8 cores, within its 40, and no run took more than 24.0
-minutes. It took 236.4 CPU-minutes (bash's times), over the 200 that a 2-core CI machine
-allows; that miss stands in `signoff/pending` with the attempts made. The commits after
-128ce6f add the datasheet, its plots and their script (tools/plot_response.py), and fix the
-run table of tools/run_times.py, which left out the command benches and counted each fault's
-nested signoff run on top of its runs. A second clean-clone CI on commit 13d2cd4, which holds
-them, gave every row the same figure, passed its 149 tests, ended SIGNOFF PASS for csf and
-SIGNOFF OPEN for wurx (every failure pending), and took 36.1 minutes and 228.6 CPU-minutes
-(222.1 summed over its 77 runs, no run above 22.4). Only documents changed after 13d2cd4. The datasheet is
-doc/datasheet.md; block figures are in doc/blocks.md, what each bench drives and prints in
-doc/benches.md, the model in doc/model.md, the crossings in doc/crossings.md, failures met and
-their fixes in doc/design-notes.md, and the review findings with what covers each in
+| figure | target | tt | ss | ff | source, run |
+|---|---|---|---|---|---|
+| lnta's bias loop phase margin against the filter's averaged 1.8 pF | >= 60 deg | 64.8 | 62.8 | 66.9 | schematic, lnta_loop |
+| lnta's output resistance at 900 MHz | >= 100 kohm | 148.5 | 230.8 | **89.4** | schematic, lnta_ac |
+| lnta's smallest Vds - Vdsat in its stack | > 0 | 75.8 mV | 24.3 mV | 65.2 mV | schematic, lnta_ac |
+| quiet release over 10 mismatch seeds at tt: false fires, settled outp - outn sigma, largest departure after valid | 0, -, <= 5 mV | 0, 8.03 mV, **7.14 mV** | | | transistors, `make mismatch` (doc/mismatch.md) |
+
+The model's gain at 5 MHz is 51.28, 49.66 and 52.54 dB at tt, ss and ff, within 0.07, 0.16
+and 0.06 dB of the transistor chain in model_gain. The model's noise densities are .noise
+estimates. The bit error ratio misses because its offset and step now come from the whole
+circuit's mismatch (`make mismatch`): their sum leaves 8.8 mV below the 40 mV threshold, and the
+noise fires on the zeros; with the offset row's 21 mV and a 3 mV step it was 0 at every corner.
+The stretch rows' model figures follow from the same offset. The crossings, with rx_carrier at
+ff 85 C 1.26 V with wcs passives and at ss -40 C 1.14 V with bcs passives, are in
+doc/crossings.md. The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2, and the whole
+macro is estimated at about 18,000 um2 (doc/datasheet.md).
+
+CI took 13.9 minutes of wall time on 8 cores, within its 40, and 86.1 CPU-minutes (bash's
+times), within the 200 that a 2-core CI machine allows; the 97 simulation runs sum to 85.1
+minutes and none took more than 8.6. The datasheet is doc/datasheet.md; block figures are in
+doc/blocks.md, what each bench drives and prints in doc/benches.md, the model in doc/model.md,
+the crossings in doc/crossings.md, the release under mismatch in doc/mismatch.md, failures met
+and their fixes in doc/design-notes.md, and the review findings with what covers each in
 doc/design_review.rst.
 
 ![conversion gain over IF, model curves and transistor points](doc/response.png)
 
 The conversion gain against the carrier's offset from the LO, from the model on the parameter
-files of the CI run's model_resp benches at each corner, with rx_carrier's whole-circuit gain at
-5 MHz as points (`make datasheet-plots`, tools/plot_response.py).
+files of the CI run's model_resp benches at each corner (commit c12d0e3), with rx_carrier's
+whole-circuit gain at 5 MHz as points (`make datasheet-plots`, tools/plot_response.py).
 
 ![comparator input and decisions, rx_carrier at tt](doc/rx_carrier_tt.png)
 
 The comparator input outp - outn in rx_carrier at tt, carrier phase 0 (transistors, CI of
-commit 8289061, before det moved to clk8's fall), with the 40 mV threshold and each valid
-decision, made by `tools/plot_rx.py` from the run's waveforms. The same with no carrier,
-rx_quiet at tt (signoff sim on commit 3423795):
+commit c12d0e3), with the 40 mV threshold and each valid decision, made by `tools/plot_rx.py`
+from the run's waveforms. The same with no carrier, rx_quiet at tt in the same CI run:
 
 ![comparator input and decisions, rx_quiet at tt](doc/rx_quiet_tt.png)
 

@@ -87,32 +87,29 @@ best-case passives). The source column says what each figure comes from: the sch
 every block with the filter core as its extraction from the drawn layout ("transistors"), the
 extracted core alone, or the real-number model on parameters from block simulations at the same
 corner. Every figure below comes from the clean-clone CI run named in the README (`signoff run
-signoff/wurx.toml` and `signoff/csf.toml` in `make check`, commit 128ce6f). Bold figures miss
+signoff/wurx.toml` and `signoff/csf.toml` in `make check`, commit c12d0e3). Bold figures miss
 their limit and are listed in signoff/pending with their causes and attempts.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| detection of a -60 dBm carrier present from en | <= 400 ns | 215.2 ns | 210.9 ns | 130.1 ns | transistors, rx_carrier |
+| detection of a -60 dBm carrier present from en | <= 400 ns | 224.1 ns | 202.0 ns | 237.3 ns | transistors, rx_carrier |
 | false detections with no carrier, through 0.4 us | 0 | 0 | 0 | 0 | transistors, rx_quiet |
-| conversion gain, port incident voltage to comparator input, 5 MHz IF | >= 48 dB (49 to 53 targeted) | 52.08 dB | 49.39 dB | 49.71 dB | transistors, rx_carrier |
-| enable to first valid decision | <= 200 ns | 112.8 ns | 110.9 ns | 112.1 ns | transistors, rx_quiet |
-| quiet comparator input from valid to 400 ns, no carrier | <= 2 mV | 1.19 mV | **2.72 mV** | **2.88 mV** | transistors, rx_quiet |
+| conversion gain, port incident voltage to comparator input, 5 MHz IF | >= 48 dB (49 to 53 targeted) | 51.47 dB | 49.14 dB | 52.78 dB | transistors, rx_carrier |
+| enable to first valid decision | <= 200 ns | 110.8 ns | 110.9 ns | 112.7 ns | transistors, rx_quiet |
+| quiet comparator input from valid to 400 ns, no carrier | <= 2 mV | **2.34 mV** | **2.08 mV** | 1.93 mV | transistors, rx_quiet |
 | offset at the comparator input, sigma of 30 samples, no trim | <= 7 mV | 6.02 mV | | | schematic, offset |
-| active power, both supplies | <= 1.3 mW | 0.805 mW | | | transistors, power |
-| power-down current, both supplies | <= 5 uA | | | 1.77 uA | transistors, power |
-| bit error ratio, 100 kbps, -60 dBm, 3-sigma offset | <= 1e-3 | 0 in 80,000 bits | 0 | 0 | model, ber |
-| model against transistors, gain at 5 MHz | <= 1.5 dB | 0.05 dB | 0.97 dB | 0.21 dB | model and transistors, model_gain |
+| active power, both supplies | <= 1.3 mW | 0.898 mW | | | transistors, power |
+| power-down current, both supplies | <= 5 uA | | | 1.82 uA | transistors, power |
+| bit error ratio, 100 kbps, -60 dBm, 3-sigma offset of the whole circuit | <= 1e-3 | **0.446** | **0.0041** | **0.872** | model, ber |
+| model against transistors, gain at 5 MHz | <= 1.5 dB | 0.07 dB | 0.16 dB | 0.06 dB | model and transistors, model_gain |
 | amplifier loop phase margin, worst CH2 state | >= 60 deg | 78.4 | 84.1 | 74.6 | schematic, amp_stb |
 | amplifier common-mode loop phase margin | >= 45 deg | 63.5 | 73.0 | 52.5 | schematic, amp_stb |
-| transconductor start-up, within 1 % | <= 100 ns | **141.1 ns** | **not settled in 200 ns** | 42.2 ns | transistors, startup |
-| amplifier start-up, within 1 % | <= 100 ns | 51.1 ns | 57.8 ns | 47.8 ns | transistors, startup |
+| transconductor start-up, within 1 % | <= 100 ns | 54.4 ns | 82.2 ns | 31.1 ns | transistors, startup |
+| amplifier start-up, within 1 % | <= 100 ns | 44.4 ns | 45.6 ns | 47.8 ns | transistors, startup |
 | filter poles a1, a2 of the drawn core against 0.889, 0.5, worst of 10 samples | <= 1 % | 0.87 % | 0.88 % | 0.998 % | extracted core, csf_poles |
 | sequencer: self-checking bench, reset test, routing, slack at slow / fast | 0, 0, 0, >= 0 | 0, 0, 0, 0.359 / 0.118 ns | | | RTL, model, stock OpenROAD flow |
-| sensitivity, bit error ratio of 1e-3 (stretch) | <= -66 dBm | **-65.9 dBm** | **-64.4 dBm** | **-63.6 dBm** | model, sensitivity |
-| a tone at fs/8 offset below the 5 MHz gain (stretch) | >= 40 dB | **34.6 dB** | **36.1 dB** | **31.9 dB** | model, model_resp |
-
-The pole figures at ss and ff come from `signoff sim signoff/csf.toml csf_poles` on the same
-drawing before the CI run, which runs that row at tt.
+| sensitivity, bit error ratio of 1e-3 (stretch) | <= -66 dBm | **-64.0 dBm** | **-63.25 dBm** | **-52.0 dBm** | model, sensitivity |
+| a tone at fs/8 offset below the 5 MHz gain (stretch) | >= 40 dB | **37.6 dB** | **38.7 dB** | **36.1 dB** | model, model_resp |
 
 The noise behind the bit error ratio and the sensitivity is an estimate. ngspice's devices
 make no noise in a transient and it has no periodic noise analysis, so the model takes lnta's
@@ -132,10 +129,10 @@ met: the zeros' side fires (see signoff/pending and the design notes, whole-circ
 ![bit error ratio against input power at tt, ss and ff (model)](model_ber_curve.png)
 
 The bit error ratio against input power, from the model on each corner's block simulations
-(`make model-ber-curve`, 10,000 bits a sign). The +21 mV side makes no error at any power;
-the -21 mV side misses the carrier below about -66 dBm at tt and -64 dBm at ss and ff. These
-curves ran on parameter files of `signoff sim` runs of model_resp before the CI run, from the
-same design.
+(`make model-ber-curve`, 10,000 bits a sign). This curve was not rerun on the present design:
+it comes from the earlier transconductor, with the offset row's +-21 mV and a 3 mV step. There
+the +21 mV side made no error at any power and the -21 mV side missed the carrier below about
+-66 dBm at tt and -64 dBm at ss and ff.
 
 ![conversion gain over IF (model curves, transistor points)](response.png)
 
