@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import model_gain  # noqa: E402
 import params  # noqa: E402
 
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
 UNIT_F = 1.5e-15 * 8.11 * 8.11 + 40e-18 * 2 * (8.11 + 8.11)  # one 8.11 um cap_cmim at typical
 
 CSF = """
@@ -91,7 +91,6 @@ def test_unbalanced_or_missing_filter_nets_fail():
         params.subckt(CSF.replace(".ends csf", ""), "csf")
 
 
-@pytest.mark.skipif(not (KIT_MODELS / "cornerCAP.lib").is_file(), reason="the kit is not installed")
 @pytest.mark.parametrize("section, area", [("cap_typ", 1.5e-15), ("cap_wcs", 1.65e-15), ("cap_bcs", 1.35e-15)])
 def test_kit_capacitor_corners(section, area):
     announce(f"cap_cmim at {section}")

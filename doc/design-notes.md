@@ -528,7 +528,7 @@ what was changed. Open ones say so.
    false_fires, t_valid_ns and drift_mv (1.188 against 1.187 mV at tt). Fix: rx_carrier stops at
    405 ns and rx_quiet at 406 ns, about 3.5 CPU-minutes less over the six runs. The crossings
    run (doc/crossings.md) was made with the 425 ns deck and is not rerun.
-11. **Issue 7's benches put CI over its CPU budget** (estimated from `signoff sim` runs: the
+11. **The model's benches put CI over its CPU budget** (estimated from `signoff sim` runs: the
    model_gain chain 7 to 8 CPU-minutes a corner, ber about 1.8, sensitivity 1, the seq flow 2,
    the new faults about 3). Tried for the whole-circuit decks, each on rx_carrier and rx_quiet
    at tt against the same decks with the default options: KLU in place of Sparse 1.3, the same
