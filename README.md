@@ -95,9 +95,10 @@ and 0.06 dB of the transistor chain in model_gain. The model's noise densities a
 estimates. The bit error ratio misses because its offset and step now come from the whole
 circuit's mismatch (`make mismatch`): their sum leaves 8.8 mV below the 40 mV threshold, and the
 noise fires on the zeros; with the offset row's 21 mV and a 3 mV step it was 0 at every corner.
-The stretch rows' model figures follow from the same offset. The crossings, with rx_carrier at
-ff 85 C 1.26 V with wcs passives and at ss -40 C 1.14 V with bcs passives, are in
-doc/crossings.md. The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2, and the whole
+The stretch rows' model figures follow from the same offset. The crossings are in doc/crossings.md
+(`make crossings` on commit 9d90444's circuits): rx_carrier gives 53.17 dB at ff 85 C 1.26 V
+with wcs passives and 48.84 dB at ss -40 C 1.14 V with bcs passives (45.54 and 48.46 dB with the
+earlier transconductor), and detects by 237 ns at every start phase at tt and ss. The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2, and the whole
 macro is estimated at about 18,000 um2 (doc/datasheet.md).
 
 CI took 13.9 minutes of wall time on 8 cores, within its 40, and 86.1 CPU-minutes (bash's

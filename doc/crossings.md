@@ -5,43 +5,56 @@ the crossings beside the three CI corners. Each block's shortest bench runs once
 crossing, and rx_carrier runs at four carrier start phases at tt and ss, 425 ns long as
 in CI, except phase 0, which runs 605 ns: its gain_short_db is the gain over the last IF
 period before 425 ns of the same run, against gain_db over the last one before 605 ns.
+rx_carrier also runs at phase 0 at the two crossings of passives against transistors.
 A run that failed says so in its row.
 
 ## lnta_ac
 
-| corner | i_lnta_ua | gm_ms | rout_kohm | vout_dc |
+| corner | i_lnta_ua | gm_ms | rout_kohm | vout_dc | sat_margin_mv |
+|---|---|---|---|---|---|
+| ss, 1.14 V, 85 C, wcs passives | 134.3 | 0.754 | 93.44 | 0.3992 | -14.08 |
+| ff, 1.26 V, -40 C, bcs passives | 118.4 | 0.8696 | 170 | 0.4993 | 43.14 |
+| ff, 1.14 V, 85 C, bcs passives | 149.6 | 0.8469 | 88.44 | 0.4987 | 58.88 |
+| sf, 1.2 V, 27 C | 130.4 | 0.8174 | 147.2 | 0.4754 | 78.7 |
+| fs, 1.2 V, 27 C | 130.4 | 0.8168 | 150.8 | 0.4328 | 74.58 |
+| ss, 1.14 V, -40 C, bcs passives | 74.43 | 0.5908 | 250.5 | 0.3197 | 12.11 |
+| ff, 1.26 V, 85 C, wcs passives | 198.2 | 1.097 | 73.94 | 0.5551 | 48.12 |
+
+## lnta_loop
+
+| corner | pm_deg | ugf_mhz | overshoot_pct | settle_ns |
 |---|---|---|---|---|
-| ss, 1.14 V, 85 C, wcs passives | 55.62 | 0.967 | 38.21 | 0.4308 |
-| ff, 1.26 V, -40 C, bcs passives | 47.05 | 1.133 | 36.04 | 0.3975 |
-| ff, 1.14 V, 85 C, bcs passives | 61.69 | 0.8537 | 21.99 | 0.328 |
-| sf, 1.2 V, 27 C | 53.12 | 1.073 | 36.1 | 0.4421 |
-| fs, 1.2 V, 27 C | 52.85 | 1.047 | 37.02 | 0.3836 |
-| ss, 1.14 V, -40 C, bcs passives | 28.02 | 0.7668 | 43.33 | 0.4929 |
-| ff, 1.26 V, 85 C, wcs passives | 81.19 | 0.8527 | 9.595 | 0.3332 |
+| ss, 1.14 V, 85 C, wcs passives | 64.16 | 7.976 | 7.342 | 76.62 |
+| ff, 1.26 V, -40 C, bcs passives | 66.49 | 8.534 | 4.446 | 77.95 |
+| ff, 1.14 V, 85 C, bcs passives | 68.17 | 7.863 | 2.666 | 75.55 |
+| sf, 1.2 V, 27 C | 65.55 | 8.055 | 5.507 | 79.48 |
+| fs, 1.2 V, 27 C | 64.23 | 8.445 | 7.026 | 75.01 |
+| ss, 1.14 V, -40 C, bcs passives | 68.74 | 6.524 | 2.447 | 96.39 |
+| ff, 1.26 V, 85 C, wcs passives | 61.12 | 9.742 | 11.06 | 62.79 |
 
 ## csf_leak
 
 | corner | gain_v2_db | ron_lo_ohm | ron_rot_ohm | cp_ff |
 |---|---|---|---|---|
-| ss, 1.14 V, 85 C, wcs passives | 31.73 | 1434 | 1015 | 27.41 |
-| ff, 1.26 V, -40 C, bcs passives | 34.53 | 447.5 | 323.8 | 26.93 |
-| ff, 1.14 V, 85 C, bcs passives | 31.58 | 519 | 377.3 | 27.84 |
-| sf, 1.2 V, 27 C | 33.3 | 975.3 | 694.2 | 27.3 |
-| fs, 1.2 V, 27 C | 33.12 | 560.9 | 404.9 | 27.18 |
-| ss, 1.14 V, -40 C, bcs passives | 29.69 | 4397 | 3000 | 26.44 |
-| ff, 1.26 V, 85 C, wcs passives | 27.43 | 393 | 286.9 | 50.11 |
+| ss, 1.14 V, 85 C, wcs passives | 31.81 | 1146 | 814.3 | 22.83 |
+| ff, 1.26 V, -40 C, bcs passives | 34.24 | 710.4 | 510.3 | 20.61 |
+| ff, 1.14 V, 85 C, bcs passives | 33.39 | 1144 | 821.3 | 22.46 |
+| sf, 1.2 V, 27 C | 33.23 | 1231 | 872.1 | 21.11 |
+| fs, 1.2 V, 27 C | 33.31 | 702.7 | 505.3 | 21.03 |
+| ss, 1.14 V, -40 C, bcs passives | 30.95 | 792.2 | 563.2 | 20.52 |
+| ff, 1.26 V, 85 C, wcs passives | 34.98 | 853.6 | 615.1 | 23.22 |
 
 ## clkgen_phases
 
-| corner | lo_duty_pct | lo_gap_ps | lo_overlap_ps | phase_gap_min_ps | phase_gap_max_ps | pd_ua |
-|---|---|---|---|---|---|---|
-| ss, 1.14 V, 85 C, wcs passives | 49.29 | 30.55 | 0 | 87.95 | 117.1 | -0.01064 |
-| ff, 1.26 V, -40 C, bcs passives | 49.76 | 10.43 | 0 | 49.44 | 65.1 | 0.001007 |
-| ff, 1.14 V, 85 C, bcs passives | 50.14 | 13.93 | 0 | 61.87 | 81.2 | 0.2287 |
-| sf, 1.2 V, 27 C | 50.11 | 11.71 | 0 | 57.14 | 80.15 | -0.003669 |
-| fs, 1.2 V, 27 C | 49.01 | 24.59 | 0 | 71.71 | 91.92 | 0.002102 |
-| ss, 1.14 V, -40 C, bcs passives | 48.98 | 32.38 | 0 | 85.92 | 115.2 | -0.01263 |
-| ff, 1.26 V, 85 C, wcs passives | 50.15 | 6.84 | 0 | 49.65 | 67.94 | 0.2569 |
+| corner | lo_duty_pct | lo_gap_ps | lo_gap_low_ps | lo_overlap_ps | phase_gap_min_ps | phase_gap_max_ps | pd_ua |
+|---|---|---|---|---|---|---|---|
+| ss, 1.14 V, 85 C, wcs passives | 47.45 | 51.51 | 26.68 | 0 | 87.95 | 117.1 | -0.01071 |
+| ff, 1.26 V, -40 C, bcs passives | 48.79 | 21.32 | 9.62 | 0 | 49.46 | 65.1 | 0.001293 |
+| ff, 1.14 V, 85 C, bcs passives | 48.86 | 28.3 | 11.78 | 0 | 61.87 | 81.2 | 0.2247 |
+| sf, 1.2 V, 27 C | 48.76 | 26.66 | 10.09 | 0 | 57.14 | 80.14 | -0.003788 |
+| fs, 1.2 V, 27 C | 47.69 | 39.8 | 22.48 | 0 | 71.71 | 91.91 | 0.002265 |
+| ss, 1.14 V, -40 C, bcs passives | 47.31 | 51.42 | 29.03 | 0 | 85.92 | 115.2 | -0.01262 |
+| ff, 1.26 V, 85 C, wcs passives | 49.03 | 19.24 | 6.57 | 0 | 49.66 | 67.94 | 0.2527 |
 
 ## bbamp_ac
 
@@ -83,11 +96,20 @@ A run that failed says so in its row.
 
 | corner | phase, deg | t_detect_ns | gain_db | gain_short_db |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0 | 213 | 51.86 | 52.05 |
-| tt, 1.2 V, 27 C | 90 | 159.7 | 51.85 | not printed |
-| tt, 1.2 V, 27 C | 180 | 115.2 | 52.07 | not printed |
-| tt, 1.2 V, 27 C | 270 | 115.2 | 51.85 | not printed |
-| ss, 1.14 V, -40 C, wcs passives | 0 | 208.7 | 48.83 | 49.36 |
-| ss, 1.14 V, -40 C, wcs passives | 90 | 164.3 | 49.19 | not printed |
-| ss, 1.14 V, -40 C, wcs passives | 180 | 119.8 | 49.27 | not printed |
-| ss, 1.14 V, -40 C, wcs passives | 270 | 115.4 | 49.33 | not printed |
+| tt, 1.2 V, 27 C | 0 | 224.1 | 51.26 | 51.46 |
+| tt, 1.2 V, 27 C | 90 | 170.8 | 51.27 | not printed |
+| tt, 1.2 V, 27 C | 180 | 126.3 | 51.42 | not printed |
+| tt, 1.2 V, 27 C | 270 | 113 | 51.28 | not printed |
+| ss, 1.14 V, -40 C, wcs passives | 0 | 202 | 49.09 | 49.08 |
+| ss, 1.14 V, -40 C, wcs passives | 90 | 153.1 | 49.01 | not printed |
+| ss, 1.14 V, -40 C, wcs passives | 180 | 117.6 | 49.07 | not printed |
+| ss, 1.14 V, -40 C, wcs passives | 270 | 117.6 | 49.04 | not printed |
+
+## rx_carrier where passives and transistors cross
+
+Carrier phase 0, 425 ns long as in CI. The conversion gain row asks at least 48 dB.
+
+| corner | t_detect_ns | gain_db |
+|---|---|---|
+| ff, 1.26 V, 85 C, wcs passives | 237.3 | 53.17 |
+| ss, 1.14 V, -40 C, bcs passives | 197.6 | 48.84 |
