@@ -103,7 +103,9 @@ macro is estimated at about 18,000 um2 (doc/datasheet.md).
 
 CI took 13.9 minutes of wall time on 8 cores, within its 40, and 86.1 CPU-minutes (bash's
 times), within the 200 that a 2-core CI machine allows; the 97 simulation runs sum to 85.1
-minutes and none took more than 8.6. The datasheet is doc/datasheet.md; block figures are in
+minutes and none took more than 8.6. A second clean-clone CI on commit 89df2f3, after which only
+documents changed, gave every figure the same, passed its 161 tests, ended SIGNOFF PASS for csf
+and SIGNOFF OPEN for wurx (every failure pending), and took 13.3 minutes and 84.2 CPU-minutes. The datasheet is doc/datasheet.md; block figures are in
 doc/blocks.md, what each bench drives and prints in doc/benches.md, the model in doc/model.md,
 the crossings in doc/crossings.md, the release under mismatch in doc/mismatch.md, failures met
 and their fixes in doc/design-notes.md, and the review findings with what covers each in
