@@ -184,7 +184,6 @@ def write_document(results, path):
               "| corner | phase, deg | " + " | ".join(RX_FIGURES) + " |", "|---|---|" + "---|" * len(RX_FIGURES)]
     for corner in PHASE_CORNERS:
         for phase in PHASES:
-            figures_here, error = results.get(f"rx_carrier-{corner}-{phase}", ({}, "not run"))
             lines.append(rx_row(results, corner, phase, RX_FIGURES, with_phase=True))
     lines += ["", "## rx_carrier where passives and transistors cross", "",
               f"Carrier phase 0, {SHORT_STOP * 1e9:.0f} ns long as in CI. The conversion gain row asks at least 48 dB.", "",
