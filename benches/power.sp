@@ -1,5 +1,5 @@
 power: power-down current and active power, whole circuit with the sequencer as kit cells
-.param rf_amp={2*316.2u} t_en=20n rf_phase=0
+.param rf_amp={2*316.2u} t_en=20n rf_phase=0 stale=0
 .include ../spice/wurx.spice
 .include ../build/seq/seq_cells.spice
 .include rx_front.inc

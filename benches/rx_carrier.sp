@@ -1,5 +1,5 @@
 rx_carrier: -60 dBm at 905 MHz from enable, whole circuit on transistors, seq as RTL
-.param rf_amp={2*316.2u} t_en=5n rf_phase=0 t_stop=405n
+.param rf_amp={2*316.2u} t_en=5n rf_phase=0 t_stop=405n stale=0
 .include ../spice/wurx.spice
 .include ../spice/seq_cosim.spice
 .include rx_front.inc

@@ -28,6 +28,7 @@ Cl_det det 0 5f
 Cl_clk8 clk8 0 5f
 Cl_vcm vcm 0 20f
 
-* start the comparator's output latch decided (dout low): from its metastable operating point
-* the latch draws about 100 uA and may resolve either way, late, as a stale decision
-.ic v(xwurx.xcmp.q)=0 v(xwurx.xcmp.qb)={vddd}
+* start the comparator's output latch decided, as an earlier active period left it (stale = 1 is
+* a fired decision): from its metastable operating point the latch draws about 100 uA and
+* resolves late, either way
+.ic v(xwurx.xcmp.q)={stale*vddd} v(xwurx.xcmp.qb)={(1-stale)*vddd}

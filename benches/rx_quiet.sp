@@ -1,5 +1,5 @@
 rx_quiet: no carrier, whole circuit on transistors, seq as RTL
-.param rf_amp=0 t_en=5n rf_phase=0
+.param rf_amp=0 t_en=5n rf_phase=0 stale=0
 .include ../spice/wurx.spice
 .include ../spice/seq_cosim.spice
 .include rx_front.inc

@@ -49,7 +49,9 @@ def quiet(waves):
     final_cm = sum(tail) / len(tail)
     settled = max(settle_time(times, diff, SETTLE_DIFF_V), settle_time(times, cm, SETTLE_CM * abs(final_cm), final_cm))
     settled_diff, departure = release(times, diff, valid)
+    detect = first_rise(t, column(waves, "det"), vddd / 2, after=t_en)
     return {"false_fires": sum(fired for _, fired in made), "decisions": len(made),
+            "det_fired": int(detect is not None and detect <= t_en + QUIET_WINDOW),
             "t_valid_ns": (max(valid, settled) - t_en) * 1e9, "t_valid_rise_ns": (valid - t_en) * 1e9,
             "t_settle_ns": (settled - t_en) * 1e9,
             "drift_mv": drift(times, diff, valid, t_en + QUIET_WINDOW) * 1e3,

@@ -121,3 +121,23 @@ def test_gain_crossings_are_run_and_written(tmp_path):
     text = path.read_text()
     assert "| ff, 1.26 V, 85 C, wcs passives | 232.9 | 45.54 |" in text
     assert "| ss, 1.14 V, -40 C, bcs passives | failed: signoff sim exited 1 |" in text
+
+
+def test_first_decision_cases_have_their_own_runs_and_rows(tmp_path):
+    print("cmp_first runs three cases at each crossing and rx_quiet once with the latch high")
+    runs = list(crossings.jobs(["cmp_first", "rx_quiet"]))
+    tags = [crossings.tag_of(job) for job in runs]
+    assert len(tags) == len(set(tags)) == 3 * len(crossings.CROSSINGS) + 1
+    assert ("rx_quiet", "x_ss_bcs", ["stale=1"]) in runs
+    assert crossings.tag_of(("rx_carrier", "ss", ["rf_phase=90", "t_stop=4.25e-07"])) == "rx_carrier-ss-90"
+    results = {"cmp_first-x_ss_bcs-1-0.02": ({"first_wrong": 1, "marked": 3, "marked_wrong": 0, "det_wrong": 0,
+                                             "tsig_first_v": 0.98, "tthr_first_v": 0.6}, None),
+               "cmp_first-x_ss_bcs-0-0.06": ({}, "signoff sim exited 1"),
+               "rx_quiet-x_ss_bcs-1": ({"false_fires": 0, "det_fired": 0, "t_valid_ns": 115.2}, None)}
+    path = tmp_path / "crossings.md"
+    crossings.write_document(results, path)
+    text = path.read_text()
+    assert "| ss, 1.14 V, -40 C, bcs passives | 1 | 0.02 | 1 | 3 | 0 | 0 | 0.98 | 0.6 |" in text
+    assert "| ss, 1.14 V, -40 C, bcs passives | 0 | 0.06 | failed: signoff sim exited 1 |" in text
+    assert "| sf, 1.2 V, 27 C | 1 | 0 | failed: not run |" in text
+    assert "| ss, 1.14 V, -40 C, bcs passives | 1 | 0 | 0 | 115.2 | not printed |" in text

@@ -99,6 +99,20 @@ def test_quiet_figures(tmp_path):
     assert figures["t_valid_ns"] == pytest.approx(max(figures["t_valid_rise_ns"], figures["t_settle_ns"]))
 
 
+def test_quiet_det_counts_only_inside_the_window(tmp_path):
+    def outs_with_det(rise_at):
+        return lambda t, n: [0.7, 0.7, 1.2 if t >= rise_at else 0.0]
+
+    # enable at 5 ns: det at 300 ns is inside the 400 ns window, at 420 ns outside, never is none
+    for rise_at, expected in [(300e-9, 1), (420e-9, 0), (1.0, 0)]:
+        waves = read_wrdata(clocked_waves(tmp_path / "w.dat", 100, set(), 28, extra=outs_with_det(rise_at)))
+        assert rx.quiet(waves)[0]["det_fired"] == expected
+    waves = read_wrdata(clocked_waves(tmp_path / "w.dat", 100, set(), 28, extra=outs_with_det(300e-9)))
+    del waves["det"]
+    with pytest.raises(MeasureError):
+        rx.quiet(waves)
+
+
 def drift_waves(path, excursions):
     """Quiet outputs at +1 mV differential, with the given (slot, volts) excursions."""
     def outs(t, n):

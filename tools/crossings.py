@@ -33,7 +33,14 @@ PHASE_CORNERS = ["tt", "ss"]
 GAIN_CROSSINGS = ["x_ff_wcs", "x_ss_bcs"]
 LONG_STOP = 605e-9
 SHORT_STOP = 425e-9
+QUIET_STOP_NS = 406
 RX_FIGURES = ["t_detect_ns", "gain_db", "gain_short_db"]
+# cmp_first at every crossing, the latch before en against the right answer: (stale, vin)
+FIRST_CASES = [("1", "0"), ("1", "0.02"), ("0", "0.06")]
+FIRST_FIGURES = ["first_wrong", "marked", "marked_wrong", "det_wrong", "tsig_first_v", "tthr_first_v"]
+# rx_quiet with dout high before en, where the first decision after an idle is slowest
+STALE_CROSSINGS = ["x_ss_bcs"]
+STALE_FIGURES = ["false_fires", "det_fired", "t_valid_ns", "drift_mv"]
 
 
 class CrossingError(Exception):
@@ -88,11 +95,24 @@ def jobs(benches):
                 yield "rx_carrier", corner, [f"rf_phase={phase}", f"t_stop={stop:g}"]
         for corner in GAIN_CROSSINGS:
             yield "rx_carrier", corner, [f"rf_phase={PHASES[0]}", f"t_stop={SHORT_STOP:g}"]
+    if "cmp_first" in benches:
+        for corner in CROSSINGS:
+            for stale, vin in FIRST_CASES:
+                yield "cmp_first", corner, [f"stale={stale}", f"vin={vin}"]
+    if "rx_quiet" in benches:
+        for corner in STALE_CROSSINGS:
+            yield "rx_quiet", corner, ["stale=1"]
+
+
+def tag_of(job):
+    """The run's name: bench, corner and each swept value but the stop time."""
+    bench, corner, at = job
+    return "-".join([bench, corner, *(word.split("=")[1] for word in at if not word.startswith("t_stop="))])
 
 
 def run(job, out, reread=False):
     bench, corner, at = job
-    tag = "-".join([bench, corner, *(word.split("=")[1] for word in at[:1])])
+    tag = tag_of(job)
     folder = out / tag
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
     for word in at:
@@ -177,6 +197,8 @@ def write_document(results, path):
              "in CI, except phase 0, which runs 605 ns: its gain_short_db is the gain over the last IF",
              "period before 425 ns of the same run, against gain_db over the last one before 605 ns.",
              "rx_carrier also runs at phase 0 at the two crossings of passives against transistors.",
+             "cmp_first runs at every crossing with the output latch started against the right answer, and",
+             "rx_quiet runs with dout high before en at ss, -40 C with bcs passives.",
              "A run that failed says so in its row.", ""]
     for bench, figures in BLOCK_BENCHES.items():
         lines += [f"## {bench}", ""] + table(results, bench, figures, CROSSINGS) + [""]
@@ -190,7 +212,29 @@ def write_document(results, path):
               "| corner | " + " | ".join(RX_FIGURES[:2]) + " |", "|---|" + "---|" * 2]
     for corner in GAIN_CROSSINGS:
         lines.append(rx_row(results, corner, PHASES[0], RX_FIGURES[:2]))
+    lines += ["", "## cmp_first, the first decisions after an idle from power-down", "",
+              "stale is the output latch's state before en, vin the comparator's input against the 40 mV",
+              "threshold. marked_wrong and det_wrong must be 0; first_wrong is the first decision after cen,",
+              "which valid does not mark.", "",
+              "| corner | stale | vin, V | " + " | ".join(FIRST_FIGURES) + " |", "|---|---|---|" + "---|" * len(FIRST_FIGURES)]
+    for corner in CROSSINGS:
+        for stale, vin in FIRST_CASES:
+            lines.append(case_row(results, ("cmp_first", corner, [f"stale={stale}", f"vin={vin}"]), FIRST_FIGURES))
+    lines += ["", "## rx_quiet with dout high before en", "",
+              f"No carrier, {QUIET_STOP_NS} ns long as in CI. false_fires and det_fired must be 0.", "",
+              "| corner | stale | " + " | ".join(STALE_FIGURES) + " |", "|---|---|" + "---|" * len(STALE_FIGURES)]
+    for corner in STALE_CROSSINGS:
+        lines.append(case_row(results, ("rx_quiet", corner, ["stale=1"]), STALE_FIGURES))
     path.write_text("\n".join(lines) + "\n")
+
+
+def case_row(results, job, names):
+    """One table row of a run with swept values, its corner and values first, or its failure."""
+    figures_here, error = results.get(tag_of(job), ({}, "not run"))
+    cells = [f"failed: {error}"] + [""] * (len(names) - 1) if error else [
+        number(figures_here[name]) if name in figures_here else "not printed" for name in names]
+    values = [word.split("=")[1] for word in job[2]]
+    return f"| {CROSSING_WORDS[job[1]]} | " + " | ".join(values + cells) + " |"
 
 
 def main(argv=None):
@@ -198,7 +242,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.md")
     parser.add_argument("--workers", type=int, default=8)
-    parser.add_argument("--benches", default=",".join([*BLOCK_BENCHES, "rx_carrier"]),
+    parser.add_argument("--benches", default=",".join([*BLOCK_BENCHES, "rx_carrier", "cmp_first", "rx_quiet"]),
                         help="run these benches only; the document takes every run saved in --out")
     parser.add_argument("--reread", action="store_true", help="read the saved logs again instead of running")
     args = parser.parse_args(argv)
