@@ -12,7 +12,7 @@ module seq_bench;
     localparam int SLOT_ARST = 8;
     localparam int SLOT_FRST = 12;
     localparam int SLOT_CEN = 24;
-    localparam int SLOT_VALID = 25;
+    localparam int SLOT_VALID = 26;
     localparam int MAX_SLOTS = 200;
 
     logic en = 1'b0;
@@ -78,11 +78,11 @@ module seq_bench;
         if (got !== expected) fail(signal, got, expected);
     endfunction
 
-    // A decision made in slot k is read by det at clk8's fall in slot k + 1, and counts from
-    // the first decision after cen (slot 24), which valid announces.
+    // A decision made in slot k is read by det at clk8's fall in slot k + 1. The first decision
+    // after cen (slot 24) is not counted; valid announces the second (slot 25) and the rest.
     function automatic logic det_expected(input int in_slot, input bit second_half);
         int last = second_half ? in_slot - 1 : in_slot - 2;
-        for (int k = SLOT_CEN; k <= last && k < MAX_SLOTS; k++)
+        for (int k = SLOT_VALID - 1; k <= last && k < MAX_SLOTS; k++)
             if (decision[k]) return 1'b1;
         return 1'b0;
     endfunction

@@ -5,7 +5,8 @@ module seq #(
     parameter int N_SYNC = 2,
     parameter int N_ARST = 8,
     parameter int N_FRST = 12,
-    parameter int N_CEN  = 24
+    parameter int N_CEN  = 24,
+    parameter int N_VALID = 26
 ) (
     input  logic clk8,
     input  logic en,
@@ -45,8 +46,8 @@ module seq #(
 
     // slot: the number of the slot that the coming clk8 edge starts. clkgen starts slot 0
     // (and clk8's first rising edge) as soon as en opens its gate, so the k-th edge after
-    // en starts slot k-1; the synchroniser spends slots 0 and 1. Saturates at N_CEN.
-    localparam int W = $clog2(N_CEN + 1);
+    // en starts slot k-1; the synchroniser spends slots 0 and 1. Saturates at N_VALID.
+    localparam int W = $clog2(N_VALID + 1);
     logic [W-1:0] slot;
     always_ff @(posedge clk8 or posedge rst_s)
         if (rst_s) begin
@@ -56,11 +57,14 @@ module seq #(
             cen   <= 1'b0;
             valid <= 1'b0;
         end else begin
-            if (slot != W'(N_CEN)) slot <= slot + 1'b1;
+            if (slot != W'(N_VALID)) slot <= slot + 1'b1;
             if (slot == W'(N_ARST)) arst <= 1'b0;
             if (slot == W'(N_FRST)) frst <= 1'b0;
             if (slot == W'(N_CEN))  cen  <= 1'b1;
-            valid <= cen;
+            // Mark decisions from the second after cen on. After an idle the comparator's
+            // tail nodes start far from their working point, so at ss the first decision can
+            // outlast its half slot and leave the last active period's output on dec.
+            if (slot == W'(N_VALID)) valid <= 1'b1;
         end
 
     // det samples dec at clk8's fall, where ckc rises for the next decision, so that the
