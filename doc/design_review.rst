@@ -201,6 +201,12 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
      - The decks start the latch decided; seq first skipped a slot, and now det samples dec at
        clk8's fall, half a slot after the decision (RS-1).
      - rx_quiet false_fires at tt, ss and ff in CI; seq_bench in CI.
+   * - RC-4
+     - The first decision after an idle outlasts its half slot at ss, so a latch left high sets
+       det with no carrier.
+     - high
+     - valid rises at slot 26, and that decision is never read.
+     - cmp_first and rx_quiet with stale = 1 in CI; crossings.
    * - RC-3
      - bbamp_ac and amp_stb found no true operating point at ss (and bbamp_ac at ff): hints on
        nodes that do not exist, and a transient fallback that stops off DC.

@@ -32,12 +32,13 @@ def carrier(waves, stop=None):
     return figures, detect is None
 
 
-def quiet(waves):
+def quiet(waves, window=QUIET_WINDOW):
+    """The figures of a run with no carrier, over window seconds from enable."""
     t = column(waves, "time")
     t_en, vddd = enable_time(waves)
-    if t[-1] < t_en + QUIET_WINDOW:
-        raise MeasureError(f"the run ends {(t[-1] - t_en) * 1e9:.1f} ns after enable, before 400 ns")
-    made = decisions(waves, vddd, t_en, t_en + QUIET_WINDOW)
+    if t[-1] < t_en + window:
+        raise MeasureError(f"the run ends {(t[-1] - t_en) * 1e9:.1f} ns after enable, before {window * 1e9:.0f} ns")
+    made = decisions(waves, vddd, t_en, t_en + window)
     valid = first_rise(t, column(waves, "valid"), vddd / 2, after=t_en)
     if valid is None:
         raise MeasureError("valid never rose")
@@ -51,10 +52,10 @@ def quiet(waves):
     settled_diff, departure = release(times, diff, valid)
     detect = first_rise(t, column(waves, "det"), vddd / 2, after=t_en)
     return {"false_fires": sum(fired for _, fired in made), "decisions": len(made),
-            "det_fired": int(detect is not None and detect <= t_en + QUIET_WINDOW),
+            "det_fired": int(detect is not None and detect <= t_en + window),
             "t_valid_ns": (max(valid, settled) - t_en) * 1e9, "t_valid_rise_ns": (valid - t_en) * 1e9,
             "t_settle_ns": (settled - t_en) * 1e9,
-            "drift_mv": drift(times, diff, valid, t_en + QUIET_WINDOW) * 1e3,
+            "drift_mv": drift(times, diff, valid, t_en + window) * 1e3,
             "settled_mv": settled_diff * 1e3, "departure_mv": departure * 1e3}, False
 
 
@@ -76,19 +77,26 @@ def release(times, diff, start):
 
 
 def main(argv):
-    stop = None
-    if len(argv) == 5 and argv[1] == "carrier" and argv[3] == "--stop":
-        try:
-            stop = float(argv[4])
-        except ValueError:
-            stop = None
-        argv = argv[:3] if stop is not None else argv
-    if len(argv) != 3 or argv[1] not in ("carrier", "quiet"):
-        print("usage: rx.py carrier|quiet WAVEFILE, or rx.py carrier WAVEFILE --stop SECONDS", file=sys.stderr)
+    usage = "usage: rx.py carrier WAVEFILE [--stop SECONDS], or rx.py quiet WAVEFILE [--window SECONDS]"
+    options = {"carrier": "--stop", "quiet": "--window"}
+    if len(argv) not in (3, 5) or argv[1] not in options or (len(argv) == 5 and argv[3] != options[argv[1]]):
+        print(usage, file=sys.stderr)
         return 2
+    limit = None
+    if len(argv) == 5:
+        try:
+            limit = float(argv[4])
+        except ValueError:
+            limit = 0.0
+        if not limit > 0:
+            print(usage, file=sys.stderr)
+            return 2
     try:
         waves = read_wrdata(argv[2])
-        figures, missed = carrier(waves, stop) if argv[1] == "carrier" else quiet(waves)
+        if argv[1] == "carrier":
+            figures, missed = carrier(waves, limit)
+        else:
+            figures, missed = quiet(waves, limit or QUIET_WINDOW)
     except MeasureError as error:
         print(f"rx.py: {error}", file=sys.stderr)
         return 1

@@ -113,6 +113,26 @@ def test_quiet_det_counts_only_inside_the_window(tmp_path):
         rx.quiet(waves)
 
 
+def test_quiet_window_bounds_fires_and_det(tmp_path, capsys):
+    print("a fire held in slot 40 and det at 180 ns: inside a 400 ns window, outside a 150 ns one")
+
+    def outs(t, n):
+        return [0.7, 0.7, 1.2 if t >= 180e-9 else 0.0]
+
+    path = clocked_waves(tmp_path / "w.dat", 100, {40}, 28, extra=outs)
+    waves = read_wrdata(path)
+    long_window, short_window = rx.quiet(waves)[0], rx.quiet(waves, 150e-9)[0]
+    assert (long_window["false_fires"], long_window["det_fired"]) == (1, 1)
+    assert (short_window["false_fires"], short_window["det_fired"]) == (0, 0)
+    assert (short_window["decisions"], long_window["decisions"]) == (7, 64)  # clk8 edges 28..34 and 28..91
+    assert rx.main(["rx.py", "quiet", str(path), "--window", "150e-9"]) == 0
+    assert "false_fires = 0" in capsys.readouterr().out
+    assert rx.main(["rx.py", "quiet", str(path), "--window", "soon"]) == 2
+    assert rx.main(["rx.py", "quiet", str(path), "--window", "-1e-7"]) == 2
+    assert rx.main(["rx.py", "quiet", str(path), "--stop", "150e-9"]) == 2
+    assert rx.main(["rx.py", "quiet", str(path), "--window", "500e-9"]) == 1  # past the run's end
+
+
 def drift_waves(path, excursions):
     """Quiet outputs at +1 mV differential, with the given (slot, volts) excursions."""
     def outs(t, n):

@@ -221,7 +221,8 @@ def write_document(results, path):
         for stale, vin in FIRST_CASES:
             lines.append(case_row(results, ("cmp_first", corner, [f"stale={stale}", f"vin={vin}"]), FIRST_FIGURES))
     lines += ["", "## rx_quiet with dout high before en", "",
-              f"No carrier, {QUIET_STOP_NS} ns long as in CI. false_fires and det_fired must be 0.", "",
+              f"No carrier, {QUIET_STOP_NS} ns long as rx_quiet (CI runs this case as rx_quiet_stale, 206 ns long).",
+              "false_fires and det_fired must be 0.", "",
               "| corner | stale | " + " | ".join(STALE_FIGURES) + " |", "|---|---|" + "---|" * len(STALE_FIGURES)]
     for corner in STALE_CROSSINGS:
         lines.append(case_row(results, ("rx_quiet", corner, ["stale=1"]), STALE_FIGURES))

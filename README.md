@@ -170,7 +170,7 @@ datasheet-plots`, after `make check`, redraws the datasheet's gain plots.
 | rtl/ | the sequencer |
 | model/ | the real-number model, its Verilator top, its parameter runs (params.py), model_gain's chain run and fit, the long-record scripts |
 | flow/seq/ | the sequencer's stock OpenROAD flow: configuration, constraints, the run script |
-| benches/ | ngspice decks: whole circuit (rx_carrier, rx_quiet, power), row benches (offset, amp_stb, startup, csf_poles), block benches (lnta_ac, csf_leak, csf_quiet, clkgen_phases, bbamp_ac, ref_loop, cmp_time), the model's parameter and chain decks; the sequencer's SystemVerilog benches |
+| benches/ | ngspice decks: whole circuit (rx_carrier, rx_quiet, rx_quiet_stale, power), row benches (offset, amp_stb, startup, csf_poles), block benches (lnta_ac, csf_leak, csf_quiet, clkgen_phases, bbamp_ac, ref_loop, cmp_time, cmp_first), the model's parameter and chain decks; the sequencer's SystemVerilog benches |
 | measure/ | the project's own waveform measurements, run as the benches' post scripts |
 | tools/ | the sequencer's kit-cell netlist generator, the crossings runner, the run-time table, the plots of a whole-circuit run and of the gain, the area estimate |
 | signoff/ | the configurations, the locked limits and corners (copies), the crossings' corners, the pending list |

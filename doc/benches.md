@@ -8,17 +8,23 @@ and in doc/blocks.md.
 
 ## Whole circuit
 
-rx_carrier, rx_quiet and power share benches/rx_front.inc, the bench around the macro. It is
+rx_carrier, rx_quiet, rx_quiet_stale and power share benches/rx_front.inc, the bench around the macro. It is
 not a block. It holds the 50 ohm port, the off-macro L-match, the 1.8 GHz bench clock through
 50 ohm with 50 ps edges, and enable with a 50 ps edge through 50 ohm. The threshold is the vcm
 pin plus and minus 20 mV through 10 kohm each, from a bench reference that follows vcm and
 draws nothing from it. Each digital output carries 5 fF and vcm carries 20 fF. The deck sets
-rf_amp (the source's EMF, twice the incident voltage) and t_en.
+rf_amp (the source's EMF, twice the incident voltage) and t_en. stale sets the comparator's
+output latch before en: 0 (low) in every deck, and 1 (high, as a fired decision of an earlier
+active period leaves it) in rx_quiet_stale. That deck stops 200 ns after enable: the stale
+state lasts only until the first resolved decision, about 115 ns after enable, and rx_quiet
+with stale = 1 run through 400 ns gave the drift of the stale = 0 runs within 0.01 mV at tt,
+ss and ff.
 
 | bench | stimulus | figures |
 |---|---|---|
 | rx_carrier | -60 dBm at 905 MHz from enable, start phase rf_phase, 405 ns (400 ns from enable); sequencer as RTL in d_cosim | t_detect_ns (enable to det rising); gain_db (5 MHz amplitude of outp - outn over the last whole IF period, over the port's 316.2 uV) |
-| rx_quiet | no carrier, 406 ns; sequencer as RTL | false_fires (valid decisions that fire from enable through 400 ns); t_valid_ns (the later of valid rising and outp - outn settled within 4 mV, its common mode within 1 %, sampled at mid-slot); drift_mv (largest abs(outp - outn) of those samples from valid rising through 400 ns); settled_mv (the mean outp - outn of the run's last eight samples); departure_mv (largest abs(outp - outn - settled_mv) of the samples from valid rising to the run's end) |
+| rx_quiet | no carrier, 406 ns; sequencer as RTL | false_fires (valid decisions that fire from enable through 400 ns); det_fired (1 if det rose from enable through 400 ns); t_valid_ns (the later of valid rising and outp - outn settled within 4 mV, its common mode within 1 %, sampled at mid-slot); drift_mv (largest abs(outp - outn) of those samples from valid rising through 400 ns); settled_mv (the mean outp - outn of the run's last eight samples); departure_mv (largest abs(outp - outn - settled_mv) of the samples from valid rising to the run's end) |
+| rx_quiet_stale | no carrier, dout high before en (stale = 1), 206 ns; sequencer as RTL | false_fires and det_fired from enable through 200 ns (rx.py quiet --window), with rx_quiet's other figures over that window |
 | power | -60 dBm carrier, en at 20 ns, 153 ns; sequencer as its Yosys netlist of kit cells at transistor level | pd_ua (both supplies, 5 to 20 ns, en low, bench clock running); active_mw (both supplies over five slots from the slot after cen) |
 | startup | lnta through the port and L-match with no carrier, into csf and bbamp loaded by cmp, all biased by gmref; clkgen from the bench clock; arst and frst released at slots 8 and 12 by bench sources; cen low | t_lnta_ns (lnta's output bias within 1 % of final from en); t_amp_ns (the later of the amplifier's output common mode and its vcm within 1 % of final) |
 
@@ -53,6 +59,7 @@ fewer samples on fewer cores with `make mismatch MISMATCH_FLAGS="--samples 2 --c
 |---|---|---|
 | bbamp_ac | bbamp with CH2 (100 fF) in series into each summing node, CH2's top plates driven differentially at 0.4 V through 1 kohm; the comparator and 10 fF a side as load; iba from a bench source set by gmref's transient in the deck | closed-loop gain, high-pass corner, bandwidth, bias current |
 | amp_stb | bbcore with Tian's probe at its outputs (a 0 V source and a 0 A source a side), CH2 (100 fF) into each summing node with its top plate floating (3 fF, 10 Gohm), on a 100 fF rotating capacitor through 1 kohm, or at 0.4 V through 1 kohm, set by alter between the ac runs; the comparator and 10 fF a side as load; iba and ibc from bench sources set by gmref's transient in the deck, the working point tracked out of reset by an arst sweep | pm_deg (the worst of the three CH2 states, differential), pm_cm_deg (the worst, common mode), each state's margin and crossover |
+| cmp_first | cmp from power-down on gmref's ibc (bench lo and lob through 50 ohm); its inputs bbamp's output common mode +- vin/2 through 100 ohm, bbamp on a quiet CH2 with arst from seq; threshold as rx_front's; seq as RTL on a bench clk8, and ckc a bench half-slot clock through a kit AND cell gated by cen; the latch started at stale; 133 ns | first_wrong (the first decision after cen against vin's right answer), marked (decisions that valid marks among the first four), marked_wrong, det_wrong (det at 133 ns against the right answer), tsig_first_v and tthr_first_v (the tails' nodes at the first ckc rise) |
 | cmp_time | signal pair at vcm +- 0.5 mV through 1 kohm, alternating sign every slot so that any hysteresis shows; threshold pair at vcm through 10 kohm; ckc at 225 MHz; a kit buffer on dout; ibc from a bench source on its own supply | decision time, p_cmp_uw (the comparator's vdd alone, not the reference's 10 uA) |
 | offset | bbamp on CH2 with quiet top plates (0.4 V through 1 kohm), loaded by cmp; iba and ibc from bench sources at gmref's tt outputs; arst released at 35 ns; threshold vcm +- r/2 through 10 kohm, r held at +40 mV to 100 ns, then ramped down at 1 mV a decision | vos_mv (r at the start of the first decision that fires); the run stops there |
 | ref_loop | gmref from power-down on bench lo and lob through 50 ohm with clkgen's timing; ibl on lnta's PMOS diode, iba on bbamp's NMOS diode, ibc on an NMOS diode, each through an ammeter; a 0.5 uA step into the mirror's gate at 150 ns | output currents, settling, overshoot and the phase margin of a second-order loop with that overshoot |
@@ -62,6 +69,11 @@ cost two and a half times the run time; gmref's mismatch moves the bias currents
 offset. The ramp of 1 mV a decision is a seventh of the 7 mV sigma bound, and its range of +-40
 mV is 5.7 sigma. A start higher than +40 mV left some samples' trip point up to 6 mV away for the
 rest of the run.
+
+cmp_first takes its inputs from bbamp's output common mode because in power-down that sits
+near vdd and charges the signal tail's node, which a fixed vcm would not. Its rows start the
+latch against the right answer (high with 0 and 20 mV, low with 60 mV), where a decision left
+unresolved reads wrong.
 
 ref_loop reads the margin from a step because the switched capacitor has no small-signal model
 for an .ac probe.

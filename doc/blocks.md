@@ -259,9 +259,11 @@ slots from en rising and were set from the slow corner.
 | arst falls | 8 | frst still holds the filter at P = N (DR-3) |
 | frst falls | 12 | the filter starts integrating |
 | cen rises | 24 | the comparator's clock is enabled |
-| valid rises | 25 | with the first decision made while cen was high |
+| valid rises | 26 | det reads from the second decision after cen on |
 
 det samples the comparator's held decision dec at clk8's fall, where ckc rises for the next
 decision, so the decision it reads was made in the second half of the slot before and has had
 half a slot to settle. det is set by the first valid decision that fires and holds until en
-falls.
+falls. The first decision after cen is made but not read. After an idle from power-down the
+comparator's tail nodes start far from their working point, and at ss that decision can
+outlast its half slot and leave the output latch in the earlier active period's state.

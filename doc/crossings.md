@@ -6,6 +6,8 @@ crossing, and rx_carrier runs at four carrier start phases at tt and ss, 425 ns 
 in CI, except phase 0, which runs 605 ns: its gain_short_db is the gain over the last IF
 period before 425 ns of the same run, against gain_db over the last one before 605 ns.
 rx_carrier also runs at phase 0 at the two crossings of passives against transistors.
+cmp_first runs at every crossing with the output latch started against the right answer, and
+rx_quiet runs with dout high before en at ss, -40 C with bcs passives.
 A run that failed says so in its row.
 
 ## lnta_ac
@@ -99,7 +101,7 @@ A run that failed says so in its row.
 | tt, 1.2 V, 27 C | 0 | 224.1 | 51.26 | 51.46 |
 | tt, 1.2 V, 27 C | 90 | 170.8 | 51.27 | not printed |
 | tt, 1.2 V, 27 C | 180 | 126.3 | 51.42 | not printed |
-| tt, 1.2 V, 27 C | 270 | 113 | 51.28 | not printed |
+| tt, 1.2 V, 27 C | 270 | 117.4 | 51.28 | not printed |
 | ss, 1.14 V, -40 C, wcs passives | 0 | 202 | 49.09 | 49.08 |
 | ss, 1.14 V, -40 C, wcs passives | 90 | 153.1 | 49.01 | not printed |
 | ss, 1.14 V, -40 C, wcs passives | 180 | 117.6 | 49.07 | not printed |
@@ -113,3 +115,42 @@ Carrier phase 0, 425 ns long as in CI. The conversion gain row asks at least 48 
 |---|---|---|
 | ff, 1.26 V, 85 C, wcs passives | 237.3 | 53.17 |
 | ss, 1.14 V, -40 C, bcs passives | 197.6 | 48.84 |
+
+## cmp_first, the first decisions after an idle from power-down
+
+stale is the output latch's state before en, vin the comparator's input against the 40 mV
+threshold. marked_wrong and det_wrong must be 0; first_wrong is the first decision after cen,
+which valid does not mark.
+
+| corner | stale | vin, V | first_wrong | marked | marked_wrong | det_wrong | tsig_first_v | tthr_first_v |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.14 V, 85 C, wcs passives | 1 | 0 | 0 | 3 | 0 | 0 | 1.005 | 0.6981 |
+| ss, 1.14 V, 85 C, wcs passives | 1 | 0.02 | 0 | 3 | 0 | 0 | 1.005 | 0.6981 |
+| ss, 1.14 V, 85 C, wcs passives | 0 | 0.06 | 1 | 3 | 0 | 0 | 1.007 | 0.6981 |
+| ff, 1.26 V, -40 C, bcs passives | 1 | 0 | 0 | 3 | 0 | 0 | 0.9541 | 0.5617 |
+| ff, 1.26 V, -40 C, bcs passives | 1 | 0.02 | 1 | 3 | 0 | 0 | 0.9557 | 0.5617 |
+| ff, 1.26 V, -40 C, bcs passives | 0 | 0.06 | 1 | 3 | 0 | 0 | 0.966 | 0.5617 |
+| ff, 1.14 V, 85 C, bcs passives | 1 | 0 | 0 | 3 | 0 | 0 | 0.8491 | 0.6297 |
+| ff, 1.14 V, 85 C, bcs passives | 1 | 0.02 | 0 | 3 | 0 | 0 | 0.8496 | 0.6297 |
+| ff, 1.14 V, 85 C, bcs passives | 0 | 0.06 | 0 | 3 | 0 | 0 | 0.8533 | 0.6297 |
+| sf, 1.2 V, 27 C | 1 | 0 | 0 | 3 | 0 | 0 | 1.031 | 0.6504 |
+| sf, 1.2 V, 27 C | 1 | 0.02 | 0 | 3 | 0 | 0 | 1.032 | 0.6504 |
+| sf, 1.2 V, 27 C | 0 | 0.06 | 1 | 3 | 0 | 0 | 1.036 | 0.6504 |
+| fs, 1.2 V, 27 C | 1 | 0 | 0 | 3 | 0 | 0 | 0.9564 | 0.6174 |
+| fs, 1.2 V, 27 C | 1 | 0.02 | 0 | 3 | 0 | 0 | 0.9573 | 0.6174 |
+| fs, 1.2 V, 27 C | 0 | 0.06 | 1 | 3 | 0 | 0 | 0.9626 | 0.6174 |
+| ss, 1.14 V, -40 C, bcs passives | 1 | 0 | 1 | 3 | 0 | 0 | 0.9821 | 0.6013 |
+| ss, 1.14 V, -40 C, bcs passives | 1 | 0.02 | 1 | 3 | 0 | 0 | 0.9837 | 0.6013 |
+| ss, 1.14 V, -40 C, bcs passives | 0 | 0.06 | 1 | 3 | 0 | 0 | 0.9941 | 0.6013 |
+| ff, 1.26 V, 85 C, wcs passives | 1 | 0 | 0 | 3 | 0 | 0 | 0.9306 | 0.6853 |
+| ff, 1.26 V, 85 C, wcs passives | 1 | 0.02 | 0 | 3 | 0 | 0 | 0.9313 | 0.6853 |
+| ff, 1.26 V, 85 C, wcs passives | 0 | 0.06 | 0 | 3 | 0 | 0 | 0.9356 | 0.6853 |
+
+## rx_quiet with dout high before en
+
+No carrier, 406 ns long as rx_quiet (CI runs this case as rx_quiet_stale, 206 ns long).
+false_fires and det_fired must be 0.
+
+| corner | stale | false_fires | det_fired | t_valid_ns | drift_mv |
+|---|---|---|---|---|---|
+| ss, 1.14 V, -40 C, bcs passives | 1 | 0 | 0 | 115.4 | 2.878 |

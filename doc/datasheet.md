@@ -56,8 +56,9 @@ threshold must follow vcm and draw nothing from it, for example through a buffer
 Raise en to listen. clkgen starts from the next whole clock pulse, and seq counts slots of
 4.44 ns from there. The amplifier's reset (arst) is released at slot 8 while the filter's
 reset (frst) still holds its two sides equal, frst is released at slot 12, and the comparator
-is clocked from slot 24. valid rises at slot 25, about 111 ns after en, and from then on each
-dout is a valid decision. dout is high in a slot whose comparator input outp - outn exceeded
+is clocked from slot 24. Its first decision is not read, because after an idle from power-down
+it can outlast its half slot at the slow corner. valid rises at slot 26, about 116 ns after en,
+and from then on each dout is a valid decision. dout is high in a slot whose comparator input outp - outn exceeded
 the 40 mV threshold. det samples dout at the middle of each slot and is set by the first valid
 decision that fires. It holds until en falls.
 
@@ -69,15 +70,16 @@ bit error ratio below is counted that way.
 Drop en to power down. Every bias and clock stops, lo, lob and the rotation phases are parked
 low, every dynamic node of the clock generator is held statically, and the filter's history
 capacitors are discharged. The next rise of en starts the whole sequence again. The
-comparator's output latch is not reset by en, so dout keeps its last value while en is low;
-use it only while valid is high.
+comparator's output latch is not reset by en, so dout keeps its last value while en is low
+and may keep it through the first decision after the next enable. Use dout only while valid
+is high.
 
 | event | slot after en | time after en |
 |---|---|---|
 | arst released | 8 | 35 ns |
 | frst released | 12 | 53 ns |
 | comparator clocked (cen) | 24 | 107 ns |
-| valid | 25 | 111 ns |
+| valid | 26 | 116 ns |
 | enable to valid, the later of valid and a settled comparator input | | 111 to 113 ns over the corners |
 
 ## Performance

@@ -172,7 +172,8 @@ what was changed. Open ones say so.
    decisions from the edge after valid rises (`valid && dec`), which costs one slot of detection
    time; and the whole-circuit decks start the latch decided, as the power deck did, since
    from its metastable operating point it resolves at a random late time.
-   Item 4 replaced the skipped slot: det now reads dec at clk8's fall.
+   Item 4 replaced the skipped slot: det now reads dec at clk8's fall. Starting the latch low
+   hid the cause, which item 7 mends.
 4. **dec to det missed setup at the slow corner** (seq_flow, slow Liberty, 5 % derate): ckc
    rises at clk8's fall and the decision takes 1.94 ns at ss, so dec reached the flop at clk8's
    rise with -0.24 ns of slack. The whole-circuit runs agree: dout moved 3.9 to 4.3 ns after
@@ -187,6 +188,21 @@ what was changed. Open ones say so.
 6. **The flow's grid did not fit** (seq_flow, PDN-0185): at 30 % utilisation the 51 um core was
    too narrow for the stock grid's TopMetal1 straps. Fix: CORE_UTILIZATION 10. With
    HOLD_SLACK_MARGIN 0.05 the fast corner's hold slack was 0.049 ns; 0.1 gives 0.118 ns.
+7. **A stale decision set det with no carrier** (cmp_first on the earlier seq at tt, ss and ss
+   with bcs passives; its first decision alone at five of the seven crossings). In power-down
+   bbamp's outputs sit near vdd, so the comparator's signal tail node charges to about 1.0 V and
+   the threshold tail's to 0.62 V, and neither discharges while ckc is low. At the first ckc
+   rise after cen the current-limited tails must pull both to about 0.4 V, and that decision
+   outlasted its half slot. 60 mV read low at tt, ss and every crossing but the two fast hot
+   ones, and a latch left high read as a fire at 0 and 20 mV at ss with bcs passives and at 20
+   mV at ff, -40 C. The output latch kept the earlier active period's state, and seq read it as
+   the first valid decision. Fix: valid rises at slot 26, so the first decision after cen is
+   made but never read. From the second decision on both tails start near their working point,
+   and cmp_first's marked decisions and det were right at every corner and crossing. Enable to
+   valid moves one slot later, and detection by up to one slot. rx_quiet with the latch high
+   gave no fire and no det at tt, ss and ff through 400 ns, and at ss -40 C with bcs passives;
+   CI runs it as rx_quiet_stale through 200 ns, since its drift matched the stale = 0 runs
+   within 0.01 mV and the 400 ns runs put CI over its CPU budget.
 
 ## Model
 
