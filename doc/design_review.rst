@@ -206,7 +206,7 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
        det with no carrier.
      - high
      - valid rises at slot 26, and that decision is never read.
-     - cmp_first and rx_quiet with stale = 1 in CI; crossings.
+     - cmp_first and rx_quiet_stale in CI; crossings.
    * - RC-3
      - bbamp_ac and amp_stb found no true operating point at ss (and bbamp_ac at ff): hints on
        nodes that do not exist, and a transient fallback that stops off DC.
