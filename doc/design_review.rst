@@ -202,10 +202,10 @@ named "CI" is ``signoff run`` in ``make check`` at tt, ss and ff; a finding stil
        clk8's fall, half a slot after the decision (RS-1).
      - rx_quiet false_fires at tt, ss and ff in CI; seq_bench in CI.
    * - RC-4
-     - The first decision after an idle outlasts its half slot at ss, so a latch left high sets
+     - The first decision after an idle outlasts its half slot at ss; a stale high latch sets
        det with no carrier.
      - high
-     - valid rises at slot 26, and that decision is never read.
+     - valid rises at slot 26; that decision is never read.
      - cmp_first and rx_quiet_stale in CI; crossings.
    * - RC-3
      - bbamp_ac and amp_stb found no true operating point at ss (and bbamp_ac at ff): hints on

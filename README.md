@@ -45,8 +45,8 @@ doc/datasheet.md.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of commit c12d0e3 on 2026-12-21 (`bash
-.ci/run` with an empty HOME, which runs `make check`: 161 tests passed, `signoff run
+Every figure below comes from one clean-clone CI run of commit dc6d67e on 2026-12-22 (`bash
+.ci/run` with an empty HOME, which runs `make check`: 164 tests passed, `signoff run
 signoff/csf.toml` ended SIGNOFF PASS and `signoff run signoff/wurx.toml` SIGNOFF OPEN, every
 failure pending). Corners are tt (1.2 V, 27 C), ss (1.14 V, -40 C, wcs passives) and ff (1.26
 V, 85 C, bcs passives). "Transistors" means every block as its schematic with the filter core
@@ -60,11 +60,14 @@ stand in `signoff/pending` with their causes and attempts.
 | quiet_no_detect, fires from enable through 0.4 us | 0 | 0 | 0 | 0 | transistors, rx_quiet |
 | conversion_gain, port incident voltage to comparator input at 5 MHz IF | >= 48 dB | 51.47 | 49.14 | 52.78 | transistors, rx_carrier |
 | gain window (project's rows, RB-3) | 49 to 53 dB | 51.47 | 49.14 | 52.78 | transistors, rx_carrier |
-| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 110.8 | 110.9 | 112.7 | transistors, rx_quiet |
+| enable_to_valid, later of valid and a settled comparator input | <= 200 ns | 115.2 | 115.4 | 115.1 | transistors, rx_quiet |
 | quiet_drift, largest outp - outn from valid to 400 ns, no carrier (project's row, RV-3) | <= 2 mV | **2.34** | **2.08** | 1.93 | transistors, rx_quiet |
+| quiet_stale_no_fire / _no_detect, no carrier, dout high before en, fires and det through 200 ns (project's rows, RC-4) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, rx_quiet_stale |
+| first_decisions_quiet / _carrier, first decisions from power-down (0 and 20 mV latch high, 60 mV latch low), wrong ones that valid marks (RC-4) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, cmp_first |
+| first_det_quiet / _carrier, det wrong at the fourth decision (RC-4) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, cmp_first |
 | offset_sigma, amplifier and comparator at the comparator input | <= 7 mV | 6.02 | | | schematic, offset, 30 seeds |
-| active_power | <= 1.3 mW | 0.898 | | | transistors, power, sequencer as kit cells |
-| powerdown_current | <= 5 uA | | | 1.82 | transistors, power, bench clock running |
+| active_power | <= 1.3 mW | 0.904 | | | transistors, power, sequencer as kit cells |
+| powerdown_current | <= 5 uA | | | 1.84 | transistors, power, bench clock running |
 | bit_error_ratio, -60 dBm, +-24.1 mV offset and a 7.14 mV step (the whole circuit's mismatch), 40,000 bits a sign | <= 1e-3 | **0.446** | **0.0041** | **0.872** | model, ber |
 | model_gain_agreement, model against the transistor chain at 5 MHz | <= 1.5 dB | 0.07 | 0.16 | 0.06 | model and transistors, model_gain |
 | amp_phase_margin, worst of CH2 floating, on CR, grounded | >= 60 deg | 78.4 | 84.1 | 74.6 | schematic, amp_stb |
@@ -74,7 +77,7 @@ stand in `signoff/pending` with their causes and attempts.
 | sequencer_bench, failed checks | 0 | 0 | | | RTL and model, seq_bench |
 | sequencer_reset, unknown outputs (RTL and kit-cell netlist) | 0 | 0 | | | Icarus, seq_reset |
 | sequencer_route, routing violations | 0 | 0 | | | stock OpenROAD flow, seq_flow |
-| sequencer_slack_slow / _fast, 5 % derate | >= 0 ns | 0.359 / 0.118 | | | stock OpenROAD flow, seq_flow |
+| sequencer_slack_slow / _fast, 5 % derate | >= 0 ns | 0.350 / 0.115 | | | stock OpenROAD flow, seq_flow |
 | core_pole_ratio, a1 and a2 of the drawn core, worst of 10 samples a corner | <= 1 % | 0.866 | 0.875 | 0.998 | extracted core, csf_poles |
 | DRC errors, LVS of the drawn core | 0, match | 0, match | | | layout, signoff/csf.toml |
 | sensitivity (stretch) | <= -66 dBm | **-64.0** | **-63.25** | **-52.0** | model, sensitivity |
@@ -96,16 +99,14 @@ estimates. The bit error ratio misses because its offset and step now come from 
 circuit's mismatch (`make mismatch`): their sum leaves 8.8 mV below the 40 mV threshold, and the
 noise fires on the zeros; with the offset row's 21 mV and a 3 mV step it was 0 at every corner.
 The stretch rows' model figures follow from the same offset. The crossings are in doc/crossings.md
-(`make crossings` on commit 9d90444's circuits): rx_carrier gives 53.17 dB at ff 85 C 1.26 V
+(`make crossings` on commit c3abdd2's circuits): rx_carrier gives 53.17 dB at ff 85 C 1.26 V
 with wcs passives and 48.84 dB at ss -40 C 1.14 V with bcs passives (45.54 and 48.46 dB with the
 earlier transconductor), and detects by 224 ns at every start phase at tt and ss. The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2, and the whole
 macro is estimated at about 18,000 um2 (doc/datasheet.md).
 
-CI took 13.9 minutes of wall time on 8 cores, within its 40, and 86.1 CPU-minutes (bash's
-times), within the 200 that a 2-core CI machine allows; the 97 simulation runs sum to 85.1
-minutes and none took more than 8.6. A second clean-clone CI on commit 89df2f3, after which only
-documents changed, gave every figure the same, passed its 161 tests, ended SIGNOFF PASS for csf
-and SIGNOFF OPEN for wurx (every failure pending), and took 13.3 minutes and 84.2 CPU-minutes. The datasheet is doc/datasheet.md; block figures are in
+CI took 20.9 minutes of wall time on 8 cores, within its 40, and 129.0 CPU-minutes (bash's
+times), within the 200 that a 2-core CI machine allows; the 109 simulation runs sum to 125.8
+minutes and none took more than 10.4. The datasheet is doc/datasheet.md; block figures are in
 doc/blocks.md, what each bench drives and prints in doc/benches.md, the model in doc/model.md,
 the crossings in doc/crossings.md, the release under mismatch in doc/mismatch.md, failures met
 and their fixes in doc/design-notes.md, and the review findings with what covers each in
@@ -120,7 +121,7 @@ whole-circuit gain at 5 MHz as points (`make datasheet-plots`, tools/plot_respon
 ![comparator input and decisions, rx_carrier at tt](doc/rx_carrier_tt.png)
 
 The comparator input outp - outn in rx_carrier at tt, carrier phase 0 (transistors, CI of
-commit c12d0e3), with the 40 mV threshold and each valid decision, made by `tools/plot_rx.py`
+commit dc6d67e), with the 40 mV threshold and each valid decision, made by `tools/plot_rx.py`
 from the run's waveforms. The same with no carrier, rx_quiet at tt in the same CI run:
 
 ![comparator input and decisions, rx_quiet at tt](doc/rx_quiet_tt.png)

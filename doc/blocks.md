@@ -91,6 +91,14 @@ clocked PMOS tail of its own and reaches the SR latch through buffers.
 | cmp_time | t_dec_ns, 0.76 mV of effective overdrive | 1.85 | 1.94 | 1.89 |
 | cmp_time | p_cmp_uw on vdd at 225 MHz (the 10 uA bias adds 12 uW at tt) | 48.5 | 38.6 | 64.2 |
 | tests/test_offset_measure.py | threshold shift for a planted +5 / -5 mV, mV | +5.08 / -5.08 | +5.04 / -5.08 | +5.04 / -5.08 |
+| cmp_first | the signal / threshold tail node at the first ckc rise after cen, 0 mV in, V | 0.990 / 0.634 | 0.993 / 0.618 | 0.912 / 0.652 |
+| cmp_first | first decision after cen wrong, 0 / 20 / 60 mV in (not marked by valid) | 0 / 0 / 1 | 0 / 0 / 1 | 0 / 0 / 0 |
+| cmp_first | marked decisions among the first four, of them wrong; det wrong | 3, 0; 0 | 3, 0; 0 | 3, 0; 0 |
+
+The cmp_first figures come from the clean-clone CI of commit dc6d67e. In power-down bbamp's
+outputs sit near vdd, so the signal tail node starts near 1.0 V against 0.4 to 0.5 V a slot
+after a decision, and the first decision after an idle is the slowest. valid leaves it unread
+(Sequencer).
 
 ## Clock generator
 

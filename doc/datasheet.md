@@ -80,7 +80,7 @@ is high.
 | frst released | 12 | 53 ns |
 | comparator clocked (cen) | 24 | 107 ns |
 | valid | 26 | 116 ns |
-| enable to valid, the later of valid and a settled comparator input | | 111 to 113 ns over the corners |
+| enable to valid, the later of valid and a settled comparator input | | 115.1 to 115.4 ns over the corners |
 
 ## Performance
 
@@ -89,19 +89,21 @@ best-case passives). The source column says what each figure comes from: the sch
 every block with the filter core as its extraction from the drawn layout ("transistors"), the
 extracted core alone, or the real-number model on parameters from block simulations at the same
 corner. Every figure below comes from the clean-clone CI run named in the README (`signoff run
-signoff/wurx.toml` and `signoff/csf.toml` in `make check`, commit c12d0e3). Bold figures miss
+signoff/wurx.toml` and `signoff/csf.toml` in `make check`, commit dc6d67e). Bold figures miss
 their limit and are listed in signoff/pending with their causes and attempts.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | detection of a -60 dBm carrier present from en | <= 400 ns | 224.1 ns | 202.0 ns | 237.3 ns | transistors, rx_carrier |
 | false detections with no carrier, through 0.4 us | 0 | 0 | 0 | 0 | transistors, rx_quiet |
+| false detections with no carrier and dout high before en, through 200 ns | 0 | 0 | 0 | 0 | transistors, rx_quiet_stale |
+| wrong decisions that valid marks, first four after cen from power-down, inputs 20 mV or more from the threshold | 0 | 0 | 0 | 0 | schematic, cmp_first |
 | conversion gain, port incident voltage to comparator input, 5 MHz IF | >= 48 dB (49 to 53 targeted) | 51.47 dB | 49.14 dB | 52.78 dB | transistors, rx_carrier |
-| enable to first valid decision | <= 200 ns | 110.8 ns | 110.9 ns | 112.7 ns | transistors, rx_quiet |
+| enable to first valid decision | <= 200 ns | 115.2 ns | 115.4 ns | 115.1 ns | transistors, rx_quiet |
 | quiet comparator input from valid to 400 ns, no carrier | <= 2 mV | **2.34 mV** | **2.08 mV** | 1.93 mV | transistors, rx_quiet |
 | offset at the comparator input, sigma of 30 samples, no trim | <= 7 mV | 6.02 mV | | | schematic, offset |
-| active power, both supplies | <= 1.3 mW | 0.898 mW | | | transistors, power |
-| power-down current, both supplies | <= 5 uA | | | 1.82 uA | transistors, power |
+| active power, both supplies | <= 1.3 mW | 0.904 mW | | | transistors, power |
+| power-down current, both supplies | <= 5 uA | | | 1.84 uA | transistors, power |
 | bit error ratio, 100 kbps, -60 dBm, 3-sigma offset of the whole circuit | <= 1e-3 | **0.446** | **0.0041** | **0.872** | model, ber |
 | model against transistors, gain at 5 MHz | <= 1.5 dB | 0.07 dB | 0.16 dB | 0.06 dB | model and transistors, model_gain |
 | amplifier loop phase margin, worst CH2 state | >= 60 deg | 78.4 | 84.1 | 74.6 | schematic, amp_stb |
@@ -109,7 +111,7 @@ their limit and are listed in signoff/pending with their causes and attempts.
 | transconductor start-up, within 1 % | <= 100 ns | 54.4 ns | 82.2 ns | 31.1 ns | transistors, startup |
 | amplifier start-up, within 1 % | <= 100 ns | 44.4 ns | 45.6 ns | 47.8 ns | transistors, startup |
 | filter poles a1, a2 of the drawn core against 0.889, 0.5, worst of 10 samples | <= 1 % | 0.87 % | 0.88 % | 0.998 % | extracted core, csf_poles |
-| sequencer: self-checking bench, reset test, routing, slack at slow / fast | 0, 0, 0, >= 0 | 0, 0, 0, 0.359 / 0.118 ns | | | RTL, model, stock OpenROAD flow |
+| sequencer: self-checking bench, reset test, routing, slack at slow / fast | 0, 0, 0, >= 0 | 0, 0, 0, 0.350 / 0.115 ns | | | RTL, model, stock OpenROAD flow |
 | sensitivity, bit error ratio of 1e-3 (stretch) | <= -66 dBm | **-64.0 dBm** | **-63.25 dBm** | **-52.0 dBm** | model, sensitivity |
 | a tone at fs/8 offset below the 5 MHz gain (stretch) | >= 40 dB | **37.6 dB** | **38.7 dB** | **36.1 dB** | model, model_resp |
 
@@ -149,7 +151,7 @@ transistors), against the 48 dB row and the 49 to 53 dB window that the bit erro
 
 ## Power-down and start-up
 
-With en low the macro draws 1.77 uA from both supplies at ff, 1.26 V, 85 C, with the 1.8 GHz
+With en low the macro draws 1.84 uA from both supplies at ff, 1.26 V, 85 C, with the 1.8 GHz
 clock still running (power bench, transistors, the sequencer as kit cells). Every bias
 stops, the clock gate holds the clock generator's nodes statically and parks its outputs low,
 and the filter's capacitors are discharged, so the next enable starts from the same state.
@@ -159,7 +161,7 @@ which set its gate biases, within about 40 ns; frst holds both gates on their re
 12. The filter's common mode is charged from 0 V by a start-up boost in about 15 ns and then held
 by the transconductor's own common-mode loop, so the transconductor's output is within 1 % from
 54, 82 and 31 ns after en at tt, ss and ff, and the amplifier's within 44 to 48 ns (startup).
-Valid decisions start 111 ns after en at every corner, and the comparator input is settled within
+Valid decisions start 115 ns after en at every corner, and the comparator input is settled within
 4 mV by then (enable_to_valid).
 
 ## Area
