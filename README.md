@@ -101,7 +101,7 @@ noise fires on the zeros; with the offset row's 21 mV and a 3 mV step it was 0 a
 The stretch rows' model figures follow from the same offset. The crossings are in doc/crossings.md
 (`make crossings` on commit c3abdd2's circuits): rx_carrier gives 53.17 dB at ff 85 C 1.26 V
 with wcs passives and 48.84 dB at ss -40 C 1.14 V with bcs passives (45.54 and 48.46 dB with the
-earlier transconductor), and detects by 224 ns at every start phase at tt and ss. The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2, and the whole
+earlier transconductor), and detects by 224 ns at each of four start phases at tt and ss. The drawn core (signoff/csf.toml) is 59.3 x 65.5 um, 3882 um2, and the whole
 macro is estimated at about 18,000 um2 (doc/datasheet.md).
 
 CI took 20.9 minutes of wall time on 8 cores, within its 40, and 129.0 CPU-minutes (bash's

@@ -94,7 +94,7 @@ their limit and are listed in signoff/pending with their causes and attempts.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| detection of a -60 dBm carrier present from en | <= 400 ns | 224.1 ns | 202.0 ns | 237.3 ns | transistors, rx_carrier |
+| detection of a -60 dBm carrier present from en, at one carrier phase (phase 0 of the rx_carrier bench); the time depends on the carrier's phase (117.4 to 224.1 ns over four start phases at tt, in Crossings, "rx_carrier at four carrier start phases") | <= 400 ns | 224.1 ns | 202.0 ns | 237.3 ns | transistors, rx_carrier |
 | false detections with no carrier, through 0.4 us | 0 | 0 | 0 | 0 | transistors, rx_quiet |
 | false detections with no carrier and dout high before en, through 200 ns | 0 | 0 | 0 | 0 | transistors, rx_quiet_stale |
 | wrong decisions that valid marks, first four after cen from power-down, inputs 20 mV or more from the threshold | 0 | 0 | 0 | 0 | schematic, cmp_first |
